@@ -1,0 +1,37 @@
+# eftrack: build the cells and their views under build/, then test and sign off
+
+export PDK_ROOT ?= /opt/pdk
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all views test pytest signoff clean
+
+all: $(VENV)/.installed
+	$(PYTHON) -m eftrack.build
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+# copy the built views over the committed ones
+views: all
+	mkdir -p lef
+	cp build/lef/eftrack.lef build/lef/eftrack_site.lef lef/
+
+test: all pytest signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+pytest: $(VENV)/.installed
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. A second
+set of cases came later from a reading of the plan and the specification. Each row gives a failing case, its
+severity, the fix (or the reason for none) and what covers it now, or the part it comes with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With contacts on full-height straps the channel between the rows holds one Metal1 line, which also
+       carries the gate contacts. mux2_1 needs three trunks there with a constraint cycle, so the router
+       would raise Unroutable on a release 0.1 cell.
+     - high
+     - Source and drain contacts stack from the row's outer edge (N row on track 1, P row on track 7), so the
+       inner tracks stay free. Trunks may use every track that the columns leave free.
+     - ``mos`` in ``eftrack.layout.primitives`` and its tests; router and mux2_1 pending
+       (``spec:router``, ``spec:cell:eftrack_mux2_1``)
+   * - R2
+     - P+ Activ 0.24 um inside NWell is NW.e, which applies to ties. NW.c asks 0.31 um. An N row from
+       0.25 um puts the end caps of two flipped rows 0.14 um apart (Gat.b 0.18 um).
+     - medium
+     - N row from 0.27 um, NWell edge at 1.32 um, P row ending at 3.09 um.
+     - ``signoff run signoff/central.toml``: drc and abutment on every drawn cell
+   * - R3
+     - A Via1 landing on track 1 with 0.28 or 0.30 um rails is under M1.b from the rail.
+     - low
+     - Rails are 0.26 um (0.185 um to a landing on track 1).
+     - ``template.problems`` with a 0.27 um and a 0.28 um rail in ``tests/test_template.py``; the
+       pin-access deck case is pending (``spec:fault:pin_access_track1``)
+   * - R4
+     - The first block has no buffer or tie cell, and OpenROAD's repair steps stop with RSZ-0022.
+     - high
+     - buf_2, tiehi and tielo are release 0.1 cells.
+     - ``cells/library.yaml``; pending until drawn (``spec:cell:eftrack_buf_2`` and the tie cells)
+   * - R5
+     - tapcell with the full spacing starts one distance in and alternates rows, so a cell at a row start
+       lies about 38 um from its tie.
+     - high
+     - tapcell gets half the in-row spacing and eftrack_tap_1 as end cap.
+     - comes with the block (``spec:block:busmux``, ``central:routed``)
+   * - R6
+     - Views written straight into the committed folders let ``rebuilt`` compare each file with itself.
+     - medium
+     - Views are written under ``build/``. ``make views`` copies them. ``[[rebuilt]]`` pairs the two.
+     - ``signoff run signoff/central.toml``: rebuilt, and the fault ``tests/faults/stale_lef.patch``
+   * - R7
+     - The bounce hand check used only the resistive part, 1 to 2% of the bounce, so a doubled inductor
+       passed.
+     - medium
+     - Bounce against R x Ipeak + L x max(di/dt), lead charge against C x VDD, decoupling stated.
+     - comes with the supply study (``spec:study:supply:hand_check``, ``spec:fault:supply_inductor_doubled``)
+   * - R8
+     - A mirror axis taken from the pair itself follows a shifted device, and the halves match again.
+     - medium
+     - Each pair's axis is stated in the block's frame, and the window includes the pair's wiring.
+     - comes with the symmetry deck (``spec:fault:symmetry_shift_x`` and ``_y``)
+   * - R9
+     - A missing or misspelt template key reads as 0.0 in Ruby, and the deck passes.
+     - medium
+     - Every reader takes its keys from ``template/keys.yaml`` and fails on a missing or unknown key.
+     - Python reader: ``tests/test_template.py`` with ``tests/cases/template_*.yaml``; Ruby reader comes with
+       the template deck (``spec:deck:template:ruby_keys``)
+   * - R10
+     - Every side state of every arc on a 7 x 7 grid is about 17,000 ngspice runs, half of CI.
+     - medium
+     - Slowest side state found at one point, only that state swept. Kit cells characterised once per kit
+       version.
+     - comes with characterisation (``spec:views:liberty``, ``spec:ci:time``)
+   * - R11
+     - At ss the select pair's common-mode window shrinks to 0.50 to 0.74 V with 40 um pairs.
+     - medium
+     - Tail current and density stated, window at least 0.2 V wide at ss, taken from the ss sweep.
+     - comes with the CML block (``spec:study:cml_common_mode``)
+   * - S1
+     - Neighbouring columns are 0.255 um apart (gate 0.13, contact 0.16, Cnt.f 0.11), while Metal2 needs
+       0.41 um from centre to centre. A drain branch and the next gate's branch run side by side 0.055 um
+       apart, and two trunks on one track that end and start in neighbouring columns leave 0.045 um between
+       landings. A router that only sees conflicts within a column accepts both, and a connectivity test
+       finds no short.
+     - high
+     - Not built yet. The router's description (``doc/router.rst``) now takes vertical constraints and trunk
+       intervals from real x positions and the spacing rules, neighbouring columns included.
+     - comes with the router (``spec:router:adjacent_columns``), with a spacing check in the router tests

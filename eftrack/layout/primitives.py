@@ -1,0 +1,207 @@
+"""Device primitives drawn from the kit's rule values. Every shape of a cell comes from here."""
+
+from dataclasses import dataclass, field
+
+DEVICE_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+class PrimitiveError(Exception):
+    pass
+
+
+@dataclass
+class Shape:
+    layer: str
+    box: tuple
+    net: str | None = None
+
+
+@dataclass
+class Part:
+    shapes: list = field(default_factory=list)
+    terminals: dict = field(default_factory=dict)
+
+    def add(self, layer, box, net=None):
+        self.shapes.append(Shape(layer, tuple(round(value, 6) for value in box), net))
+
+    def extend(self, other):
+        self.shapes.extend(other.shapes)
+        return other
+
+
+def _check_grid(rules, **values):
+    for name, value in values.items():
+        if not rules.on_grid(value):
+            raise PrimitiveError(f"{name} = {value} um is off the {rules.grid} um grid")
+
+
+def box(rules, x0, y0, x1, y1):
+    """A rectangle with every edge on the grid."""
+    _check_grid(rules, x0=x0, y0=y0, x1=x1, y1=y1)
+    if x1 <= x0 or y1 <= y0:
+        raise PrimitiveError(f"empty rectangle ({x0}, {y0}) to ({x1}, {y1})")
+    return (x0, y0, x1, y1)
+
+
+def column_pitch(rules, length):
+    """Centre of a source or drain contact to the centre of the next gate."""
+    return round(rules.Cnt_a / 2 + rules.Cnt_f + length / 2, 6)
+
+
+def min_contacted_width(rules):
+    return max(rules.Act_a, round(rules.Cnt_a + 2 * rules.Cnt_c, 6))
+
+
+def contact_stack(rules, outer, inward, count):
+    """Centres of `count` contacts stacked inward (+1 up, -1 down) from the diffusion edge at `outer`."""
+    first = outer + inward * (rules.Cnt_c + rules.Cnt_a / 2)
+    step = rules.Cnt_a + rules.Cnt_b
+    return [round(first + inward * index * step, 6) for index in range(count)]
+
+
+def max_contacts(rules, width):
+    room = width - 2 * rules.Cnt_c
+    if room < rules.Cnt_a - 1e-9:
+        return 0
+    return int((room - rules.Cnt_a) / (rules.Cnt_a + rules.Cnt_b) + 1e-6) + 1
+
+
+def mos(rules, kind, width, length, x, outer_y, inward, fingers=1, contacts=1, nets=None):
+    """A MOS row segment: Activ, gate fingers with end caps, and contacts stacked from the row's outer edge.
+
+    x is the centre of the first source or drain column, outer_y the Activ edge on the rail side and
+    inward (+1 or -1) the direction from that edge into the diffusion.
+    """
+    if kind not in DEVICE_MODELS:
+        raise PrimitiveError(f"unknown device kind '{kind}'")
+    if inward not in (1, -1):
+        raise PrimitiveError("inward must be +1 or -1")
+    _check_grid(rules, width=width, length=length, x=x, outer_y=outer_y)
+    if fingers < 1:
+        raise PrimitiveError("a device needs at least one finger")
+    if length < rules.Gat_a - 1e-9:
+        raise PrimitiveError(f"gate length {length} um is under Gat.a ({rules.Gat_a} um)")
+    least = min_contacted_width(rules)
+    if width < least - 1e-9:
+        raise PrimitiveError(f"width {width} um is under {least} um (Act.a, and Cnt.a with Cnt.c on both sides)")
+    if contacts < 1 or contacts > max_contacts(rules, width):
+        raise PrimitiveError(f"{contacts} contacts do not fit a {width} um wide diffusion")
+    columns = 2 * fingers + 1
+    nets = list(nets) if nets is not None else [None] * columns
+    if len(nets) != columns:
+        raise PrimitiveError(f"{fingers} finger(s) need {columns} nets (source, gate, drain ...)")
+
+    pitch = column_pitch(rules, length)
+    centres = [round(x + index * pitch, 6) for index in range(columns)]
+    low, high = sorted((outer_y, round(outer_y + inward * width, 6)))
+    reach = rules.Cnt_a / 2 + rules.Cnt_c
+    part = Part()
+    part.add("Activ", box(rules, round(centres[0] - reach, 6), low, round(centres[-1] + reach, 6), high))
+
+    stack = contact_stack(rules, outer_y, inward, contacts)
+    half = rules.Cnt_a / 2
+    part.terminals = {"columns": [], "gates": [], "activ": (low, high), "kind": kind,
+                      "model": DEVICE_MODELS[kind], "width": width, "length": length}
+    for index, centre in enumerate(centres):
+        if index % 2 == 0:
+            boxes = []
+            for y in stack:
+                contact = box(rules, round(centre - half, 6), round(y - half, 6),
+                              round(centre + half, 6), round(y + half, 6))
+                part.add("Cont", contact, nets[index])
+                boxes.append(contact)
+            part.terminals["columns"].append({"x": centre, "net": nets[index], "contacts": boxes})
+        else:
+            x0 = round(centre - length / 2, 6)
+            x1 = round(centre + length / 2, 6)
+            y0 = round(low - rules.Gat_c, 6)
+            y1 = round(high + rules.Gat_c, 6)
+            part.add("GatPoly", box(rules, x0, y0, x1, y1), nets[index])
+            part.terminals["gates"].append({"x": centre, "net": nets[index], "poly": (x0, x1),
+                                            "ends": (y0, y1)})
+    return part
+
+
+def contact(rules, x, y, on, endcap="x", net=None):
+    """A contact with its Activ or GatPoly enclosure and a Metal1 pad with end caps along `endcap`."""
+    if on not in ("activ", "poly"):
+        raise PrimitiveError(f"a contact sits on activ or poly, not '{on}'")
+    _check_grid(rules, x=x, y=y)
+    half = rules.Cnt_a / 2
+    part = Part()
+    part.add("Cont", box(rules, round(x - half, 6), round(y - half, 6), round(x + half, 6), round(y + half, 6)), net)
+    enclosure = rules.Cnt_c if on == "activ" else rules.Cnt_d
+    under = "Activ" if on == "activ" else "GatPoly"
+    reach = round(half + enclosure, 6)
+    part.add(under, box(rules, round(x - reach, 6), round(y - reach, 6), round(x + reach, 6), round(y + reach, 6)), net)
+    part.add("Metal1", metal_pad(rules, x, y, half, rules.M1_c, rules.M1_c1, endcap), net)
+    return part
+
+
+def metal_pad(rules, x, y, half, side, cap, endcap):
+    along = round(half + cap, 6)
+    across = round(half + side, 6)
+    if endcap == "x":
+        return box(rules, round(x - along, 6), round(y - across, 6), round(x + along, 6), round(y + across, 6))
+    if endcap == "y":
+        return box(rules, round(x - across, 6), round(y - along, 6), round(x + across, 6), round(y + along, 6))
+    raise PrimitiveError(f"endcap runs along x or y, not '{endcap}'")
+
+
+def via1(rules, x, y, metal1_endcap="x", metal2_endcap="y", net=None):
+    """Via1 with its Metal1 and Metal2 enclosures."""
+    _check_grid(rules, x=x, y=y)
+    half = rules.V1_a / 2
+    part = Part()
+    part.add("Via1", box(rules, round(x - half, 6), round(y - half, 6), round(x + half, 6), round(y + half, 6)), net)
+    part.add("Metal1", metal_pad(rules, x, y, half, rules.V1_c, rules.V1_c1, metal1_endcap), net)
+    part.add("Metal2", metal_pad(rules, x, y, half, rules.M2_c, rules.M2_c1, metal2_endcap), net)
+    return part
+
+
+def landing_width(rules):
+    """Metal1 width that a Via1 landing needs across a wire."""
+    return round(rules.V1_a + 2 * rules.V1_c, 6)
+
+
+def landing_length(rules):
+    """Metal1 length that a Via1 landing needs along a wire, with both end caps."""
+    return round(rules.V1_a + 2 * rules.V1_c1, 6)
+
+
+def tap(rules, kind, x, ys, implant_margin=0.0, net=None):
+    """A well or substrate tie: contacts centred at x and at each of ys, on one Activ strip.
+
+    A ptap gets pSD over its Activ, grown by implant_margin and never less than Cnt.g2 over each contact.
+    An ntap gets none and must lie in NWell, clear of pSD.
+    """
+    if kind not in ("ntap", "ptap"):
+        raise PrimitiveError(f"unknown tie kind '{kind}'")
+    if not ys:
+        raise PrimitiveError("a tie needs at least one contact")
+    ys = sorted(ys)
+    _check_grid(rules, x=x, **{f"y{index}": y for index, y in enumerate(ys)})
+    for low, high in zip(ys, ys[1:]):
+        if high - low < rules.Cnt_a + rules.Cnt_b - 1e-9:
+            raise PrimitiveError(f"tie contacts at y = {low} and {high} are closer than Cnt.b")
+    half = rules.Cnt_a / 2
+    reach = round(half + rules.Cnt_c, 6)
+    low, high = round(ys[0] - reach, 6), round(ys[-1] + reach, 6)
+    part = Part()
+    part.add("Activ", box(rules, round(x - reach, 6), low, round(x + reach, 6), high), net)
+    boxes = []
+    for y in ys:
+        cut = box(rules, round(x - half, 6), round(y - half, 6), round(x + half, 6), round(y + half, 6))
+        part.add("Cont", cut, net)
+        boxes.append(cut)
+    if kind == "ptap":
+        _check_grid(rules, implant_margin=implant_margin)
+        grow = max(implant_margin, round(rules.Cnt_g2 - rules.Cnt_c, 6))
+        x0, y0 = round(x - reach - grow, 6), round(low - grow, 6)
+        x1, y1 = round(x + reach + grow, 6), round(high + grow, 6)
+        if x1 - x0 < rules.pSD_a - 1e-9 or (x1 - x0) * (y1 - y0) < rules.pSD_k - 1e-9:
+            raise PrimitiveError(f"the ptap's pSD ({x1 - x0:.3f} x {y1 - y0:.3f} um) is under pSD.a or pSD.k")
+        part.add("pSD", box(rules, x0, y0, x1, y1), net)
+    part.terminals = {"x": x, "contacts": boxes, "activ": (round(x - reach, 6), low, round(x + reach, 6), high),
+                      "kind": kind}
+    return part

@@ -1,0 +1,139 @@
+"""Row template reader, strict about its keys."""
+
+from pathlib import Path
+
+import yaml
+
+from eftrack import ROOT
+
+KEYS_FILE = ROOT / "template" / "keys.yaml"
+DEFAULT = ROOT / "template" / "eftrack.yaml"
+PER_CELL = "per_cell"
+
+
+class TemplateError(Exception):
+    pass
+
+
+class _UniqueKeyLoader(yaml.SafeLoader):
+    pass
+
+
+def _mapping_without_repeats(loader, node):
+    seen = set()
+    for key_node, _ in node.value:
+        key = loader.construct_object(key_node)
+        if key in seen:
+            raise TemplateError(f"key '{key}' appears twice (line {key_node.start_mark.line + 1})")
+        seen.add(key)
+    return loader.construct_mapping(node)
+
+
+_UniqueKeyLoader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _mapping_without_repeats)
+
+
+def _read_mapping(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TemplateError(f"template file is missing: {path}")
+    try:
+        data = yaml.load(path.read_text(), Loader=_UniqueKeyLoader)
+    except yaml.YAMLError as error:
+        raise TemplateError(f"cannot parse {path}: {error}") from None
+    if not isinstance(data, dict):
+        raise TemplateError(f"{path} is not a mapping of keys to values")
+    return data
+
+
+def keys(path=KEYS_FILE):
+    kinds = _read_mapping(path)
+    known = {"name", "length", "edge", "track"}
+    for key, kind in kinds.items():
+        if kind not in known:
+            raise TemplateError(f"{path}: key '{key}' has unknown kind '{kind}'")
+    return kinds
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def _check(key, kind, value, path):
+    if kind == "name":
+        ok = isinstance(value, str) and value != ""
+    elif kind == "length":
+        ok = _number(value) and value >= 0
+    elif kind == "edge":
+        ok = (_number(value) and value >= 0) or value == PER_CELL
+    else:
+        ok = isinstance(value, int) and not isinstance(value, bool) and value >= 0
+    if not ok:
+        raise TemplateError(f"{path}: '{key}' must be a {kind}, not {value!r}")
+
+
+class Template:
+    def __init__(self, values, path):
+        self.values = values
+        self.path = Path(path)
+        for key, value in values.items():
+            setattr(self, key, value)
+
+    def track_y(self, track):
+        return round(track * self.metal1_pitch, 6)
+
+    def metal2_x(self, track):
+        return round(self.metal2_offset + track * self.metal2_pitch, 6)
+
+    @property
+    def tracks(self):
+        """Metal1 tracks from rail to rail, both rails included."""
+        return round(self.height / self.metal1_pitch)
+
+    def rail_edges(self):
+        """Inner edges of the VSS and VDD rails."""
+        half = self.rail_width / 2
+        return round(half, 6), round(self.height - half, 6)
+
+
+def load(path=DEFAULT, keys_path=KEYS_FILE):
+    kinds = keys(keys_path)
+    values = _read_mapping(path)
+    missing = [key for key in kinds if key not in values]
+    unknown = [key for key in values if key not in kinds]
+    if missing or unknown:
+        found = []
+        if missing:
+            found.append(f"missing key(s) {', '.join(missing)}")
+        if unknown:
+            found.append(f"unknown key(s) {', '.join(unknown)}")
+        raise TemplateError(f"{path}: " + "; ".join(found))
+    for key, kind in kinds.items():
+        _check(key, kind, values[key], path)
+    return Template(values, path)
+
+
+def problems(template, rules, tap_width):
+    """Where a template disagrees with the kit's rules; an empty list when it holds."""
+    found = []
+    if abs(template.tracks * template.metal1_pitch - template.height) > 1e-9:
+        found.append(f"height {template.height} um is not a whole number of {template.metal1_pitch} um tracks")
+    if abs(template.metal2_pitch - template.site_width) > 1e-9 or \
+            abs(2 * template.metal2_offset - template.site_width) > 1e-9:
+        found.append("Metal2 tracks must sit at site centres, so mirrored cells keep the grid")
+
+    # a Via1 landing on the first and last inner track must clear the rails
+    low_rail, high_rail = template.rail_edges()
+    landing = (rules.V1_a + 2 * rules.V1_c) / 2
+    clearance = min(template.track_y(1) - landing - low_rail,
+                    high_rail - template.track_y(template.tracks - 1) - landing)
+    if clearance < rules.M1_b - 1e-9:
+        found.append(f"a landing on track 1 is {clearance:.3f} um from a rail, under M1.b ({rules.M1_b} um)")
+
+    limit = 2 * min(rules.LU_a, rules.LU_b) - tap_width
+    if template.tap_spacing_max > limit + 1e-9:
+        found.append(f"tap spacing {template.tap_spacing_max} um is over 2 x LU.a less the tap width ({limit:.2f} um)")
+    for key in ("nwell_bottom", "nwell_top", "psd_bottom", "psd_top"):
+        value = getattr(template, key)
+        if value != PER_CELL and not rules.on_grid(value):
+            found.append(f"{key} = {value} um is off the {rules.grid} um grid")
+    return found

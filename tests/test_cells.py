@@ -1,0 +1,117 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES
+from eftrack import ROOT, library, netlist
+from eftrack.layout import cell
+from eftrack.layout.cell import CellError
+from eftrack.netlist import NetlistError
+from eftrack.views import lef
+
+KIT = Path("/opt/pdk") / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+CENTRAL = ["eftrack_inv_1", "eftrack_tap_1", "eftrack_fill_1"]
+
+
+def kit_size(name):
+    text = (KIT / "lef" / "sg13g2_stdcell.lef").read_text()
+    macro = re.search(rf"MACRO {name}\b.*?SIZE ([0-9.]+) BY ([0-9.]+)", text, re.S)
+    return float(macro.group(1)), float(macro.group(2))
+
+
+def kit_devices(name):
+    text = (KIT / "cdl" / "sg13g2_stdcell.cdl").read_text()
+    body = re.search(rf"\.SUBCKT {name} .*?\.ENDS", text, re.S).group(0)
+    path = Path("/tmp") / f"kit_{name}.cdl"
+    path.write_text(body + "\n")
+    return netlist.read(path).devices
+
+
+@pytest.mark.parametrize("name", CENTRAL)
+def test_cells_build_on_the_template(name, context):
+    drawn = cell.build(name, context)
+    template = context.template
+    assert drawn.height == pytest.approx(template.height)
+    sites = drawn.width / template.site_width
+    assert sites == pytest.approx(round(sites))
+
+
+def test_inv_1_is_no_larger_than_the_kit_inverter(context):
+    drawn = cell.build("eftrack_inv_1", context)
+    width, height = kit_size("sg13g2_inv_1")
+    assert drawn.width * drawn.height <= width * height
+
+
+def test_inv_1_devices_are_no_smaller_than_the_kit_inverter():
+    ours = {device.model: device.params["w"] for device in netlist.read(ROOT / "cells/eftrack_inv_1.cdl").devices}
+    for device in kit_devices("sg13g2_inv_1"):
+        assert ours[device.model] >= device.params["w"] - 1e-12
+
+
+def test_a_build_is_repeatable(tmp_path, context):
+    first, _ = cell.write("eftrack_inv_1", tmp_path / "one", context)
+    second, _ = cell.write("eftrack_inv_1", tmp_path / "two", context)
+    assert first.read_bytes() == second.read_bytes()
+
+
+def test_layer_too_close_to_a_side_is_refused(context, tmp_path):
+    placement = (ROOT / "cells/eftrack_inv_1.yaml").read_text()
+    (tmp_path / "eftrack_inv_1.cdl").write_text((ROOT / "cells/eftrack_inv_1.cdl").read_text())
+    # Activ at Act.b / 2 (0.105 um) from the left side is accepted, one grid step closer is refused
+    drawn = None
+    for origin, refused in ((0.255, False), (0.25, True)):
+        (tmp_path / "eftrack_inv_1.yaml").write_text(
+            placement.replace("origin: 0.66", f"origin: {origin}").replace("vertical: 2", "vertical: 1")
+            .replace("{net: A, x: 0.72}", "{net: A, x: 0.25}").replace("landings: [0, 1]", "landings: [0]"))
+        if refused:
+            with pytest.raises(CellError, match="Activ .* side"):
+                cell.build("eftrack_inv_1", context, tmp_path)
+        else:
+            drawn = cell.build("eftrack_inv_1", context, tmp_path)
+    assert drawn is not None
+
+
+def test_garbled_placement_fails(context, tmp_path):
+    (tmp_path / "eftrack_inv_1.cdl").write_text((ROOT / "cells/eftrack_inv_1.cdl").read_text())
+    (tmp_path / "eftrack_inv_1.yaml").write_text("kind: logic\nsites: [3\n")
+    with pytest.raises(CellError, match="cannot parse"):
+        cell.build("eftrack_inv_1", context, tmp_path)
+    with pytest.raises(CellError, match="missing"):
+        cell.build("eftrack_nothing", context, tmp_path)
+
+
+def test_garbled_schematics_fail():
+    with pytest.raises(NetlistError, match="device line"):
+        netlist.read(CASES / "cell_garbled.cdl")
+    with pytest.raises(NetlistError, match="no pin info"):
+        netlist.read(CASES / "cell_no_pininfo.cdl")
+    with pytest.raises(NetlistError, match="missing"):
+        netlist.read(CASES / "none.cdl")
+
+
+def test_lef_pins_and_classes(context, tmp_path):
+    for name in CENTRAL:
+        cell.write(name, tmp_path, context)
+    kinds = [(name, library.load()[name]["kind"]) for name in CENTRAL]
+    text = lef.library(kinds, tmp_path, ROOT / "cells", context.template, context.layers)
+    inverter = text.split("MACRO eftrack_inv_1")[1].split("END eftrack_inv_1")[0]
+    assert "SIZE 1.44 BY 3.36" in inverter
+    assert re.search(r"PIN A\s+DIRECTION INPUT", inverter)
+    assert re.search(r"PIN Y\s+DIRECTION OUTPUT", inverter)
+    assert "CLASS CORE WELLTAP" in text and "CLASS CORE SPACER" in text
+
+
+def test_lef_of_a_gds_without_a_label_fails(context, tmp_path):
+    _, drawn = cell.write("eftrack_inv_1", tmp_path, context)
+    drawn.labels = [label for label in drawn.labels if label[0] != "Y"]
+    cell.to_gds(drawn, context.layers).write_gds(str(tmp_path / "eftrack_inv_1.gds"))
+    with pytest.raises(lef.LefError, match="Y has no label"):
+        lef.abstract(tmp_path / "eftrack_inv_1.gds", ROOT / "cells/eftrack_inv_1.cdl", "logic", context.layers,
+                     context.template.site)
+
+
+def test_lef_of_a_missing_gds_fails(context, tmp_path):
+    with pytest.raises(lef.LefError, match="missing"):
+        lef.abstract(tmp_path / "none.gds", ROOT / "cells/eftrack_inv_1.cdl", "logic", context.layers,
+                     context.template.site)

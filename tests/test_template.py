@@ -1,0 +1,99 @@
+import pytest
+
+from conftest import CASES
+from eftrack import template as row_template
+from eftrack.template import TemplateError
+
+TAP_WIDTH = 1.44
+
+
+def test_default_template_loads():
+    template = row_template.load()
+    assert template.height == pytest.approx(3.36)
+    assert template.tracks == 8
+    assert template.track_y(3) == pytest.approx(1.26)
+    assert template.metal2_x(2) == pytest.approx(1.20)
+    assert template.rail_edges() == pytest.approx((0.13, 3.23))
+
+
+def test_missing_key_fails():
+    with pytest.raises(TemplateError, match="missing key.*rail_width"):
+        row_template.load(CASES / "template_missing_key.yaml")
+
+
+def test_misspelt_key_fails():
+    with pytest.raises(TemplateError, match="missing key.*rail_width.*unknown key.*rail_widht"):
+        row_template.load(CASES / "template_misspelt_key.yaml")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(TemplateError, match="cannot parse"):
+        row_template.load(CASES / "template_garbled.yaml")
+
+
+def test_repeated_key_fails():
+    with pytest.raises(TemplateError, match="rail_width.*twice"):
+        row_template.load(CASES / "template_repeated_key.yaml")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(TemplateError, match="missing"):
+        row_template.load(tmp_path / "none.yaml")
+
+
+def _variant(tmp_path, key, value):
+    lines = []
+    for line in row_template.DEFAULT.read_text().splitlines():
+        if line.startswith(f"{key}:"):
+            line = f"{key}: {value}"
+        lines.append(line)
+    path = tmp_path / "variant.yaml"
+    path.write_text("\n".join(lines) + "\n")
+    return row_template.load(path)
+
+
+def test_wrong_kinds_of_value_fail(tmp_path):
+    with pytest.raises(TemplateError, match="rail_width"):
+        _variant(tmp_path, "rail_width", "wide")
+    with pytest.raises(TemplateError, match="gate_track"):
+        _variant(tmp_path, "gate_track", 3.5)
+    with pytest.raises(TemplateError, match="rail_width"):
+        _variant(tmp_path, "rail_width", "per_cell")
+
+
+def test_edges_may_be_per_cell(tmp_path):
+    template = _variant(tmp_path, "nwell_bottom", "per_cell")
+    assert template.nwell_bottom == row_template.PER_CELL
+
+
+def test_default_template_agrees_with_the_kit(rules):
+    assert row_template.problems(row_template.load(), rules, TAP_WIDTH) == []
+
+
+def test_rail_one_step_too_wide_fails(tmp_path, rules):
+    # 0.26 um rails leave 0.185 um to a landing on track 1; 0.28 um leave 0.175 um (M1.b is 0.18)
+    assert row_template.problems(_variant(tmp_path, "rail_width", 0.27), rules, TAP_WIDTH) == []
+    found = row_template.problems(_variant(tmp_path, "rail_width", 0.28), rules, TAP_WIDTH)
+    assert any("M1.b" in problem for problem in found)
+
+
+def test_tap_spacing_just_past_latch_up_limit_fails(tmp_path, rules):
+    limit = 2 * rules.LU_a - TAP_WIDTH
+    assert row_template.problems(_variant(tmp_path, "tap_spacing_max", round(limit, 3)), rules, TAP_WIDTH) == []
+    found = row_template.problems(_variant(tmp_path, "tap_spacing_max", round(limit + 0.005, 3)), rules, TAP_WIDTH)
+    assert any("LU.a" in problem for problem in found)
+
+
+def test_height_off_the_track_grid_fails(tmp_path, rules):
+    found = row_template.problems(_variant(tmp_path, "height", 3.40), rules, TAP_WIDTH)
+    assert any("whole number" in problem for problem in found)
+
+
+def test_metal2_tracks_off_site_centres_fail(tmp_path, rules):
+    found = row_template.problems(_variant(tmp_path, "metal2_offset", 0.20), rules, TAP_WIDTH)
+    assert any("site centres" in problem for problem in found)
+
+
+def test_edge_off_grid_fails(tmp_path, rules):
+    found = row_template.problems(_variant(tmp_path, "psd_bottom", 1.322), rules, TAP_WIDTH)
+    assert any("psd_bottom" in problem for problem in found)
