@@ -1,0 +1,1 @@
+"""Layout: device primitives and cell assembly."""

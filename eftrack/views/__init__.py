@@ -1,0 +1,1 @@
+"""Views generated from the layout and schematics."""
