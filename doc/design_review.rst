@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. A second
-set of cases came later from a reading of the plan and the specification. Each row gives a failing case, its
-severity, the fix (or the reason for none) and what covers it now, or the part it comes with.
+Before design work the architecture went to reviewers who had only the specification and the architecture
+document, and who reported the faults they could show with a concrete case (rows R1 to R11). A second set of
+cases came later from a reading of the same two documents (row S1). Each row gives a failing case, its severity,
+the fix (or the reason for none) and what covers it now, or the part it comes with.
 
 .. list-table::
    :header-rows: 1

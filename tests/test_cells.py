@@ -77,6 +77,9 @@ def test_garbled_placement_fails(context, tmp_path):
     (tmp_path / "eftrack_inv_1.yaml").write_text("kind: logic\nsites: [3\n")
     with pytest.raises(CellError, match="cannot parse"):
         cell.build("eftrack_inv_1", context, tmp_path)
+    (tmp_path / "eftrack_inv_1.yaml").write_text("kind: logic\nsites: 3\ncolumns: []\n")
+    with pytest.raises(CellError, match="missing origin"):
+        cell.build("eftrack_inv_1", context, tmp_path)
     with pytest.raises(CellError, match="missing"):
         cell.build("eftrack_nothing", context, tmp_path)
 

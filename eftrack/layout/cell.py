@@ -63,6 +63,10 @@ def read_placement(name, folder=CELLS):
         raise CellError(f"{path}: kind must be logic, tap or fill")
     if not isinstance(placement.get("sites"), int) or placement["sites"] < 1:
         raise CellError(f"{path}: sites must be a whole number of sites")
+    needed = {"logic": ("origin", "columns"), "tap": ("ties",), "fill": ()}[placement["kind"]]
+    missing = [key for key in needed if key not in placement]
+    if missing:
+        raise CellError(f"{path}: missing {', '.join(missing)}")
     return placement
 
 
