@@ -1,7 +1,6 @@
 """The kit's rule values and layer numbers, read from the PDK at run time."""
 
 import json
-import math
 import os
 import re
 import xml.etree.ElementTree as ElementTree
@@ -66,11 +65,6 @@ class Rules:
         except RuleError:
             return False
         return True
-
-    def snap_up(self, value):
-        """Round a length up to the manufacturing grid."""
-        steps = math.ceil(round(value / self.grid, 6))
-        return round(steps * self.grid, 6)
 
     def on_grid(self, value):
         steps = value / self.grid

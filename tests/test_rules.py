@@ -65,9 +65,7 @@ def test_unknown_rule_fails(rules):
         rules.Cnt_zz
 
 
-def test_grid_rounding(rules):
-    assert rules.snap_up(0.105) == pytest.approx(0.105)
-    assert rules.snap_up(0.1051) == pytest.approx(0.11)
+def test_grid_check(rules):
     assert rules.on_grid(0.265)
     assert not rules.on_grid(0.266)
 

@@ -95,6 +95,7 @@ class Builder:
         half = self.template.rail_width / 2
         self.part.add("Metal1", (0, -half, self.width, half), "VSS")
         self.part.add("Metal1", (0, self.height - half, self.width, self.height + half), "VDD")
+        self.rails = self.part.shapes[-2:]
         self.labels.append(("VSS", self.width / 2, 0.0))
         self.labels.append(("VDD", self.width / 2, self.height))
         edges = {"NWell": ("nwell_bottom", "nwell_top"), "pSD": ("psd_bottom", "psd_top")}
@@ -277,12 +278,9 @@ class Builder:
                    "Metal1": rules.M1_b / 2, "Via1": rules.V1_b / 2, "Metal2": rules.M2_b / 2}
         for shape in self.part.shapes:
             margin = margins.get(shape.layer)
-            if margin is None:
+            if margin is None or any(shape is rail for rail in self.rails):
                 continue
-            x0, y0, x1, y1 = shape.box
-            if x0 == 0 and x1 == self.width and shape.net in ("VDD", "VSS") and shape.layer == "Metal1" \
-                    and (y1 <= self.template.rail_width / 2 + 1e-9 or y0 >= self.height - self.template.rail_width / 2 - 1e-9):
-                continue
+            x0, _, x1, _ = shape.box
             if x0 < margin - 1e-9 or x1 > self.width - margin + 1e-9:
                 raise CellError(f"{self.name}: {shape.layer} at x = {x0} to {x1} is within {margin} um of a side")
 

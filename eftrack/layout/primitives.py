@@ -135,6 +135,7 @@ def contact(rules, x, y, on, endcap="x", net=None):
     reach = round(half + enclosure, 6)
     part.add(under, box(rules, round(x - reach, 6), round(y - reach, 6), round(x + reach, 6), round(y + reach, 6)), net)
     part.add("Metal1", metal_pad(rules, x, y, half, rules.M1_c, rules.M1_c1, endcap), net)
+    part.terminals = {"x": x, "y": y, "net": net}
     return part
 
 
@@ -156,6 +157,7 @@ def via1(rules, x, y, metal1_endcap="x", metal2_endcap="y", net=None):
     part.add("Via1", box(rules, round(x - half, 6), round(y - half, 6), round(x + half, 6), round(y + half, 6)), net)
     part.add("Metal1", metal_pad(rules, x, y, half, rules.V1_c, rules.V1_c1, metal1_endcap), net)
     part.add("Metal2", metal_pad(rules, x, y, half, rules.M2_c, rules.M2_c1, metal2_endcap), net)
+    part.terminals = {"x": x, "y": y, "net": net}
     return part
 
 
