@@ -106,3 +106,30 @@ def test_ptap_implant_meets_cnt_g2_and_psd_area(rules):
     assert cut[0] - implant[0] >= rules.Cnt_g2 - 1e-9
     with pytest.raises(PrimitiveError, match="pSD"):
         prim.tap(rules, "ptap", 0.72, [0.42])
+
+
+def test_row_edge_inverts_the_contact_stack(rules):
+    edge = prim.row_edge(rules, 0.42, 1)
+    assert edge == pytest.approx(0.27)
+    assert prim.contact_stack(rules, edge, 1, 1) == pytest.approx([0.42])
+    assert prim.row_edge(rules, 2.94, -1) == pytest.approx(3.09)
+
+
+def test_strap_runs_to_either_side_and_refuses_a_point_between_contacts(rules):
+    cuts = [prim.square(rules, 0.66, 0.42, 0.08), prim.square(rules, 0.66, 0.76, 0.08)]
+    down = prim.strap(rules, cuts, 0.0).shapes[0].box
+    assert down[1] == pytest.approx(0.0) and down[3] == pytest.approx(0.84 + rules.M1_c1)
+    up = prim.strap(rules, cuts, 3.36).shapes[0].box
+    assert up[1] == pytest.approx(0.34 - rules.M1_c1) and up[3] == pytest.approx(3.36)
+    with pytest.raises(PrimitiveError, match="strap"):
+        prim.strap(rules, cuts, 0.60)
+
+
+def test_ntap_names_the_hole_that_psd_must_leave(rules):
+    part = prim.tap(rules, "ntap", 0.72, [2.10, 2.52])
+    hole = part.terminals["psd_hole"]
+    activ = part.terminals["activ"]
+    cut = part.terminals["contacts"][0]
+    assert activ[0] - hole[0] >= rules.pSD_d1 - 1e-9
+    assert cut[0] - hole[0] >= rules.Cnt_g1 - 1e-9
+    assert "psd_hole" not in prim.tap(rules, "ptap", 0.72, [0.42, 0.76], implant_margin=0.10).terminals

@@ -82,13 +82,12 @@ class Builder:
         self.part = prim.Part()
         self.labels = []
 
-        rules, template = self.rules, self.template
-        reach = rules.Cnt_a / 2 + rules.Cnt_c
-        self.outer = {
-            "n": round(template.track_y(template.n_contact_track) - reach, 6),
-            "p": round(template.track_y(template.p_contact_track) + reach, 6),
-        }
+        template = self.template
         self.inward = {"n": 1, "p": -1}
+        self.outer = {
+            "n": prim.row_edge(self.rules, template.track_y(template.n_contact_track), 1),
+            "p": prim.row_edge(self.rules, template.track_y(template.p_contact_track), -1),
+        }
 
     # rails, wells and implants
     def frame(self, bands):
@@ -103,20 +102,13 @@ class Builder:
             bottom, top = (getattr(self.template, key) for key in edges[layer])
             self.part.add(layer, (0, bottom, self.width, top))
 
-    def rail_strap(self, row, x, contacts, net):
-        """Metal1 from a column's contacts to its rail."""
-        rules = self.rules
-        half = rules.Cnt_a / 2
-        if row == "n":
-            top = max(cut[3] for cut in contacts) + rules.M1_c1
-            self.part.add("Metal1", prim.box(rules, round(x - half, 6), 0.0, round(x + half, 6), round(top, 6)), net)
-        else:
-            bottom = min(cut[1] for cut in contacts) - rules.M1_c1
-            self.part.add("Metal1", prim.box(rules, round(x - half, 6), round(bottom, 6), round(x + half, 6),
-                                             self.height), net)
+    def rail_strap(self, row, contacts, net):
+        """Metal1 from a column's contacts to the centre line of its rail."""
+        rail_y = 0.0 if row == "n" else self.height
+        self.part.extend(prim.strap(self.rules, contacts, rail_y, net))
 
     def logic(self):
-        rules, template, placement = self.rules, self.template, self.placement
+        rules, placement = self.rules, self.placement
         self.frame(BAND_LAYERS)
         columns = placement.get("columns") or []
         if len(columns) < 3 or len(columns) % 2 == 0:
@@ -166,7 +158,7 @@ class Builder:
             seen.add(key)
             if column["net"] == RAILS[row]:
                 contacts = [cut for r, c in self.diffusion if (r, c["x"]) == key for cut in c["contacts"]]
-                self.rail_strap(row, column["x"], contacts, column["net"])
+                self.rail_strap(row, contacts, column["net"])
 
         for entry in placement.get("gate_contacts", []):
             self.gate_contact(entry["net"], entry["x"])
@@ -181,7 +173,7 @@ class Builder:
     def gate_contact(self, net, x):
         rules, template = self.rules, self.template
         y = template.track_y(template.gate_track)
-        self.part.extend(prim.contact(rules, x, y, "poly", endcap="x", net=net))
+        pad = self.part.extend(prim.contact(rules, x, y, "poly", endcap="x", net=net)).terminals["enclosure"]
         candidates = [gate for gate in self.gates if gate["net"] == net]
         if not candidates:
             raise CellError(f"{self.name}: gate contact for '{net}' has no gate of that net")
@@ -190,10 +182,9 @@ class Builder:
         for gate in self.gates:
             if gate is not target and low < gate["x"] < high:
                 raise CellError(f"{self.name}: the poly from the '{net}' contact would cross the '{gate['net']}' gate")
-        reach = rules.Cnt_a / 2 + rules.Cnt_d
-        x0 = round(min(x - reach, target["x"] - target["length"] / 2), 6)
-        x1 = round(max(x + reach, target["x"] + target["length"] / 2), 6)
-        self.part.add("GatPoly", prim.box(rules, x0, round(y - reach, 6), x1, round(y + reach, 6)), net)
+        x0 = round(min(pad[0], target["x"] - target["length"] / 2), 6)
+        x1 = round(max(pad[2], target["x"] + target["length"] / 2), 6)
+        self.part.add("GatPoly", prim.box(rules, x0, pad[1], x1, pad[3]), net)
 
     def vertical(self, net, track):
         """A Metal1 bar centred on a Metal2 track over the net's diffusion columns."""
@@ -205,22 +196,21 @@ class Builder:
         half = prim.landing_width(rules) / 2
         cuts = []
         for row, column in columns:
-            offset = abs(column["x"] - x)
-            if offset > rules.M1_c1 + 1e-9:
+            # a column farther off than an end cap would widen the bar past its track
+            if abs(column["x"] - x) > rules.M1_c1 + 1e-9:
                 raise CellError(f"{self.name}: the '{net}' column at x = {column['x']} is off its bar at x = {x}")
-            half = max(half, offset + rules.Cnt_a / 2)
             cuts.extend(column["contacts"])
+        half = max([half] + [max(x - cut[0], cut[2] - x) for cut in cuts])
         bottom = min(cut[1] for cut in cuts)
         top = max(cut[3] for cut in cuts)
         self.part.add("Metal1", prim.box(rules, round(x - half, 6), bottom, round(x + half, 6), top), net)
 
         # The outermost contacts sit at corners of the bar, so they get pads with end caps along x.
-        reach = rules.Cnt_a / 2 + rules.M1_c1
         for row, column in columns:
             outer = min(column["contacts"], key=lambda cut: abs(cut[1] + cut[3] - 2 * self.outer[row]))
-            x0 = round(min(column["x"] - reach, x - half), 6)
-            x1 = round(max(column["x"] + reach, x + half), 6)
-            self.part.add("Metal1", prim.box(rules, x0, outer[1], x1, outer[3]), net)
+            pad = prim.contact_pad(rules, outer, "x")
+            x0, x1 = round(min(pad[0], x - half), 6), round(max(pad[2], x + half), 6)
+            self.part.add("Metal1", prim.box(rules, x0, pad[1], x1, pad[3]), net)
         self.labels.append((net, x, round((bottom + top) / 2, 3)))
 
     def horizontal(self, net, track, landings):
@@ -252,11 +242,9 @@ class Builder:
             part = prim.tap(rules, tie["kind"], round(self.width / 2, 6), tie["contacts"],
                             tie.get("implant_margin", 0.0), net=net)
             self.part.extend(part)
-            self.rail_strap(row, part.terminals["x"], part.terminals["contacts"], net)
-            if tie["kind"] == "ntap":
-                clear = max(rules.pSD_d1, round(rules.Cnt_g1 - rules.Cnt_c, 6))
-                x0, y0, x1, y1 = part.terminals["activ"]
-                holes.append((round(x0 - clear, 6), round(y0 - clear, 6), round(x1 + clear, 6), round(y1 + clear, 6)))
+            self.rail_strap(row, part.terminals["contacts"], net)
+            if "psd_hole" in part.terminals:
+                holes.append(part.terminals["psd_hole"])
         bottom, top = self.template.psd_bottom, self.template.psd_top
         if len(holes) > 1:
             raise CellError(f"{self.name}: one ntap at most")

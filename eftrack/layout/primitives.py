@@ -43,6 +43,10 @@ def box(rules, x0, y0, x1, y1):
     return (x0, y0, x1, y1)
 
 
+def square(rules, x, y, half):
+    return box(rules, round(x - half, 6), round(y - half, 6), round(x + half, 6), round(y + half, 6))
+
+
 def column_pitch(rules, length):
     """Centre of a source or drain contact to the centre of the next gate."""
     return round(rules.Cnt_a / 2 + rules.Cnt_f + length / 2, 6)
@@ -57,6 +61,11 @@ def contact_stack(rules, outer, inward, count):
     first = outer + inward * (rules.Cnt_c + rules.Cnt_a / 2)
     step = rules.Cnt_a + rules.Cnt_b
     return [round(first + inward * index * step, 6) for index in range(count)]
+
+
+def row_edge(rules, contact_y, inward):
+    """The outer Activ edge of a row whose first contact is centred at contact_y."""
+    return round(contact_y - inward * (rules.Cnt_c + rules.Cnt_a / 2), 6)
 
 
 def max_contacts(rules, width):
@@ -106,8 +115,7 @@ def mos(rules, kind, width, length, x, outer_y, inward, fingers=1, contacts=1, n
         if index % 2 == 0:
             boxes = []
             for y in stack:
-                contact = box(rules, round(centre - half, 6), round(y - half, 6),
-                              round(centre + half, 6), round(y + half, 6))
+                contact = square(rules, centre, y, half)
                 part.add("Cont", contact, nets[index])
                 boxes.append(contact)
             part.terminals["columns"].append({"x": centre, "net": nets[index], "contacts": boxes})
@@ -129,13 +137,13 @@ def contact(rules, x, y, on, endcap="x", net=None):
     _check_grid(rules, x=x, y=y)
     half = rules.Cnt_a / 2
     part = Part()
-    part.add("Cont", box(rules, round(x - half, 6), round(y - half, 6), round(x + half, 6), round(y + half, 6)), net)
+    part.add("Cont", square(rules, x, y, half), net)
     enclosure = rules.Cnt_c if on == "activ" else rules.Cnt_d
     under = "Activ" if on == "activ" else "GatPoly"
-    reach = round(half + enclosure, 6)
-    part.add(under, box(rules, round(x - reach, 6), round(y - reach, 6), round(x + reach, 6), round(y + reach, 6)), net)
+    below = square(rules, x, y, round(half + enclosure, 6))
+    part.add(under, below, net)
     part.add("Metal1", metal_pad(rules, x, y, half, rules.M1_c, rules.M1_c1, endcap), net)
-    part.terminals = {"x": x, "y": y, "net": net}
+    part.terminals = {"x": x, "y": y, "net": net, "enclosure": below}
     return part
 
 
@@ -154,10 +162,31 @@ def via1(rules, x, y, metal1_endcap="x", metal2_endcap="y", net=None):
     _check_grid(rules, x=x, y=y)
     half = rules.V1_a / 2
     part = Part()
-    part.add("Via1", box(rules, round(x - half, 6), round(y - half, 6), round(x + half, 6), round(y + half, 6)), net)
+    part.add("Via1", square(rules, x, y, half), net)
     part.add("Metal1", metal_pad(rules, x, y, half, rules.V1_c, rules.V1_c1, metal1_endcap), net)
     part.add("Metal2", metal_pad(rules, x, y, half, rules.M2_c, rules.M2_c1, metal2_endcap), net)
     part.terminals = {"x": x, "y": y, "net": net}
+    return part
+
+
+def contact_pad(rules, cut, endcap):
+    """Metal1 over one contact, with end caps along `endcap`."""
+    x, y = (cut[0] + cut[2]) / 2, (cut[1] + cut[3]) / 2
+    return metal_pad(rules, round(x, 6), round(y, 6), rules.Cnt_a / 2, rules.M1_c, rules.M1_c1, endcap)
+
+
+def strap(rules, cuts, to_y, net=None):
+    """Metal1 over a column of contacts, run on to to_y, with an end cap beyond the contact farthest from it."""
+    part = Part()
+    x0, x1 = min(cut[0] for cut in cuts), max(cut[2] for cut in cuts)
+    low, high = min(cut[1] for cut in cuts), max(cut[3] for cut in cuts)
+    if to_y <= low:
+        y0, y1 = to_y, round(high + rules.M1_c1, 6)
+    elif to_y >= high:
+        y0, y1 = round(low - rules.M1_c1, 6), to_y
+    else:
+        raise PrimitiveError(f"a strap runs past its contacts, not to y = {to_y} between them")
+    part.add("Metal1", box(rules, round(x0 - rules.M1_c, 6), y0, round(x1 + rules.M1_c, 6), y1), net)
     return part
 
 
@@ -175,7 +204,7 @@ def tap(rules, kind, x, ys, implant_margin=0.0, net=None):
     """A well or substrate tie: contacts centred at x and at each of ys, on one Activ strip.
 
     A ptap gets pSD over its Activ, grown by implant_margin and never less than Cnt.g2 over each contact.
-    An ntap gets none and must lie in NWell, clear of pSD.
+    An ntap gets none and must lie in NWell. Its terminal psd_hole is the box that pSD must leave open.
     """
     if kind not in ("ntap", "ptap"):
         raise PrimitiveError(f"unknown tie kind '{kind}'")
@@ -193,7 +222,7 @@ def tap(rules, kind, x, ys, implant_margin=0.0, net=None):
     part.add("Activ", box(rules, round(x - reach, 6), low, round(x + reach, 6), high), net)
     boxes = []
     for y in ys:
-        cut = box(rules, round(x - half, 6), round(y - half, 6), round(x + half, 6), round(y + half, 6))
+        cut = square(rules, x, y, half)
         part.add("Cont", cut, net)
         boxes.append(cut)
     if kind == "ptap":
@@ -204,6 +233,10 @@ def tap(rules, kind, x, ys, implant_margin=0.0, net=None):
         if x1 - x0 < rules.pSD_a - 1e-9 or (x1 - x0) * (y1 - y0) < rules.pSD_k - 1e-9:
             raise PrimitiveError(f"the ptap's pSD ({x1 - x0:.3f} x {y1 - y0:.3f} um) is under pSD.a or pSD.k")
         part.add("pSD", box(rules, x0, y0, x1, y1), net)
-    part.terminals = {"x": x, "contacts": boxes, "activ": (round(x - reach, 6), low, round(x + reach, 6), high),
-                      "kind": kind}
+    activ = (round(x - reach, 6), low, round(x + reach, 6), high)
+    part.terminals = {"x": x, "contacts": boxes, "activ": activ, "kind": kind}
+    if kind == "ntap":
+        clear = max(rules.pSD_d1, round(rules.Cnt_g1 - rules.Cnt_c, 6))
+        part.terminals["psd_hole"] = box(rules, round(activ[0] - clear, 6), round(activ[1] - clear, 6),
+                                         round(activ[2] + clear, 6), round(activ[3] + clear, 6))
     return part
