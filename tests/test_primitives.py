@@ -133,3 +133,33 @@ def test_ntap_names_the_hole_that_psd_must_leave(rules):
     assert activ[0] - hole[0] >= rules.pSD_d1 - 1e-9
     assert cut[0] - hole[0] >= rules.Cnt_g1 - 1e-9
     assert "psd_hole" not in prim.tap(rules, "ptap", 0.72, [0.42, 0.76], implant_margin=0.10).terminals
+
+
+def test_bare_and_break_pitches_follow_the_rules(rules):
+    assert prim.bare_pitch(rules, 0.13) == pytest.approx(rules.Gat_b / 2 + 0.065)
+    assert prim.break_pitch(rules) == pytest.approx(rules.Cnt_a + 2 * rules.Cnt_c + rules.Act_b)
+
+
+def test_an_inner_column_without_contacts_sits_gat_b_from_its_gates(rules):
+    device = prim.mos(rules, "nmos", 0.74, 0.13, 0.66, 0.27, 1, fingers=2, contacts=[1, 0, 1],
+                      nets=["S", "G", "M", "G", "D"])
+    columns, gates = device.terminals["columns"], device.terminals["gates"]
+    assert columns[1]["contacts"] == []
+    assert gates[1]["poly"][0] - gates[0]["poly"][1] == pytest.approx(rules.Gat_b)
+    assert gates[0]["poly"][0] - columns[0]["contacts"][0][2] == pytest.approx(rules.Cnt_f)
+
+
+def test_explicit_positions_below_the_least_pitch_are_refused(rules):
+    pitch = prim.column_pitch(rules, 0.13)
+    prim.mos(rules, "nmos", 0.74, 0.13, 0.66, 0.27, 1, positions=[0.66, round(0.66 + pitch, 3), 1.5])
+    with pytest.raises(PrimitiveError, match="closer than"):
+        prim.mos(rules, "nmos", 0.74, 0.13, 0.66, 0.27, 1,
+                 positions=[0.66, round(0.66 + pitch - rules.grid, 3), 1.5])
+
+
+def test_cover_caps_its_outer_contacts_along_x(rules):
+    cuts = [prim.square(rules, 0.66, 0.42, 0.08), prim.square(rules, 0.66, 0.76, 0.08)]
+    boxes = [shape.box for shape in prim.cover(rules, cuts).shapes]
+    assert min(box[1] for box in boxes) == pytest.approx(0.34)
+    assert max(box[3] for box in boxes) == pytest.approx(0.84)
+    assert min(box[0] for box in boxes) == pytest.approx(0.58 - rules.M1_c1)

@@ -43,6 +43,13 @@ def box(rules, x0, y0, x1, y1):
     return (x0, y0, x1, y1)
 
 
+def distance(first, second):
+    """Euclidean distance between two boxes, 0 where they touch or overlap."""
+    dx = max(0.0, second[0] - first[2], first[0] - second[2])
+    dy = max(0.0, second[1] - first[3], first[1] - second[3])
+    return (dx * dx + dy * dy) ** 0.5
+
+
 def square(rules, x, y, half):
     return box(rules, round(x - half, 6), round(y - half, 6), round(x + half, 6), round(y + half, 6))
 
@@ -50,6 +57,16 @@ def square(rules, x, y, half):
 def column_pitch(rules, length):
     """Centre of a source or drain contact to the centre of the next gate."""
     return round(rules.Cnt_a / 2 + rules.Cnt_f + length / 2, 6)
+
+
+def bare_pitch(rules, length):
+    """Centre of an uncontacted diffusion between two gates to the centre of either gate."""
+    return round(rules.Gat_b / 2 + length / 2, 6)
+
+
+def break_pitch(rules):
+    """Centre to centre of two contacts on diffusions of different nets, side by side."""
+    return round(rules.Cnt_a + 2 * rules.Cnt_c + rules.Act_b, 6)
 
 
 def min_contacted_width(rules):
@@ -75,11 +92,14 @@ def max_contacts(rules, width):
     return int((room - rules.Cnt_a) / (rules.Cnt_a + rules.Cnt_b) + 1e-6) + 1
 
 
-def mos(rules, kind, width, length, x, outer_y, inward, fingers=1, contacts=1, nets=None):
+def mos(rules, kind, width, length, x, outer_y, inward, fingers=1, contacts=1, nets=None, positions=None):
     """A MOS row segment: Activ, gate fingers with end caps, and contacts stacked from the row's outer edge.
 
     x is the centre of the first source or drain column, outer_y the Activ edge on the rail side and
-    inward (+1 or -1) the direction from that edge into the diffusion.
+    inward (+1 or -1) the direction from that edge into the diffusion. contacts is a count for every
+    source and drain column, or a list with one count per column. A column with no contacts must be
+    shared with the neighbouring device, and it then sits Gat.b from its gates. positions, where given,
+    are the column centres, each at least the least pitch from the one before.
     """
     if kind not in DEVICE_MODELS:
         raise PrimitiveError(f"unknown device kind '{kind}'")
@@ -93,28 +113,46 @@ def mos(rules, kind, width, length, x, outer_y, inward, fingers=1, contacts=1, n
     least = min_contacted_width(rules)
     if width < least - 1e-9:
         raise PrimitiveError(f"width {width} um is under {least} um (Act.a, and Cnt.a with Cnt.c on both sides)")
-    if contacts < 1 or contacts > max_contacts(rules, width):
-        raise PrimitiveError(f"{contacts} contacts do not fit a {width} um wide diffusion")
+    counts = list(contacts) if isinstance(contacts, (list, tuple)) else [contacts] * (fingers + 1)
+    if len(counts) != fingers + 1:
+        raise PrimitiveError(f"{fingers} finger(s) need {fingers + 1} contact counts")
+    most = max_contacts(rules, width)
+    for count in counts:
+        if count > most or count < 0:
+            raise PrimitiveError(f"{count} contacts do not fit a {width} um wide diffusion")
     columns = 2 * fingers + 1
     nets = list(nets) if nets is not None else [None] * columns
     if len(nets) != columns:
         raise PrimitiveError(f"{fingers} finger(s) need {columns} nets (source, gate, drain ...)")
 
-    pitch = column_pitch(rules, length)
-    centres = [round(x + index * pitch, 6) for index in range(columns)]
+    centres = [x]
+    for index in range(1, columns):
+        diffusion = counts[index // 2] if index % 2 == 0 else counts[(index - 1) // 2]
+        step = column_pitch(rules, length) if diffusion else bare_pitch(rules, length)
+        centres.append(round(centres[-1] + step, 6))
+    if positions is not None:
+        positions = [round(value, 6) for value in positions]
+        if len(positions) != columns or positions[0] != round(x, 6):
+            raise PrimitiveError(f"positions must give all {columns} column centres, starting at x")
+        for index in range(1, columns):
+            least = centres[index] - centres[index - 1]
+            if positions[index] - positions[index - 1] < least - 1e-9:
+                raise PrimitiveError(f"column {index} at x = {positions[index]} is closer than {least} um "
+                                     "to the one before")
+        _check_grid(rules, **{f"x{index}": value for index, value in enumerate(positions)})
+        centres = positions
     low, high = sorted((outer_y, round(outer_y + inward * width, 6)))
     reach = rules.Cnt_a / 2 + rules.Cnt_c
     part = Part()
     part.add("Activ", box(rules, round(centres[0] - reach, 6), low, round(centres[-1] + reach, 6), high))
 
-    stack = contact_stack(rules, outer_y, inward, contacts)
     half = rules.Cnt_a / 2
     part.terminals = {"columns": [], "gates": [], "activ": (low, high), "kind": kind,
                       "model": DEVICE_MODELS[kind], "width": width, "length": length}
     for index, centre in enumerate(centres):
         if index % 2 == 0:
             boxes = []
-            for y in stack:
+            for y in contact_stack(rules, outer_y, inward, counts[index // 2]):
                 contact = square(rules, centre, y, half)
                 part.add("Cont", contact, nets[index])
                 boxes.append(contact)
@@ -187,6 +225,19 @@ def strap(rules, cuts, to_y, net=None):
     else:
         raise PrimitiveError(f"a strap runs past its contacts, not to y = {to_y} between them")
     part.add("Metal1", box(rules, round(x0 - rules.M1_c, 6), y0, round(x1 + rules.M1_c, 6), y1), net)
+    return part
+
+
+def cover(rules, cuts, net=None):
+    """Metal1 over a column of contacts. The first and last contact get end caps along x, because an end
+    cap along y would bring the pad within M1.b of the rail."""
+    cuts = sorted(cuts, key=lambda cut: cut[1])
+    x0, x1 = min(cut[0] for cut in cuts), max(cut[2] for cut in cuts)
+    part = Part()
+    part.add("Metal1", box(rules, round(x0 - rules.M1_c, 6), cuts[0][1], round(x1 + rules.M1_c, 6), cuts[-1][3]),
+             net)
+    for cut in (cuts[0], cuts[-1]):
+        part.add("Metal1", contact_pad(rules, cut, "x"), net)
     return part
 
 
