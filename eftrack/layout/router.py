@@ -1,0 +1,497 @@
+"""Left-edge channel router with doglegs: Metal1 trunks, Metal2 branches, Via1 at each junction."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+import networkx as nx
+
+from eftrack.layout.primitives import Shape, distance
+
+DBU = 1000
+LAYERS = ("Metal1", "Via1", "Metal2")
+
+
+class ChannelError(Exception):
+    """The channel itself is garbled."""
+
+
+class Unroutable(Exception):
+    def __init__(self, column, x, density, free, reason=""):
+        self.column, self.x, self.density, self.free = column, x, density, free
+        text = f"unroutable at column {column} (x = {x:.3f} um): density {density}, {free} free track(s)"
+        super().__init__(text + (f"; {reason}" if reason else ""))
+
+
+@dataclass(frozen=True)
+class Terminal:
+    net: str
+    column: int
+    track: int
+
+
+@dataclass
+class Channel:
+    """Columns are x positions in um, tracks are Metal1 track numbers that trunks may use.
+
+    Obstacles are Metal1 shapes already drawn (contact pads, pins, rails); a shape of a routed net is its own.
+    """
+    columns: list
+    terminals: list
+    tracks: list
+    pitch: float
+    x_range: tuple
+    obstacles: list = field(default_factory=list)
+
+
+@dataclass
+class Routing:
+    shapes: list
+    trunks: list
+    doglegs: int
+    hops: int
+    tries: int
+
+
+@dataclass
+class _Group:
+    net: str
+    x: float
+    column: int
+    tracks: tuple
+    dogleg: bool = False
+
+
+@dataclass
+class _Subnet:
+    net: str
+    left: int
+    right: int
+    index: int = 0
+
+
+class _Geometry:
+    def __init__(self, rules, pitch):
+        self.grid = rules.grid
+        self.pitch = pitch
+        self.trunk_half = round((rules.V1_a + 2 * rules.V1_c) / 2, 6)
+        self.branch_half = round(rules.M1_a / 2, 6)
+        self.landing_cap = round(rules.V1_a / 2 + rules.V1_c1, 6)
+        self.via_half = round(rules.V1_a / 2, 6)
+        self.metal2_half = round(rules.V1_a / 2 + rules.M2_c, 6)
+        self.metal2_cap = round(rules.V1_a / 2 + rules.M2_c1, 6)
+        self.space = {"Metal1": rules.M1_b, "Via1": rules.V1_b, "Metal2": rules.M2_b}
+        self.area = {"Metal1": rules.M1_d, "Metal2": rules.M2_d}
+        # a pad under a via that carries no other Metal1 must reach M1.d on its own
+        pad = rules.M1_d / (2 * self.trunk_half)
+        steps = -(-round(pad / 2 / self.grid, 6) // 1)
+        self.pad_half = round(steps * self.grid, 6)
+
+    def y(self, track):
+        return round(track * self.pitch, 6)
+
+    def hop_cap(self, length):
+        """End cap that brings a Metal2 hop of this length up to M2.d."""
+        need = self.area["Metal2"] / (2 * self.metal2_half) - length
+        return round(-(-round(need / 2 / self.grid, 6) // 1) * self.grid, 6)
+
+
+def _box(x0, y0, x1, y1):
+    return tuple(round(value, 6) for value in (x0, y0, x1, y1))
+
+
+def _groups(channel):
+    nets = {}
+    for terminal in channel.terminals:
+        nets.setdefault(terminal.net, {}).setdefault(terminal.column, set()).add(terminal.track)
+    groups = []
+    for net in sorted(nets):
+        for column in sorted(nets[net], key=lambda index: channel.columns[index]):
+            groups.append(_Group(net, channel.columns[column], column, tuple(sorted(nets[net][column]))))
+    return groups
+
+
+def _validate(channel):
+    if not channel.tracks:
+        raise ChannelError("the channel has no trunk tracks")
+    columns = list(channel.columns)
+    if any(later <= earlier for earlier, later in zip(columns, columns[1:])):
+        raise ChannelError("column positions must increase from left to right")
+    low, high = channel.x_range
+    if columns and (columns[0] < low or columns[-1] > high):
+        raise ChannelError("a column lies outside the channel's x range")
+    seen = {}
+    counts = {}
+    for terminal in channel.terminals:
+        if not isinstance(terminal.column, int) or not 0 <= terminal.column < len(columns):
+            raise ChannelError(f"terminal of net '{terminal.net}' is on column {terminal.column}, "
+                               f"which does not exist (columns 0 to {len(columns) - 1})")
+        if not isinstance(terminal.track, int) or terminal.track < 0:
+            raise ChannelError(f"terminal of net '{terminal.net}' is on track {terminal.track!r}")
+        key = (terminal.column, terminal.track)
+        if key in seen and seen[key] != terminal.net:
+            raise ChannelError(f"nets '{seen[key]}' and '{terminal.net}' share column {terminal.column}, "
+                               f"track {terminal.track}")
+        seen[key] = terminal.net
+        counts[terminal.net] = counts.get(terminal.net, 0) + 1
+    single = sorted(net for net, count in counts.items() if count < 2)
+    if single:
+        raise ChannelError(f"net(s) {', '.join(single)} have a single terminal and nothing to route")
+
+
+class _Router:
+    def __init__(self, channel, rules, max_doglegs, max_tries):
+        self.channel = channel
+        self.max_tries = max_tries
+        self.tries = 0
+        self.geometry = _Geometry(rules, channel.pitch)
+        self.max_doglegs = max_doglegs
+        self.tracks = sorted(channel.tracks)
+        self.obstacles = list(channel.obstacles)
+        self.baseline = self._violations(self.obstacles)
+
+    # subnets and the vertical constraint graph
+    def split(self, groups):
+        subnets = []
+        by_net = {}
+        for index, group in enumerate(groups):
+            by_net.setdefault(group.net, []).append(index)
+        for net, indices in by_net.items():
+            indices.sort(key=lambda index: groups[index].x)
+            for left, right in zip(indices, indices[1:]):
+                subnets.append(_Subnet(net, left, right))
+        for index, subnet in enumerate(subnets):
+            subnet.index = index
+        return subnets
+
+    def reach(self):
+        """Columns closer than this interact through their branches."""
+        geometry = self.geometry
+        return max(2 * geometry.metal2_half + geometry.space["Metal2"],
+                   2 * geometry.trunk_half + geometry.space["Metal1"]) - 1e-9
+
+    def constraints(self, groups, subnets):
+        """Vertical constraints between nets that share a column.
+
+        Neighbouring columns are left to the drawing check, because there one branch can hop in Metal2
+        past the other's Metal1.
+        """
+        attached = {index: [] for index in range(len(groups))}
+        for subnet in subnets:
+            attached[subnet.left].append(subnet.index)
+            attached[subnet.right].append(subnet.index)
+        graph = nx.DiGraph()
+        graph.add_nodes_from(range(len(subnets)))
+        for first, upper in enumerate(groups):
+            for second, lower in enumerate(groups):
+                if upper.net == lower.net or upper.dogleg or lower.dogleg or upper.column != lower.column:
+                    continue
+                if min(upper.tracks) <= max(lower.tracks):
+                    continue
+                for above in attached[first]:
+                    for below in attached[second]:
+                        graph.add_edge(above, below)
+        return graph, attached
+
+    def break_cycle(self, groups, subnets, graph):
+        """A dogleg group inside the longest subnet of the cycle, where the fewest other terminals lie near."""
+        cycle = nx.find_cycle(graph)
+        reach = self.reach()
+        columns = self.channel.columns
+        sites = list(enumerate(columns))
+        sites += [(index, round((x + later) / 2, 6)) for index, (x, later) in enumerate(zip(columns, columns[1:]))]
+        for subnet in sorted((subnets[edge[0]] for edge in cycle),
+                             key=lambda item: groups[item.left].x - groups[item.right].x):
+            x0, x1 = groups[subnet.left].x, groups[subnet.right].x
+            inside = [(column, x) for column, x in sites if x0 + 1e-9 < x < x1 - 1e-9]
+            if not inside:
+                continue
+            middle = (x0 + x1) / 2
+
+            def crowding(site):
+                near = sum(1 for group in groups if group.net != subnet.net and abs(site[1] - group.x) < reach)
+                return near, abs(site[1] - middle)
+
+            column, x = min(inside, key=crowding)
+            return _Group(subnet.net, x, column, (), dogleg=True)
+        return None
+
+    # density against free tracks
+    def density(self, groups, subnets, x):
+        """Nets whose subnets cover x, and trunk tracks there that no other net's Metal1 takes."""
+        geometry = self.geometry
+        crossing = {subnet.net for subnet in subnets
+                    if groups[subnet.left].x - 1e-9 <= x <= groups[subnet.right].x + 1e-9}
+        free = 0
+        for track in self.tracks:
+            y = geometry.y(track)
+            owners = {shape.net for shape in self.obstacles if shape.layer == "Metal1"
+                      and shape.box[0] - geometry.space["Metal1"] < x < shape.box[2] + geometry.space["Metal1"]
+                      and shape.box[1] - geometry.trunk_half < y < shape.box[3] + geometry.trunk_half}
+            if owners <= crossing and len(owners) <= 1:
+                free += 1
+        return len(crossing), free
+
+    def check_density(self, groups, subnets):
+        for column, x in enumerate(self.channel.columns):
+            crossing, free = self.density(groups, subnets, x)
+            if crossing > free:
+                raise Unroutable(column, x, crossing, free)
+
+    def unroutable(self, groups, subnets, column, reason):
+        x = self.channel.columns[column]
+        return Unroutable(column, x, *self.density(groups, subnets, x), reason=reason)
+
+    # drawing a partial or whole assignment
+    def draw(self, groups, subnets, attached, placed):
+        geometry = self.geometry
+        shapes = []
+        junctions = {}
+        for index, group in enumerate(groups):
+            stations = {}
+            for track in group.tracks:
+                stations[track] = "terminal"
+            for subnet_index in attached[index]:
+                if subnet_index in placed:
+                    stations[placed[subnet_index]] = "trunk"
+            if len(stations) < 2:
+                continue
+            junctions[index] = self.branch(group, stations, placed, groups, subnets, shapes)
+
+        for subnet in subnets:
+            if subnet.index not in placed:
+                continue
+            track = placed[subnet.index]
+            y = geometry.y(track)
+            x0 = groups[subnet.left].x - self.trunk_end(junctions.get(subnet.left, set()), track)
+            x1 = groups[subnet.right].x + self.trunk_end(junctions.get(subnet.right, set()), track)
+            shapes.append(Shape("Metal1", _box(x0, y - geometry.trunk_half, x1, y + geometry.trunk_half), subnet.net))
+        return shapes
+
+    def trunk_end(self, vias, track):
+        geometry = self.geometry
+        return geometry.landing_cap if track in vias else geometry.branch_half
+
+    def foreign_metal1(self, net, shapes, placed, groups, subnets):
+        geometry = self.geometry
+        found = [shape.box for shape in self.obstacles if shape.layer == "Metal1" and shape.net != net]
+        found += [shape.box for shape in shapes if shape.layer == "Metal1" and shape.net != net]
+        for subnet in subnets:
+            if subnet.index in placed and subnet.net != net:
+                y = geometry.y(placed[subnet.index])
+                found.append((groups[subnet.left].x - geometry.landing_cap, y - geometry.trunk_half,
+                              groups[subnet.right].x + geometry.landing_cap, y + geometry.trunk_half))
+        return found
+
+    def branch(self, group, stations, placed, groups, subnets, shapes):
+        """Metal1 where the column is free, Metal2 hops over foreign Metal1. Returns the tracks with a via."""
+        geometry = self.geometry
+        net, x = group.net, group.x
+        low, high = min(stations), max(stations)
+        foreign = self.foreign_metal1(net, shapes, placed, groups, subnets)
+        space = geometry.space["Metal1"]
+
+        def clear(box):
+            return all(distance(box, other) >= space - 1e-9 for other in foreign)
+
+        legal = {}
+        for track in range(low, high):
+            step = (x - geometry.branch_half, geometry.y(track), x + geometry.branch_half, geometry.y(track + 1))
+            legal[track] = clear(step)
+
+        # each run of blocked steps becomes one Metal2 hop
+        hops = []
+        track = low
+        while track < high:
+            if legal[track]:
+                track += 1
+                continue
+            start = track
+            while track < high and not legal[track]:
+                track += 1
+            hops.append((start, track))
+
+        vias = set()
+        covered = set()
+        for start, end in hops:
+            y0, y1 = geometry.y(start), geometry.y(end)
+            cap = max(geometry.metal2_cap, geometry.hop_cap(y1 - y0))
+            shapes.append(Shape("Metal2", _box(x - geometry.metal2_half, y0 - cap,
+                                               x + geometry.metal2_half, y1 + cap), net))
+            for track in (start, end):
+                y = geometry.y(track)
+                shapes.append(Shape("Via1", _box(x - geometry.via_half, y - geometry.via_half,
+                                                 x + geometry.via_half, y + geometry.via_half), net))
+                vias.add(track)
+                if stations.get(track) == "trunk":
+                    continue
+                lone = stations.get(track) == "terminal" and not any(
+                    legal.get(step) for step in (track - 1, track))
+                half = geometry.pad_half if lone else geometry.landing_cap
+                shapes.append(Shape("Metal1", _box(x - half, y - geometry.trunk_half,
+                                                   x + half, y + geometry.trunk_half), net))
+            covered.update(range(start, end))
+        for track in range(low, high):
+            if track not in covered:
+                shapes.append(Shape("Metal1", _box(x - geometry.branch_half, geometry.y(track),
+                                                   x + geometry.branch_half, geometry.y(track + 1)), net))
+        return vias
+
+    # validity of a drawing
+    def _regions(self, shapes):
+        regions = {}
+        for shape in shapes:
+            key = (shape.layer, shape.net)
+            regions.setdefault(key, db.Region()).insert(db.Box(*(round(value * DBU) for value in shape.box)))
+        return {key: region.merged() for key, region in regions.items()}
+
+    def _violations(self, shapes):
+        """Spacing between nets, via spacing, shorts and small areas, as comparable keys."""
+        found = set()
+        regions = self._regions(shapes)
+        for layer in LAYERS:
+            space = round(self.geometry.space[layer] * DBU)
+            keys = sorted((key for key in regions if key[0] == layer), key=lambda key: str(key[1]))
+            if layer == "Via1":
+                everything = db.Region()
+                for key in keys:
+                    everything += regions[key]
+                for pair in everything.merged().space_check(space, False, db.Region.Euclidian).each():
+                    found.add((layer, "space", str(pair.first), str(pair.second)))
+                continue
+            for index, first in enumerate(keys):
+                near = regions[first].sized(space)
+                for second in keys[index + 1:]:
+                    if not near.interacting(regions[second]).is_empty():
+                        if not (regions[first] & regions[second]).is_empty() or \
+                                not regions[first].interacting(regions[second]).is_empty():
+                            found.add((layer, "short", str(first[1]), str(second[1])))
+                        for pair in regions[first].separation_check(regions[second], space, False,
+                                                                    db.Region.Euclidian).each():
+                            found.add((layer, "space", str(pair.first), str(pair.second)))
+                if layer in self.geometry.area:
+                    least = self.geometry.area[layer] * DBU * DBU - 1e-6
+                    for polygon in regions[first].each():
+                        if polygon.area() < least:
+                            found.add((layer, "area", str(polygon.bbox())))
+        return found
+
+    def fills(self, shapes):
+        """Boxes that close the notches between shapes of one net."""
+        added = []
+        for (layer, net), region in self._regions(self.obstacles + shapes).items():
+            if layer == "Via1" or net is None:
+                continue
+            space = round(self.geometry.space[layer] * DBU)
+            for pair in region.space_check(space, False, db.Region.Euclidian).each():
+                box = pair.bbox()
+                if box.width() == 0 or box.height() == 0:
+                    continue
+                added.append(Shape(layer, _box(box.left / DBU, box.bottom / DBU, box.right / DBU, box.top / DBU),
+                                   net))
+        return added
+
+    def clean(self, shapes):
+        geometry = self.geometry
+        low, high = self.channel.x_range
+        for shape in shapes:
+            margin = geometry.space.get(shape.layer, 0) / 2
+            if shape.box[0] < low + margin - 1e-9 or shape.box[2] > high - margin + 1e-9:
+                return False
+        return not self._violations(self.obstacles + shapes) - self.baseline
+
+    def finish(self, shapes):
+        """The drawing with its notches filled, or None where a fill would break a rule."""
+        fills = self.fills(shapes)
+        if not fills:
+            return shapes if self.clean(shapes) else None
+        shapes = shapes + fills
+        if self.fills(shapes) or not self.clean(shapes):
+            return None
+        return shapes
+
+    # assignment
+    def preference(self, subnet, groups):
+        """Tracks nearest the subnet's own terminals first, so branches stay short."""
+        tracks = groups[subnet.left].tracks + groups[subnet.right].tracks
+        aim = sum(tracks) / len(tracks) if tracks else (self.tracks[0] + self.tracks[-1]) / 2
+        return sorted(self.tracks, key=lambda track: (abs(track - aim), -track))
+
+    def assign(self, groups, subnets, graph, attached):
+        """Subnets in left-edge order, each on the first clean track; back up when one finds none.
+
+        Returns the tracks by subnet, or None with the deepest subnet that found no track and whether the
+        count of tries ran out before every choice was seen.
+        """
+        order = sorted(subnets, key=lambda subnet: (groups[subnet.left].x, groups[subnet.right].x, subnet.net))
+        choices = [self.preference(subnet, groups) for subnet in order]
+        placed = {}
+        position = [0] * len(order)
+        depth = deepest = 0
+        while depth < len(order):
+            subnet = order[depth]
+            placed.pop(subnet.index, None)
+            found = False
+            while position[depth] < len(choices[depth]):
+                track = choices[depth][position[depth]]
+                position[depth] += 1
+                if any(other in placed and placed[other] <= track for other in graph.predecessors(subnet.index)):
+                    continue
+                if any(other in placed and placed[other] >= track for other in graph.successors(subnet.index)):
+                    continue
+                self.tries += 1
+                if self.tries > self.max_tries:
+                    return None, order[deepest], True
+                trial = dict(placed)
+                trial[subnet.index] = track
+                if self.finish(self.draw(groups, subnets, attached, trial)) is not None:
+                    placed = trial
+                    found = True
+                    break
+            if found:
+                depth += 1
+                if depth < len(order):
+                    deepest = max(deepest, depth)
+                    position[depth] = 0
+                continue
+            if depth == 0:
+                return None, order[deepest], False
+            depth -= 1
+        return placed, None, False
+
+    def run(self):
+        groups = _groups(self.channel)
+        doglegs = 0
+        while True:
+            subnets = self.split(groups)
+            graph, attached = self.constraints(groups, subnets)
+            if nx.is_directed_acyclic_graph(graph):
+                break
+            column = groups[subnets[nx.find_cycle(graph)[0][0]].left].column
+            if doglegs >= self.max_doglegs:
+                raise self.unroutable(groups, subnets, column, f"constraint cycle left after {doglegs} dogleg(s)")
+            dogleg = self.break_cycle(groups, subnets, graph)
+            if dogleg is None:
+                raise self.unroutable(groups, subnets, column, "constraint cycle with no room for a dogleg")
+            groups.append(dogleg)
+            doglegs += 1
+
+        self.check_density(groups, subnets)
+        placed, failed, spent = self.assign(groups, subnets, graph, attached)
+        if placed is None:
+            reason = (f"the search spent its {self.max_tries} tries" if spent else "every track choice was tried")
+            raise self.unroutable(groups, subnets, groups[failed.left].column,
+                                  f"no track for net '{failed.net}'; {reason}")
+
+        shapes = self.finish(self.draw(groups, subnets, attached, placed))
+        if shapes is None:
+            raise self.unroutable(groups, subnets, groups[0].column, "the finished wiring breaks a spacing rule")
+        trunks = [(subnet.net, placed[subnet.index], groups[subnet.left].x, groups[subnet.right].x)
+                  for subnet in subnets]
+        hops = sum(1 for shape in shapes if shape.layer == "Metal2")
+        return Routing(shapes, trunks, doglegs, hops, self.tries)
+
+
+def route(channel, rules, max_doglegs=8, max_tries=400):
+    """Wire every net of the channel, or raise Unroutable; never returns partial wiring."""
+    _validate(channel)
+    return _Router(channel, rules, max_doglegs, max_tries).run()
