@@ -3,8 +3,9 @@ Design review
 
 Before design work the architecture went to reviewers who had only the specification and the architecture
 document, and who reported the faults they could show with a concrete case (rows R1 to R11). A second set of
-cases came later from a reading of the same two documents (row S1). Each row gives a failing case, its severity,
-the fix (or the reason for none) and what covers it now, or the part it comes with.
+cases came later from a reading of the same two documents (row S1), and one from drawing the first routed
+cells (row S2). Each row gives a failing case, its severity, the fix (or the reason for none) and what covers
+it now, or the part it comes with.
 
 .. list-table::
    :header-rows: 1
@@ -22,14 +23,17 @@ the fix (or the reason for none) and what covers it now, or the part it comes wi
      - high
      - Source and drain contacts stack from the row's outer edge (N row on track 1, P row on track 7), so the
        inner tracks stay free. Trunks may use every track that the columns leave free.
-     - ``mos`` in ``eftrack.layout.primitives`` and its tests; router and mux2_1 pending
-       (``spec:router``, ``spec:cell:eftrack_mux2_1``)
+     - ``tests/test_router.py`` (generated channels with and without a blocked track, a constraint cycle,
+       the density limit on both sides); eftrack_mux2_1 and eftrack_ebufn_2 route and pass drc and lvs in
+       ``signoff run signoff/central.toml``
    * - R2
      - P+ Activ 0.24 um inside NWell is NW.e, which applies to ties. NW.c asks 0.31 um. An N row from
        0.25 um puts the end caps of two flipped rows 0.14 um apart (Gat.b 0.18 um).
      - medium
-     - N row from 0.27 um, NWell edge at 1.32 um, P row ending at 3.09 um.
-     - ``signoff run signoff/central.toml``: drc and abutment on every drawn cell
+     - N row from 0.27 um, NWell edge at 1.32 um, P row ending at 3.09 um. The edges are frozen since
+       mux2_1 and ebufn_2 passed on them.
+     - ``signoff run signoff/central.toml``: drc and abutment on every drawn cell, mux2_1 and ebufn_2 among
+       them; the frozen values in ``tests/test_template.py``
    * - R3
      - A Via1 landing on track 1 with 0.28 or 0.30 um rails is under M1.b from the rail.
      - low
@@ -87,6 +91,16 @@ the fix (or the reason for none) and what covers it now, or the part it comes wi
        landings. A router that only sees conflicts within a column accepts both, and a connectivity test
        finds no short.
      - high
-     - Not built yet. The router's description (``doc/router.rst``) now takes vertical constraints and trunk
-       intervals from real x positions and the spacing rules, neighbouring columns included.
-     - comes with the router (``spec:router:adjacent_columns``), with a spacing check in the router tests
+     - The router works on real x positions and refuses any choice whose drawing breaks M1.b, M2.b or V1.b
+       between nets (KLayout, Euclidean), so neighbouring columns are judged by geometry. A branch hops in
+       Metal2 only past another net's Metal1.
+     - ``tests/test_router.py``: every routed generated channel and the case of a gate contact beside a
+       diffusion, checked by KLayout's space and width checks and by the networkx connectivity check
+   * - S2
+     - A branch that must hop in Metal2 straight from a contact (another net's trunk on track 6 over a P
+       contact) needs a Metal1 pad of M1.d, 0.43 x 0.21 um. Between contacts 0.51 um apart it comes 0.165
+       um from their pads (M1.b 0.18), so the P contact of xb under the pm trunk in mux2_1 had no legal exit.
+     - medium
+     - The router draws the M1.d pad and refuses a choice where it does not fit. The mux2_1 placement moves
+       the neighbours of that contact 0.12 um further out.
+     - the router's geometry check; ``signoff run signoff/central.toml``: drc on eftrack_mux2_1

@@ -53,5 +53,17 @@ ptap's pSD under VSS would come within 0.18 um of the NMOS in the flipped row be
 Taps are at most 38.56 um apart in a row (2 x LU.a less the tap width), and every row starts and ends with one.
 The build refuses a template whose tap spacing, rail width or track grid disagrees with the kit's rules.
 
-The NWell and pSD edges may still move until eftrack_mux2_1 and eftrack_ebufn_2 route. After that they are
-frozen, because every later cell must abut with them.
+The NWell and pSD edges are frozen at 1.32 um (bottom) and 3.40 um (top), because every later cell must
+abut with them. eftrack_mux2_1 and eftrack_ebufn_2, the densest cells of release 0.1, route and pass the
+kit's DRC and LVS on them, and inv_1, tap_1 and fill_1 come out unchanged. The bottom edge allows N devices
+up to 0.74 um (NW.d, pSD.j) and P devices up to 1.46 um (NW.c, pSD.i). A gate contact on track 4 needs the
+P row to end no lower than 1.90 um (Cnt.e), so a column with such a contact holds at most 1.19 um of P
+device. ``tests/test_template.py`` holds the frozen values.
+
+Split gates
+-----------
+
+A tri-state output stack has columns whose N and P devices take different gate nets (te and TE_B in
+eftrack_ebufn_2). Such a column gets two polys that end in the gap between the rows, and each is contacted
+there. Two contacts stacked in one column fit at y = 1.23 and 1.71 um with Gat.b between their poly pads
+and Cnt.e to both rows, provided the P row ends at 1.93 um or higher.

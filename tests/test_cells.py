@@ -11,7 +11,8 @@ from eftrack.netlist import NetlistError
 from eftrack.views import lef
 
 KIT = Path("/opt/pdk") / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-CENTRAL = ["eftrack_inv_1", "eftrack_tap_1", "eftrack_fill_1"]
+CENTRAL = ["eftrack_inv_1", "eftrack_mux2_1", "eftrack_ebufn_2", "eftrack_tap_1", "eftrack_fill_1"]
+NEAREST = {"eftrack_inv_1": "sg13g2_inv_1", "eftrack_mux2_1": "sg13g2_mux2_1", "eftrack_ebufn_2": "sg13g2_ebufn_2"}
 
 
 def kit_size(name):
@@ -37,21 +38,32 @@ def test_cells_build_on_the_template(name, context):
     assert sites == pytest.approx(round(sites))
 
 
-def test_inv_1_is_no_larger_than_the_kit_inverter(context):
-    drawn = cell.build("eftrack_inv_1", context)
-    width, height = kit_size("sg13g2_inv_1")
+@pytest.mark.parametrize("name", sorted(NEAREST))
+def test_logic_cells_are_no_larger_than_the_nearest_kit_cell(name, context):
+    drawn = cell.build(name, context)
+    width, height = kit_size(NEAREST[name])
     assert drawn.width * drawn.height <= width * height
 
 
-def test_inv_1_devices_are_no_smaller_than_the_kit_inverter():
-    ours = {device.model: device.params["w"] for device in netlist.read(ROOT / "cells/eftrack_inv_1.cdl").devices}
-    for device in kit_devices("sg13g2_inv_1"):
-        assert ours[device.model] >= device.params["w"] - 1e-12
+@pytest.mark.parametrize("name", sorted(NEAREST))
+def test_logic_cells_have_the_device_width_of_the_nearest_kit_cell(name):
+    def totals(devices):
+        found = {}
+        for device in devices:
+            found[device.model] = found.get(device.model, 0.0) + device.params["w"] * device.params.get("m", 1)
+        return found
+
+    ours = totals(netlist.read(ROOT / f"cells/{name}.cdl").devices)
+    kit = totals(kit_devices(NEAREST[name]))
+    assert ours.keys() == kit.keys()
+    for model in kit:
+        assert ours[model] == pytest.approx(kit[model], rel=1e-6)
 
 
-def test_a_build_is_repeatable(tmp_path, context):
-    first, _ = cell.write("eftrack_inv_1", tmp_path / "one", context)
-    second, _ = cell.write("eftrack_inv_1", tmp_path / "two", context)
+@pytest.mark.parametrize("name", ["eftrack_inv_1", "eftrack_mux2_1"])
+def test_a_build_is_repeatable(tmp_path, context, name):
+    first, _ = cell.write(name, tmp_path / "one", context)
+    second, _ = cell.write(name, tmp_path / "two", context)
     assert first.read_bytes() == second.read_bytes()
 
 

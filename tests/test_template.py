@@ -97,3 +97,10 @@ def test_metal2_tracks_off_site_centres_fail(tmp_path, rules):
 def test_edge_off_grid_fails(tmp_path, rules):
     found = row_template.problems(_variant(tmp_path, "psd_bottom", 1.322), rules, TAP_WIDTH)
     assert any("psd_bottom" in problem for problem in found)
+
+
+def test_well_and_implant_edges_are_frozen():
+    # mux2_1 and ebufn_2 fixed these; every later cell must abut with them
+    template = row_template.load()
+    assert (template.nwell_bottom, template.nwell_top) == (1.32, 3.40)
+    assert (template.psd_bottom, template.psd_top) == (1.32, 3.40)

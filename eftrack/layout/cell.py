@@ -5,13 +5,16 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
+import klayout.db as db
 import yaml
 
 from eftrack import ROOT
 from eftrack import netlist
 from eftrack import rules as kit_rules
 from eftrack import template as row_template
+from eftrack.layout import connectivity
 from eftrack.layout import primitives as prim
+from eftrack.layout import router
 
 CELLS = ROOT / "cells"
 RAILS = {"n": "VSS", "p": "VDD"}
@@ -107,62 +110,120 @@ class Builder:
         rail_y = 0.0 if row == "n" else self.height
         self.part.extend(prim.strap(self.rules, contacts, rail_y, net))
 
-    def logic(self):
-        rules, placement = self.rules, self.placement
-        self.frame(BAND_LAYERS)
-        columns = placement.get("columns") or []
-        if len(columns) < 3 or len(columns) % 2 == 0:
-            raise CellError(f"{self.name}: columns must run diffusion, gate, diffusion ...")
-        for index, column in enumerate(columns):
-            is_gate = "gate" in column
-            if is_gate != (index % 2 == 1):
-                raise CellError(f"{self.name}: column {index} breaks the diffusion, gate order")
-        counts = placement.get("contacts", {"n": 1, "p": 1})
+    # logic cells
+    @staticmethod
+    def is_gate(entry):
+        return any(key in entry for key in ("gate", "gate_n", "gate_p"))
 
-        x = placement["origin"]
-        positions = [x]
-        for index in range(1, len(columns)):
-            gate = columns[index] if index % 2 else columns[index - 1]
-            x = round(x + prim.column_pitch(rules, gate.get("length", rules.Gat_a)), 6)
+    def gate_net(self, entry, row):
+        return entry.get(f"gate_{row}", entry.get("gate"))
+
+    def place_columns(self, entries):
+        """Column centres: contact to gate, bare diffusion to gate, or a break between two diffusions."""
+        rules = self.rules
+        if len(entries) < 3 or self.is_gate(entries[0]) or self.is_gate(entries[-1]):
+            raise CellError(f"{self.name}: columns must start and end with a diffusion")
+        counts = self.placement.get("contacts", {"n": 1, "p": 1})
+        self.contacts = []
+        for index, entry in enumerate(entries):
+            if not isinstance(entry, dict):
+                raise CellError(f"{self.name}: column {index} is not a mapping")
+            if self.is_gate(entry):
+                if self.is_gate(entries[index - 1]) or self.is_gate(entries[index + 1]):
+                    raise CellError(f"{self.name}: column {index} puts two gates side by side")
+                self.contacts.append({})
+                continue
+            self.contacts.append({row: (entry.get(f"{row}_contacts", counts[row]) if entry.get(row) else 0)
+                                  for row in ("n", "p")})
+
+        positions = [self.placement["origin"]]
+        for index in range(1, len(entries)):
+            entry, before = entries[index], entries[index - 1]
+            if self.is_gate(entry) or self.is_gate(before):
+                gate, diffusion = (entry, index - 1) if self.is_gate(entry) else (before, index)
+                length = gate.get("length", rules.Gat_a)
+                contacted = any(self.contacts[diffusion].values())
+                step = prim.column_pitch(rules, length) if contacted else prim.bare_pitch(rules, length)
+            else:
+                step = prim.break_pitch(rules)
+            x = round(positions[-1] + step, 6)
+            if "x" in entry:
+                if entry["x"] < x - 1e-9:
+                    raise CellError(f"{self.name}: column {index} at x = {entry['x']} is closer than "
+                                    f"{step} um to column {index - 1}")
+                x = round(entry["x"], 6)
             positions.append(x)
+        return positions
+
+    def logic(self):
+        rules = self.rules
+        self.frame(BAND_LAYERS)
+        entries = self.placement.get("columns") or []
+        self.positions = positions = self.place_columns(entries)
 
         self.diffusion = []
-        self.gates = []
-        for index in range(1, len(columns), 2):
-            gate = columns[index]
-            length = gate.get("length", rules.Gat_a)
-            ends = []
+        self.polys = []
+        devices = {}
+        for index, entry in enumerate(entries):
+            if not self.is_gate(entry):
+                continue
+            length = entry.get("length", rules.Gat_a)
+            left, right = entries[index - 1], entries[index + 1]
+            ends = {}
             for row, kind in (("n", "nmos"), ("p", "pmos")):
-                width = gate.get(f"{row}_width")
+                width = entry.get(f"{row}_width")
                 if width is None:
                     continue
-                nets = [columns[index - 1].get(row), gate["gate"], columns[index + 1].get(row)]
+                nets = [left.get(row), self.gate_net(entry, row), right.get(row)]
                 if None in nets:
-                    raise CellError(f"{self.name}: column {index} has a {row} device without both diffusions")
+                    raise CellError(f"{self.name}: column {index} has a {row} device without both diffusions "
+                                    "or without a gate net")
+                counts = [self.contacts[index - 1][row], self.contacts[index + 1][row]]
                 device = prim.mos(rules, kind, width, length, positions[index - 1], self.outer[row],
-                                  self.inward[row], contacts=counts[row], nets=nets)
+                                  self.inward[row], contacts=counts, nets=nets,
+                                  positions=positions[index - 1:index + 2])
                 self.part.extend(device)
+                devices[(index, row)] = device
                 for column in device.terminals["columns"]:
-                    self.diffusion.append((row, column))
-                ends.append(device.terminals["gates"][0]["ends"])
-            if len(ends) == 2:
-                x0, x1 = (round(positions[index] - length / 2, 6), round(positions[index] + length / 2, 6))
-                self.part.add("GatPoly", prim.box(rules, x0, ends[0][1], x1, ends[1][0]), gate["gate"])
-            self.gates.append({"x": positions[index], "net": gate["gate"], "length": length})
+                    if column["contacts"]:
+                        self.diffusion.append((row, column))
+                ends[row] = device.terminals["gates"][0]["ends"]
+            if not ends:
+                raise CellError(f"{self.name}: gate column {index} has no device")
+            x0, x1 = round(positions[index] - length / 2, 6), round(positions[index] + length / 2, 6)
+            shared = len(ends) == 2 and self.gate_net(entry, "n") == self.gate_net(entry, "p")
+            if shared:
+                self.part.add("GatPoly", prim.box(rules, x0, ends["n"][1], x1, ends["p"][0]), entry["gate"])
+                self.polys.append({"column": index, "x": positions[index], "net": entry["gate"], "x0": x0,
+                                   "x1": x1, "y0": ends["n"][0], "y1": ends["p"][1], "rows": "np"})
+            else:
+                for row in ends:
+                    self.polys.append({"column": index, "x": positions[index], "net": self.gate_net(entry, row),
+                                       "x0": x0, "x1": x1, "y0": ends[row][0], "y1": ends[row][1], "rows": row})
 
+        self.step_activ(devices, entries)
+
+        # rails and contact pads; a vertical wire draws its own pads
+        barred = {wire["net"] for wire in self.placement.get("wires", []) if "vertical" in wire}
         seen = set()
         for row, column in self.diffusion:
             key = (row, column["x"])
             if key in seen:
                 continue
             seen.add(key)
+            contacts = [cut for r, c in self.diffusion if (r, c["x"]) == key for cut in c["contacts"]]
             if column["net"] == RAILS[row]:
-                contacts = [cut for r, c in self.diffusion if (r, c["x"]) == key for cut in c["contacts"]]
                 self.rail_strap(row, contacts, column["net"])
+            elif column["net"] not in barred:
+                self.part.extend(prim.cover(rules, contacts, column["net"]))
 
-        for entry in placement.get("gate_contacts", []):
-            self.gate_contact(entry["net"], entry["x"])
-        for wire in placement.get("wires", []):
+        self.gate_pads = []
+        bars = []
+        for entry in self.placement.get("gate_contacts", []):
+            bars += self.gate_contact(entry)
+        self.check_poly(bars)
+
+        for wire in self.placement.get("wires", []):
             if "vertical" in wire:
                 self.vertical(wire["net"], wire["vertical"])
             elif "horizontal" in wire:
@@ -170,21 +231,174 @@ class Builder:
             else:
                 raise CellError(f"{self.name}: a wire runs vertical or horizontal")
 
-    def gate_contact(self, net, x):
+        if self.placement.get("route"):
+            self.route(self.placement["route"])
+        for net in self.placement.get("pins", []):
+            self.grow_pin(net)
+
+    def step_activ(self, devices, entries):
+        """Where two devices of unequal width share a diffusion, start the wider one's Activ Gat.d past the
+        narrower gate, because its end cap would otherwise face that Activ closer than Gat.d."""
+        rules = self.rules
+        for index in range(2, len(entries) - 2):
+            if self.is_gate(entries[index]):
+                continue
+            for row in ("n", "p"):
+                left, right = devices.get((index - 1, row)), devices.get((index + 1, row))
+                if left is None or right is None or left.terminals["width"] == right.terminals["width"]:
+                    continue
+                narrow, wide = sorted((left, right), key=lambda device: device.terminals["width"])
+                poly = narrow.terminals["gates"][0]["poly"]
+                activ = next(shape for shape in wide.shapes if shape.layer == "Activ")
+                x0, y0, x1, y1 = activ.box
+                if wide is right:
+                    x0 = max(x0, round(poly[1] + rules.Gat_d, 6))
+                else:
+                    x1 = min(x1, round(poly[0] - rules.Gat_d, 6))
+                activ.box = prim.box(rules, x0, y0, x1, y1)
+
+    def gate_contact(self, entry):
+        """A poly contact and the poly bars that join it to its gates; split gates grow to meet the bar."""
         rules, template = self.rules, self.template
-        y = template.track_y(template.gate_track)
-        pad = self.part.extend(prim.contact(rules, x, y, "poly", endcap="x", net=net)).terminals["enclosure"]
-        candidates = [gate for gate in self.gates if gate["net"] == net]
-        if not candidates:
+        net, x = entry["net"], entry["x"]
+        y = entry["y"] if "y" in entry else template.track_y(entry.get("track", template.gate_track))
+        pad = self.part.extend(prim.contact(rules, x, y, "poly", endcap=entry.get("endcap", "x"), net=net))
+        pad = pad.terminals["enclosure"]
+        candidates = [poly for poly in self.polys if poly["net"] == net]
+        if "gates" in entry:
+            targets = [poly for poly in candidates if poly["column"] in entry["gates"]]
+            if len(targets) < len(entry["gates"]):
+                raise CellError(f"{self.name}: gate contact '{net}' names a column with no '{net}' gate")
+        elif candidates:
+            targets = [min(candidates, key=lambda poly: abs(poly["x"] - x))]
+        else:
+            targets = []
+        if not targets:
             raise CellError(f"{self.name}: gate contact for '{net}' has no gate of that net")
-        target = min(candidates, key=lambda gate: abs(gate["x"] - x))
-        low, high = sorted((x, target["x"]))
-        for gate in self.gates:
-            if gate is not target and low < gate["x"] < high:
-                raise CellError(f"{self.name}: the poly from the '{net}' contact would cross the '{gate['net']}' gate")
-        x0 = round(min(pad[0], target["x"] - target["length"] / 2), 6)
-        x1 = round(max(pad[2], target["x"] + target["length"] / 2), 6)
-        self.part.add("GatPoly", prim.box(rules, x0, pad[1], x1, pad[3]), net)
+
+        bars = []
+        for poly in targets:
+            x0, x1 = round(min(pad[0], poly["x0"]), 6), round(max(pad[2], poly["x1"]), 6)
+            bar = prim.box(rules, x0, pad[1], x1, pad[3])
+            self.part.add("GatPoly", bar, net)
+            bars.append((net, bar, poly))
+            if poly["y1"] < pad[1]:
+                self.part.add("GatPoly", prim.box(rules, poly["x0"], poly["y1"], poly["x1"], pad[1]), net)
+                poly["y1"] = pad[1]
+            if poly["y0"] > pad[3]:
+                self.part.add("GatPoly", prim.box(rules, poly["x0"], pad[3], poly["x1"], poly["y0"]), net)
+                poly["y0"] = pad[3]
+        self.gate_pads.append({"net": net, "x": x, "y": y})
+        return bars
+
+    def check_poly(self, bars):
+        """No contact's poly crosses another net's gate, and merged poly keeps Gat.b."""
+        region = db.Region()
+        for shape in self.part.shapes:
+            if shape.layer == "GatPoly":
+                region.insert(db.Box(*(round(value * 1000) for value in shape.box)))
+        for pair in region.merged().space_check(round(self.rules.Gat_b * 1000), False, db.Region.Euclidian).each():
+            box = pair.bbox()
+            raise CellError(f"{self.name}: poly closer than Gat.b ({self.rules.Gat_b} um) near "
+                            f"({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f})")
+        for net, bar, _ in bars:
+            for poly in self.polys:
+                if poly["net"] == net:
+                    continue
+                if bar[0] < poly["x1"] and poly["x0"] < bar[2] and bar[1] < poly["y1"] and poly["y0"] < bar[3]:
+                    raise CellError(f"{self.name}: the poly from the '{net}' contact would cross the "
+                                    f"'{poly['net']}' gate at x = {poly['x']}")
+
+    def landing_clear(self, x, y):
+        """A Via1 landing at (x, y) whose Metal2 pad, end caps along y, keeps M2.b from every Metal2 of the cell."""
+        rules = self.rules
+        half_x, half_y = rules.V1_a / 2 + rules.M2_c, rules.V1_a / 2 + rules.M2_c1
+        pad = (x - half_x, y - half_y, x + half_x, y + half_y)
+        return all(prim.distance(pad, shape.box) >= rules.M2_b - 1e-9
+                   for shape in self.part.shapes if shape.layer == "Metal2")
+
+    def metal1_clear(self, net, box):
+        if box[0] < self.rules.M1_b / 2 - 1e-9 or box[2] > self.width - self.rules.M1_b / 2 + 1e-9:
+            return False
+        return all(prim.distance(box, shape.box) >= self.rules.M1_b - 1e-9
+                   for shape in self.part.shapes if shape.layer == "Metal1" and shape.net != net)
+
+    def grow_pin(self, net, count=2):
+        """Extend the net's Metal1 to the nearest on-grid landings that Metal2 leaves clear.
+
+        From every track the net's Metal1 crosses, a bar along that track is tried, and a bar on a Metal2
+        track across it and its neighbour. The shortest clean bar is drawn; with none, the cell is refused.
+        """
+        rules, template = self.rules, self.template
+        own_shapes = [shape.box for shape in self.part.shapes if shape.layer == "Metal1" and shape.net == net]
+        if not own_shapes:
+            raise CellError(f"{self.name}: pin '{net}' has no Metal1 to grow from")
+        half_width = prim.landing_width(rules) / 2
+        cap = prim.landing_length(rules) / 2
+        columns = [template.metal2_x(k) for k in range(round(self.width / template.site_width))]
+        options = []
+        for track in range(template.n_contact_track, template.p_contact_track + 1):
+            y = template.track_y(track)
+            own = [box for box in own_shapes if box[1] <= y <= box[3]]
+            if not own:
+                continue
+            reach = (min(box[0] for box in own), max(box[2] for box in own))
+            for first in range(len(columns) - count + 1):
+                chosen = columns[first:first + count]
+                if not all(self.landing_clear(x, y) for x in chosen):
+                    continue
+                box = (round(min(reach[0], chosen[0] - cap), 6), round(y - half_width, 6),
+                       round(max(reach[1], chosen[-1] + cap), 6), round(y + half_width, 6))
+                if self.metal1_clear(net, box):
+                    options.append((box[2] - box[0], [box], chosen[0], y))
+            for x in columns:
+                for other in (track - 1, track + 1):
+                    if not template.n_contact_track <= other <= template.p_contact_track:
+                        continue
+                    ys = sorted((y, template.track_y(other)))
+                    if not all(self.landing_clear(x, value) for value in ys):
+                        continue
+                    bar = (round(x - half_width, 6), round(ys[0] - cap, 6), round(x + half_width, 6),
+                           round(ys[1] + cap, 6))
+                    jog = (round(min(reach[0], x - half_width), 6), round(y - half_width, 6),
+                           round(max(reach[1], x + half_width), 6), round(y + half_width, 6))
+                    if self.metal1_clear(net, bar) and self.metal1_clear(net, jog):
+                        length = (jog[2] - jog[0]) + (bar[3] - bar[1])
+                        options.append((length, [jog, bar], x, y))
+        if not options:
+            raise CellError(f"{self.name}: pin '{net}' finds no {count} clear on-grid landings")
+        length, boxes, x, y = min(options, key=lambda option: (option[0], option[2], option[3]))
+        for box in boxes:
+            self.part.add("Metal1", prim.box(rules, *box), net)
+        self.labels.append((net, x, y))
+
+    def route(self, nets):
+        """Hand the listed nets to the channel router, with every Metal1 drawn so far as obstacles."""
+        template = self.template
+        points = []
+        for row, column in self.diffusion:
+            if column["net"] in nets:
+                track = template.n_contact_track if row == "n" else template.p_contact_track
+                points.append((column["net"], column["x"], track))
+        for pad in self.gate_pads:
+            if pad["net"] in nets:
+                points.append((pad["net"], pad["x"], round(pad["y"] / template.metal1_pitch)))
+        missing = [net for net in nets if not any(point[0] == net for point in points)]
+        if missing:
+            raise CellError(f"{self.name}: routed net(s) {', '.join(missing)} have no terminal")
+        xs = sorted({round(point[1], 6) for point in points} | set(self.positions))
+        terminals = sorted({router.Terminal(net, xs.index(round(x, 6)), track) for net, x, track in points},
+                           key=lambda terminal: (terminal.net, terminal.column, terminal.track))
+        tracks = self.placement.get("tracks",
+                                    list(range(template.n_contact_track + 1, template.p_contact_track)))
+        obstacles = [shape for shape in self.part.shapes if shape.layer == "Metal1"]
+        channel = router.Channel(xs, terminals, tracks, template.metal1_pitch, (0.0, self.width), obstacles)
+        try:
+            routing = router.route(channel, self.rules)
+        except (router.Unroutable, router.ChannelError) as error:
+            raise CellError(f"{self.name}: {error}") from None
+        self.part.shapes.extend(routing.shapes)
+        self.routing = routing
 
     def vertical(self, net, track):
         """A Metal1 bar centred on a Metal2 track over the net's diffusion columns."""
@@ -281,6 +495,22 @@ class Builder:
             if shape.layer == "Cont" and shape.net not in covered:
                 raise CellError(f"{self.name}: net '{shape.net}' has contacts but no Metal1")
 
+    def check_connectivity(self):
+        """Contacts, gates and labels of one net joined, and no two nets touching, by geometry alone."""
+        terminals = []
+        for shape in self.part.shapes:
+            if shape.layer == "Cont" and shape.net:
+                x0, y0, x1, y1 = shape.box
+                terminals.append((shape.net, "Metal1", (round((x0 + x1) / 2, 6), round((y0 + y1) / 2, 6))))
+        for poly in getattr(self, "polys", []):
+            terminals.append((poly["net"], "GatPoly", (poly["x"], round((poly["y0"] + poly["y1"]) / 2, 6))))
+        for net, x, y in self.labels:
+            terminals.append((net, "Metal1", (x, y)))
+        layers = ("Metal1", "Via1", "Metal2", "Cont", "GatPoly")
+        found = connectivity.check([shape for shape in self.part.shapes if shape.layer in layers], terminals)
+        if found:
+            raise CellError(f"{self.name}: " + "; ".join(found))
+
     def build(self):
         kind = self.placement["kind"]
         if kind == "logic":
@@ -291,6 +521,7 @@ class Builder:
             self.frame(BAND_LAYERS)
         self.check_sides()
         self.check_wiring()
+        self.check_connectivity()
         labelled = {label[0] for label in self.labels}
         missing = [port for port in self.schematic.ports if port not in labelled]
         if missing:

@@ -33,7 +33,7 @@ here, so no substitute is used.
 
 | folder | holds |
 |---|---|
-| `eftrack/` | the Python package: `rules`, `template`, `layout/` (primitives, cell assembly), `views/` (LEF), `build` |
+| `eftrack/` | the Python package: `rules`, `template`, `layout/` (primitives, channel router, connectivity, cell assembly), `views/` (LEF), `build` |
 | `cells/` | per cell its CDL schematic and placement YAML, and `library.yaml` with every cell of the library |
 | `template/` | the row template and the key list that every template reader follows |
 | `lef/` | committed LEF views, each a copy of its twin in `build/lef/` |
@@ -43,6 +43,8 @@ here, so no substitute is used.
 
 ## Status
 
-Release 0.1 is under way. eftrack_inv_1, eftrack_tap_1 and eftrack_fill_1 are drawn and pass the kit's DRC,
-abutment, LVS, extraction, LEF and originality checks in `signoff run signoff/central.toml`. Everything else
-that the specification asks for is listed in `signoff/pending`.
+Release 0.1 is under way. eftrack_inv_1, eftrack_mux2_1, eftrack_ebufn_2, eftrack_tap_1 and eftrack_fill_1
+are drawn, mux2_1 and ebufn_2 wired by the channel router, and pass the kit's DRC, abutment, LVS,
+extraction, LEF and originality checks in `signoff run signoff/central.toml`. Their areas beside the kit's
+are in `doc/cells.rst`, and the router is described in `doc/router.rst`. Everything else that the
+specification asks for is listed in `signoff/pending`.
