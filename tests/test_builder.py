@@ -119,7 +119,8 @@ def test_grown_pins_reach_two_clear_landings(context):
     assert metal2, "the case needs Metal2 in the cell to mean anything"
 
 
-def test_two_nets_joined_by_a_wire_are_refused_as_a_short(context, tmp_path):
-    folder = variant(tmp_path, "eftrack_inv_1", [("landings: [0, 1]", "landings: [0, 1, 2]")])
-    with pytest.raises(CellError, match="shorted"):
+def test_two_nets_joined_by_metal1_are_refused_as_a_short(context, tmp_path):
+    # the A contact's pad moved onto the Y bar, with no pin grown from it
+    folder = variant(tmp_path, "eftrack_inv_1", [("{net: A, x: 0.72}", "{net: A, x: 1.1}"), ("pins: [A]\n", "")])
+    with pytest.raises(CellError, match="nets A, Y are shorted"):
         cell.build("eftrack_inv_1", context, folder)

@@ -75,7 +75,7 @@ def test_layer_too_close_to_a_side_is_refused(context, tmp_path):
     for origin, refused in ((0.255, False), (0.25, True)):
         (tmp_path / "eftrack_inv_1.yaml").write_text(
             placement.replace("origin: 0.66", f"origin: {origin}").replace("vertical: 2", "vertical: 1")
-            .replace("{net: A, x: 0.72}", "{net: A, x: 0.25}").replace("landings: [0, 1]", "landings: [0]"))
+            .replace("{net: A, x: 0.72}", "{net: A, x: 0.25}"))
         if refused:
             with pytest.raises(CellError, match="Activ .* side"):
                 cell.build("eftrack_inv_1", context, tmp_path)

@@ -224,12 +224,9 @@ class Builder:
         self.check_poly(bars)
 
         for wire in self.placement.get("wires", []):
-            if "vertical" in wire:
-                self.vertical(wire["net"], wire["vertical"])
-            elif "horizontal" in wire:
-                self.horizontal(wire["net"], wire["horizontal"], wire.get("landings", []))
-            else:
-                raise CellError(f"{self.name}: a wire runs vertical or horizontal")
+            if "vertical" not in wire:
+                raise CellError(f"{self.name}: a wire names the Metal2 track of its vertical bar")
+            self.vertical(wire["net"], wire["vertical"])
 
         if self.placement.get("route"):
             self.route(self.placement["route"])
@@ -426,24 +423,6 @@ class Builder:
             x0, x1 = round(min(pad[0], x - half), 6), round(max(pad[2], x + half), 6)
             self.part.add("Metal1", prim.box(rules, x0, pad[1], x1, pad[3]), net)
         self.labels.append((net, x, round((bottom + top) / 2, 3)))
-
-    def horizontal(self, net, track, landings):
-        """A Metal1 bar on a Metal1 track, long enough for a Via1 landing on each listed Metal2 track."""
-        rules, template = self.rules, self.template
-        y = template.track_y(track)
-        half = prim.landing_width(rules) / 2
-        spans = [(template.metal2_x(k) - prim.landing_length(rules) / 2,
-                  template.metal2_x(k) + prim.landing_length(rules) / 2) for k in landings]
-        for shape in self.part.shapes:
-            if shape.layer == "Metal1" and shape.net == net and shape.box[1] <= y <= shape.box[3]:
-                spans.append((shape.box[0], shape.box[2]))
-        if not spans:
-            raise CellError(f"{self.name}: horizontal wire '{net}' has nothing to reach")
-        x0 = round(min(span[0] for span in spans), 6)
-        x1 = round(max(span[1] for span in spans), 6)
-        self.part.add("Metal1", prim.box(rules, x0, round(y - half, 6), x1, round(y + half, 6)), net)
-        anchor = template.metal2_x(landings[0]) if landings else (x0 + x1) / 2
-        self.labels.append((net, anchor, y))
 
     def tap(self):
         """Ties in the device bands. The pSD band runs through the cell with a hole around the ntap."""
