@@ -43,11 +43,11 @@ def test_a_wider_device_starts_gat_d_past_a_narrower_gate(context):
     rules = context.rules
     made = builder("eftrack_mux2_1", context)
     made.logic()
-    # the S inverter (0.55 um N) shares column 11 with the output inverter (0.74 um N)
-    narrow_poly = 3.78 + rules.Gat_a / 2
-    activ = [shape.box for shape in made.part.shapes if shape.layer == "Activ" and shape.box[3] == pytest.approx(1.01)]
-    wide = min((box for box in activ if box[0] > 3.7), key=lambda box: box[0])
-    assert wide[0] == pytest.approx(round(narrow_poly + rules.Gat_d, 6))
+    # the S inverter (0.55 um N, column 10) shares column 11 with the output inverter (0.74 um N)
+    narrow_poly = made.positions[10] + rules.Gat_a / 2
+    activ = [shape.box for shape in made.part.shapes
+             if shape.layer == "Activ" and shape.box[3] == pytest.approx(1.01) and shape.box[0] > made.positions[10]]
+    assert min(box[0] for box in activ) == pytest.approx(round(narrow_poly + rules.Gat_d, 6))
 
 
 def test_a_shared_column_with_more_contacts_than_the_narrower_device_holds_is_refused(context, tmp_path):
@@ -74,7 +74,8 @@ def test_a_gate_contact_naming_a_column_without_its_gate_is_refused(context, tmp
 
 
 def test_a_cell_the_router_cannot_wire_is_refused_with_its_column(context, tmp_path):
-    folder = variant(tmp_path, "eftrack_ebufn_2", [("route: [ab, te, TE_B, Z]", "route: [ab, te, TE_B, Z]\ntracks: [2, 3]")])
+    folder = variant(tmp_path, "eftrack_ebufn_2", [("route: [ab, te, TE_B, Z]",
+                                                    "route: [ab, te, TE_B, Z]\ntracks: [2, 3]")])
     with pytest.raises(CellError, match=r"unroutable at column \d+ \(x = [0-9.]+ um\)"):
         cell.build("eftrack_ebufn_2", context, folder)
 
@@ -124,3 +125,18 @@ def test_two_nets_joined_by_metal1_are_refused_as_a_short(context, tmp_path):
     folder = variant(tmp_path, "eftrack_inv_1", [("{net: A, x: 0.72}", "{net: A, x: 1.1}"), ("pins: [A]\n", "")])
     with pytest.raises(CellError, match="nets A, Y are shorted"):
         cell.build("eftrack_inv_1", context, folder)
+
+
+def test_an_uncontacted_diffusion_at_a_row_end_is_refused(context, tmp_path):
+    folder = variant(tmp_path, "eftrack_mux2_1", [("  - {n: VSS, p: pm}\n  - {gate: sb",
+                                                   "  - {n: VSS, p: pm, n_contacts: 0}\n  - {gate: sb")])
+    with pytest.raises(CellError, match="column 0 has no n contact, so it must lie between two n devices"):
+        cell.build("eftrack_mux2_1", context, folder)
+
+
+def test_a_column_with_one_gate_net_given_per_row_shares_its_poly(context, tmp_path):
+    folder = variant(tmp_path, "eftrack_mux2_1", [("{gate: A0, n_width", "{gate_n: A0, gate_p: A0, n_width")])
+    drawn = cell.build("eftrack_mux2_1", context, folder)
+    reference = cell.build("eftrack_mux2_1", context)
+    assert sorted(shape.box for shape in drawn.shapes if shape.layer == "GatPoly") == \
+        sorted(shape.box for shape in reference.shapes if shape.layer == "GatPoly")

@@ -193,14 +193,22 @@ class Builder:
             x0, x1 = round(positions[index] - length / 2, 6), round(positions[index] + length / 2, 6)
             shared = len(ends) == 2 and self.gate_net(entry, "n") == self.gate_net(entry, "p")
             if shared:
-                self.part.add("GatPoly", prim.box(rules, x0, ends["n"][1], x1, ends["p"][0]), entry["gate"])
-                self.polys.append({"column": index, "x": positions[index], "net": entry["gate"], "x0": x0,
+                net = self.gate_net(entry, "n")
+                self.part.add("GatPoly", prim.box(rules, x0, ends["n"][1], x1, ends["p"][0]), net)
+                self.polys.append({"column": index, "x": positions[index], "net": net, "x0": x0,
                                    "x1": x1, "y0": ends["n"][0], "y1": ends["p"][1], "rows": "np"})
             else:
                 for row in ends:
                     self.polys.append({"column": index, "x": positions[index], "net": self.gate_net(entry, row),
                                        "x0": x0, "x1": x1, "y0": ends[row][0], "y1": ends[row][1], "rows": row})
 
+        for index, entry in enumerate(entries):
+            for row in ("n", "p"):
+                if self.is_gate(entry) or not entry.get(row) or self.contacts[index][row]:
+                    continue
+                if (index - 1, row) not in devices or (index + 1, row) not in devices:
+                    raise CellError(f"{self.name}: column {index} has no {row} contact, so it must lie between "
+                                    f"two {row} devices")
         self.step_activ(devices, entries)
 
         # rails and contact pads; a vertical wire draws its own pads
