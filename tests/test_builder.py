@@ -94,30 +94,60 @@ def test_a_pin_with_no_clear_landing_is_refused(context):
         made.grow_pin("A0")
 
 
-def test_grown_pins_reach_two_clear_landings(context):
-    rules, template = context.rules, context.template
-    made = builder("eftrack_mux2_1", context)
+def region(shapes, layer, net=None):
+    found = db.Region()
+    for shape in shapes:
+        if shape.layer == layer and (net is None or shape.net == net):
+            found.insert(db.Box(*(round(value * 1000) for value in shape.box)))
+    return found.merged()
+
+
+def landings(made, net):
+    """On-grid Via1 landings of a pin, counted with KLayout apart from the builder's own test."""
+    template = made.template
+    own, metal2 = region(made.part.shapes, "Metal1", net), region(made.part.shapes, "Metal2")
+    found = []
+    for k in range(round(made.width / template.site_width)):
+        for track in range(1, 8):
+            x, y = round(template.metal2_x(k) * 1000), round(template.track_y(track) * 1000)
+            inside = any((db.Region(db.Box(x - along, y - across, x + along, y + across)) - own).is_empty()
+                         for along, across in ((145, 105), (105, 145)))
+            pad = db.Region(db.Box(x - 100, y - 145, x + 100, y + 145))
+            if inside and (pad.sized(209) & metal2).is_empty():
+                found.append((k, track))
+    return found
+
+
+@pytest.mark.parametrize("name, pins", [("eftrack_mux2_1", ["A0", "A1", "S"]),
+                                        ("eftrack_ebufn_2", ["A", "TE_B", "Z"]), ("eftrack_inv_1", ["A"])])
+def test_grown_pins_reach_two_clear_landings(context, name, pins):
+    made = builder(name, context)
     made.logic()
-    metal2 = [shape.box for shape in made.part.shapes if shape.layer == "Metal2"]
-    for net in ("A0", "A1", "S"):
-        own = db.Region()
-        for shape in made.part.shapes:
-            if shape.layer == "Metal1" and shape.net == net:
-                own.insert(db.Box(*(round(value * 1000) for value in shape.box)))
-        own.merge()
-        landings = 0
-        for k in range(round(made.width / template.site_width)):
-            for track in range(1, 8):
-                x, y = template.metal2_x(k), template.track_y(track)
-                inside = False
-                for along, across in ((0.145, 0.105), (0.105, 0.145)):
-                    enclosure = db.Region(db.Box(round((x - along) * 1000), round((y - across) * 1000),
-                                                 round((x + along) * 1000), round((y + across) * 1000)))
-                    inside = inside or (enclosure - own).is_empty()
-                if inside and made.landing_clear(x, y):
-                    landings += 1
-        assert landings >= 2, net
-    assert metal2, "the case needs Metal2 in the cell to mean anything"
+    for net in pins:
+        assert len(landings(made, net)) >= 2, net
+
+
+def window(made, x, low, high):
+    """Metal2 over the whole cell but a window around x between the tracks low and high."""
+    template = made.template
+    x0, x1 = round(x - 0.31, 3), round(x + 0.31, 3)
+    y0, y1 = round(template.track_y(low) - 0.355, 3), round(template.track_y(high) + 0.355, 3)
+    return [Shape("Metal2", (-1.0, -1.0, x0, 5.0), None), Shape("Metal2", (x1, -1.0, 6.0, 5.0), None),
+            Shape("Metal2", (x0, -1.0, x1, y0), None), Shape("Metal2", (x0, y1, x1, 5.0), None)]
+
+
+def test_a_pin_is_grown_through_a_window_of_two_landings_and_refused_at_one(context):
+    # A0 of mux2_1 reaches x = 0.24 um on tracks 3 and 4; a window of one track leaves it one landing
+    for high, grows in ((4, True), (3, False)):
+        made = builder("eftrack_mux2_1", context, pins=False)
+        made.logic()
+        made.part.shapes.extend(window(made, 0.24, 3, high))
+        if grows:
+            made.grow_pin("A0")
+            assert landings(made, "A0") == [(0, 3), (0, 4)]
+        else:
+            with pytest.raises(CellError, match="pin 'A0' finds no 2 clear on-grid landings"):
+                made.grow_pin("A0")
 
 
 def test_two_nets_joined_by_metal1_are_refused_as_a_short(context, tmp_path):
@@ -140,3 +170,17 @@ def test_a_column_with_one_gate_net_given_per_row_shares_its_poly(context, tmp_p
     reference = cell.build("eftrack_mux2_1", context)
     assert sorted(shape.box for shape in drawn.shapes if shape.layer == "GatPoly") == \
         sorted(shape.box for shape in reference.shapes if shape.layer == "GatPoly")
+
+
+@pytest.mark.parametrize("change, message", [
+    (("  - {n: VSS, p: pm}\n  - {gate: sb", "  - {gate: sb"), "must start and end with a diffusion"),
+    (("  - {n: xb, p: pm}\n  - {gate: A1", "  - {gate: A1"), "puts two gates side by side"),
+    (("{n: VSS, p: pm}\n  - {n: sb, p: sb, x: 3.525}", "{n: VSS, p: pm}\n  - {n: sb, p: sb, x: 3.2}"),
+     "column 9 at x = 3.2 is closer than 0.51 um to column 8"),
+    (("  - {n: VSS, p: pm}\n  - {gate: sb", "  - [VSS, pm]\n  - {gate: sb"), "column 0 is not a mapping"),
+    (("  - {net: X, vertical: 9}", "  - {net: X, horizontal: 3}"), "names the Metal2 track"),
+])
+def test_garbled_columns_and_wires_are_refused(context, tmp_path, change, message):
+    folder = variant(tmp_path, "eftrack_mux2_1", [change])
+    with pytest.raises(CellError, match=message):
+        cell.build("eftrack_mux2_1", context, folder)
