@@ -157,13 +157,6 @@ def test_two_nets_joined_by_metal1_are_refused_as_a_short(context, tmp_path):
         cell.build("eftrack_inv_1", context, folder)
 
 
-def test_an_uncontacted_diffusion_at_a_row_end_is_refused(context, tmp_path):
-    folder = variant(tmp_path, "eftrack_mux2_1", [("  - {n: VSS, p: pm}\n  - {gate: sb",
-                                                   "  - {n: VSS, p: pm, n_contacts: 0}\n  - {gate: sb")])
-    with pytest.raises(CellError, match="column 0 has no n contact, so it must lie between two n devices"):
-        cell.build("eftrack_mux2_1", context, folder)
-
-
 def test_a_column_with_one_gate_net_given_per_row_shares_its_poly(context, tmp_path):
     folder = variant(tmp_path, "eftrack_mux2_1", [("{gate: A0, n_width", "{gate_n: A0, gate_p: A0, n_width")])
     drawn = cell.build("eftrack_mux2_1", context, folder)
@@ -179,6 +172,8 @@ def test_a_column_with_one_gate_net_given_per_row_shares_its_poly(context, tmp_p
      "column 9 at x = 3.2 is closer than 0.51 um to column 8"),
     (("  - {n: VSS, p: pm}\n  - {gate: sb", "  - [VSS, pm]\n  - {gate: sb"), "column 0 is not a mapping"),
     (("  - {net: X, vertical: 9}", "  - {net: X, horizontal: 3}"), "names the Metal2 track"),
+    (("  - {n: VSS, p: pm}\n  - {gate: sb", "  - {n: VSS, p: pm, n_contacts: 0}\n  - {gate: sb"),
+     "column 0 has no n contact, so it must lie between two n devices"),
 ])
 def test_garbled_columns_and_wires_are_refused(context, tmp_path, change, message):
     folder = variant(tmp_path, "eftrack_mux2_1", [change])
