@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 import networkx as nx
 
-from eftrack.layout.primitives import Shape, distance
+from eftrack.layout.primitives import Shape, distance, landing_length, landing_width
 
 DBU = 1000
 LAYERS = ("Metal1", "Via1", "Metal2")
@@ -73,26 +73,27 @@ class _Geometry:
     def __init__(self, rules, pitch):
         self.grid = rules.grid
         self.pitch = pitch
-        self.trunk_half = round((rules.V1_a + 2 * rules.V1_c) / 2, 6)
+        self.trunk_half = round(landing_width(rules) / 2, 6)
         self.branch_half = round(rules.M1_a / 2, 6)
-        self.landing_cap = round(rules.V1_a / 2 + rules.V1_c1, 6)
+        self.landing_cap = round(landing_length(rules) / 2, 6)
         self.via_half = round(rules.V1_a / 2, 6)
         self.metal2_half = round(rules.V1_a / 2 + rules.M2_c, 6)
         self.metal2_cap = round(rules.V1_a / 2 + rules.M2_c1, 6)
         self.space = {"Metal1": rules.M1_b, "Via1": rules.V1_b, "Metal2": rules.M2_b}
         self.area = {"Metal1": rules.M1_d, "Metal2": rules.M2_d}
         # a pad under a via that carries no other Metal1 must reach M1.d on its own
-        pad = rules.M1_d / (2 * self.trunk_half)
-        steps = -(-round(pad / 2 / self.grid, 6) // 1)
-        self.pad_half = round(steps * self.grid, 6)
+        self.pad_half = self.up(rules.M1_d / (2 * self.trunk_half) / 2)
+
+    def up(self, value):
+        """value rounded up to the grid."""
+        return round(-(-round(value / self.grid, 6) // 1) * self.grid, 6)
 
     def y(self, track):
         return round(track * self.pitch, 6)
 
     def hop_cap(self, length):
         """End cap that brings a Metal2 hop of this length up to M2.d."""
-        need = self.area["Metal2"] / (2 * self.metal2_half) - length
-        return round(-(-round(need / 2 / self.grid, 6) // 1) * self.grid, 6)
+        return self.up((self.area["Metal2"] / (2 * self.metal2_half) - length) / 2)
 
 
 def _box(x0, y0, x1, y1):
