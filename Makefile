@@ -5,10 +5,17 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views test pytest signoff clean
+.PHONY: all char views test pytest signoff clean
 
 all: $(VENV)/.installed
 	$(PYTHON) -m eftrack.build
+
+# Liberty and Verilog from ngspice runs on the netlists that signoff extract writes
+char: all
+	signoff extract signoff/central.toml
+	$(PYTHON) -m eftrack.characterize
+	$(PYTHON) -m eftrack.views.liberty
+	$(PYTHON) -m eftrack.views.verilog
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -16,18 +23,20 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # copy the built views over the committed ones
-views: all
-	mkdir -p lef
+views: char
+	mkdir -p lef lib verilog
 	cp build/lef/eftrack.lef build/lef/eftrack_site.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/eftrack.v verilog/
 
-test: all pytest signoff
+test: char pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
 
-signoff: all
+signoff: char
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -1,0 +1,3 @@
+cell (small_inv) {
+  area : 4.8384;
+}

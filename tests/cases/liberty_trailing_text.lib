@@ -1,0 +1,5 @@
+library (trailing_text) {
+  time_unit : "1ns";
+}
+cell (stray) {
+}
