@@ -175,3 +175,28 @@ def test_energy_subtracts_the_load_only_on_a_rising_output(tmp_path):
     assert edges["fall"]["energy"] == pytest.approx(0.048)
     assert edges["rise"]["energy"] == pytest.approx(0.048 - 0.0234 * 1.44)
     assert edges["fall"]["input_rises"] and not edges["rise"]["input_rises"]
+
+
+def test_quiet_states_leave_every_output_still():
+    cells = library.load()
+    def quiet(name, pin):
+        return logic.cell(name, cells[name]).quiet_states(pin)
+    assert quiet("eftrack_mux2_1", "S") == [{"A0": 0, "A1": 0}, {"A0": 1, "A1": 1}]
+    assert quiet("eftrack_ebufn_2", "A") == [{"TE_B": 1}]
+    assert quiet("eftrack_ebufn_2", "TE_B") == []
+    assert quiet("eftrack_inv_1", "A") == []
+
+
+def test_toggle_that_moves_an_output_fails(tmp_path):
+    cells = library.load()
+    netlist = tmp_path / "eftrack_mux2_1.spice"
+    netlist.write_text(".subckt eftrack_mux2_1 X A0 A1 S VDD VSS\n.ends\n")
+    job = run.Job("eftrack_mux2_1", cells["eftrack_mux2_1"], TT, netlist, tmp_path)
+    state = {"A0": 1, "A1": 1}
+    deck = job.toggle("S", state, 0.0966, 0.0234)
+    values = {"supply1": -1e-15, "input1": -5e-15, "leak1": 0.0, "level1X": 1.2,
+              "supply2": -1e-15, "input2": 5e-15, "leak2": 0.0, "level2X": 1.2}
+    assert job.quiet(deck, values, state, 0.0966)["rise"]["energy"] == pytest.approx(1.2e-3)
+    values["level2X"] = 0.4
+    with pytest.raises(spice.CharError, match="X ends at 0.4 V"):
+        job.quiet(deck, values, state, 0.0966)

@@ -109,12 +109,18 @@ def transition(cell, ports, arc, state, slew, load, corner, netlist, folder):
 
 
 def toggle(cell, ports, pin, state, slew, load, corner, netlist, folder):
-    """The pin rises then falls in a state where no output moves; supply and input charge per edge."""
+    """The pin rises then falls in a state where no output moves; supply and input charge per edge.
+
+    One rise and fall goes before the measured pair, because a node between two off devices holds
+    the charge that its first toggle gave it, and only later toggles show what each one costs.
+    """
     ramp = full_ramp(slew)
-    first = spice.SETTLE
-    second = first + ramp + WINDOW_FIXED
-    stop = second + ramp + WINDOW_FIXED
-    points = [(first, 0), (first + ramp, 1), (second, 1), (second + ramp, 0)]
+    period = ramp + WINDOW_FIXED
+    first = spice.SETTLE + 2 * period
+    second = first + period
+    stop = second + period
+    points = [(spice.SETTLE, 0), (spice.SETTLE + ramp, 1), (spice.SETTLE + period, 1),
+              (spice.SETTLE + period + ramp, 0), (first, 0), (first + ramp, 1), (second, 1), (second + ramp, 0)]
     lines = _head(f"* {cell.name} {pin} toggles in state {condition(state) or 'none'}, {slew:g} ns",
                   cell, ports, corner, netlist)
     lines += _sources(state, corner)
