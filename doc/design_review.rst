@@ -78,7 +78,9 @@ it now, or the part it comes with.
      - medium
      - Slowest side state found at one point, only that state swept. Kit cells characterised once per kit
        version.
-     - comes with characterisation (``spec:views:liberty``, ``spec:ci:time``)
+     - ``tests/test_characterize.py`` (the slower of two states, in both orders). 938 runs, 90 s of a
+       159 s CI run on 8 cores (clean clone of b3ee4c3), in ``doc/characterization.rst``. The kit's cells
+       come with ``spec:compare:kit``.
    * - R11
      - At ss the select pair's common-mode window shrinks to 0.50 to 0.74 V with 40 um pairs.
      - medium
