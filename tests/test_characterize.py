@@ -57,7 +57,7 @@ def test_three_state_arcs_come_from_the_enable():
     assert (disable.sense, disable.rise_states) == ("positive_unate", [{"A": 0}])
 
 
-@pytest.mark.parametrize("text", ["A &", "(A | B", "A + B", "", "A B"])
+@pytest.mark.parametrize("text", ["A &", "(A | B", "A - B", "", "A B"])
 def test_garbled_functions_are_refused(text):
     with pytest.raises(logic.LogicError):
         logic.Function(text)
@@ -200,3 +200,10 @@ def test_toggle_that_moves_an_output_fails(tmp_path):
     values["level2X"] = 0.4
     with pytest.raises(spice.CharError, match="X ends at 0.4 V"):
         job.quiet(deck, values, state, 0.0966)
+
+
+def test_exclusive_or_binds_tighter_than_and_as_in_liberty():
+    function = logic.Function("A ^ B & C")
+    # (A ^ B) & C is 0 here, A ^ (B & C) would be 1
+    assert function({"A": 1, "B": 0, "C": 0}) == 0
+    assert logic.Function("A * B + C")({"A": 0, "B": 1, "C": 1}) == 1

@@ -9,7 +9,7 @@ class LogicError(Exception):
     pass
 
 
-# parser for Liberty-style functions: ! & | ^, parentheses, names, 0 and 1
+# Liberty functions: ! binds tightest, then ^, then & (or *), then | (or +)
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 
 
@@ -20,8 +20,9 @@ def _tokens(text):
     while position < len(text):
         match = _TOKEN.match(text, position)
         name, constant, symbol = match.groups()
-        if symbol is not None and symbol not in "!&|^()":
+        if symbol is not None and symbol not in "!&|^()*+":
             raise LogicError(f"unexpected '{symbol}' in function '{text}'")
+        symbol = {"*": "&", "+": "|"}.get(symbol, symbol)
         tokens.append(("name", name) if name else ("const", int(constant)) if constant else ("op", symbol))
         position = match.end()
     return tokens
@@ -53,24 +54,24 @@ class Function:
         return token
 
     def _or(self):
-        node = self._xor()
+        node = self._and()
         while self._peek() == ("op", "|"):
             self._take()
-            node = ("|", node, self._xor())
-        return node
-
-    def _xor(self):
-        node = self._and()
-        while self._peek() == ("op", "^"):
-            self._take()
-            node = ("^", node, self._and())
+            node = ("|", node, self._and())
         return node
 
     def _and(self):
-        node = self._not()
+        node = self._xor()
         while self._peek() == ("op", "&"):
             self._take()
-            node = ("&", node, self._not())
+            node = ("&", node, self._xor())
+        return node
+
+    def _xor(self):
+        node = self._not()
+        while self._peek() == ("op", "^"):
+            self._take()
+            node = ("^", node, self._not())
         return node
 
     def _not(self):

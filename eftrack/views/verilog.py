@@ -2,12 +2,12 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
 from eftrack import ROOT
 from eftrack import netlist
+from eftrack.characterize import logic
 from eftrack.views import libparse
 
 GENERATOR = "eftrack.views.verilog"
@@ -16,9 +16,7 @@ SLEW, LOAD = 1, 1
 ARROWS = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>", None: "=>"}
 DIRECTIONS = ("output", "inout", "input")
 TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
-OPERATORS = {"|": "|", "+": "|", "&": "&", "*": "&", "^": "^"}
 BINARY = ("|", "&", "^")
-EXPRESSION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!&*|+^()]))")
 
 
 class VerilogError(Exception):
@@ -27,96 +25,33 @@ class VerilogError(Exception):
 
 # Liberty expressions
 
-def _expression_tokens(text):
-    tokens = []
-    position = 0
-    text = text.rstrip()
-    while position < len(text):
-        match = EXPRESSION_TOKEN.match(text, position)
-        if not match:
-            raise VerilogError(f"cannot read '{text[position:].strip()}' in '{text}'")
-        tokens.append(match.group(match.lastindex) if match.lastindex != 1 else ("name", match.group(1)))
-        position = match.end()
-    return tokens
-
-
-def _parse(tokens, text):
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def binary(level):
-        nonlocal position
-        symbols = (("|", "+"), ("&", "*"), ("^",))[level]
-        operands = [binary(level + 1) if level < 2 else unary()]
-        while peek() in symbols:
-            position += 1
-            operands.append(binary(level + 1) if level < 2 else unary())
-        if len(operands) == 1:
-            return operands[0]
-        flat = []
-        for operand in operands:
-            flat += operand[1] if operand[0] == OPERATORS[symbols[0]] else [operand]
-        return (OPERATORS[symbols[0]], flat)
-
-    def unary():
-        nonlocal position
-        token = peek()
-        position += 1
-        if token == "!":
-            return ("not", unary())
-        if token == "(":
-            inner = binary(0)
-            if peek() != ")":
-                raise VerilogError(f"unbalanced parentheses in '{text}'")
-            position += 1
-            return inner
-        if token in ("0", "1"):
-            return ("const", token)
-        if isinstance(token, tuple):
-            return token
-        raise VerilogError(f"expected a signal in '{text}'")
-
-    tree = binary(0)
-    if position != len(tokens):
-        raise VerilogError(f"cannot read '{text}' past its first {position} tokens")
-    return tree
-
-
 def _render(node, negation):
     kind = node[0]
     if kind == "name":
         return node[1]
     if kind == "const":
         return f"1'b{node[1]}"
-    if kind == "not":
+    if kind == "!":
         inner = _render(node[1], negation)
         return f"{negation}({inner})" if node[1][0] in BINARY else f"{negation}{inner}"
     parts = []
-    for operand in node[1]:
+    for operand in node[1:]:
         text = _render(operand, negation)
-        parts.append(f"({text})" if operand[0] in BINARY else text)
+        # Liberty binds ^ tighter than &, Verilog the other way round, so mixed operators get parentheses
+        parts.append(f"({text})" if operand[0] in BINARY and operand[0] != kind else text)
     return f" {kind} ".join(parts)
 
 
 def expression(text, signals, negation="~"):
-    """A Liberty boolean expression in Verilog, with operands checked against signals.
-
-    Liberty binds ^ tighter than &, Verilog the other way round, so mixed operators
-    are always parenthesised.
-    """
-    tree = _parse(_expression_tokens(text), text)
-    stack = [tree]
-    while stack:
-        node = stack.pop()
-        if node[0] == "name" and node[1] not in signals:
-            raise VerilogError(f"'{text}' names {node[1]}, which is not an input of the cell")
-        if node[0] == "not":
-            stack.append(node[1])
-        elif node[0] in BINARY:
-            stack += node[1]
-    return _render(tree, negation)
+    """A Liberty boolean expression in Verilog, with operands checked against signals."""
+    try:
+        function = logic.Function(text)
+    except logic.LogicError as error:
+        raise VerilogError(str(error)) from None
+    unknown = [name for name in function.inputs if name not in signals]
+    if unknown:
+        raise VerilogError(f"'{text}' names {', '.join(unknown)}, which is not an input of the cell")
+    return _render(function.tree, negation)
 
 
 # Delays
