@@ -91,7 +91,7 @@ def _deck(tmp_path, measures):
 
 
 def test_nonconvergence_fails_with_its_arc(tmp_path):
-    log = (CASES / "stalled.log").read_text()
+    log = (CASES / "stalled_output.txt").read_text()
     with pytest.raises(spice.CharError, match=r"eftrack_inv_1 at ss, A->Y: ngspice did not converge"):
         spice.parse(_deck(tmp_path, ["delay1"]), log)
 
