@@ -45,7 +45,8 @@ def test_cell_without_a_delay_table_fails():
 
 
 def test_inverter_figure_against_its_table_entries():
-    """The summary against the greatest [1][1] entry of the inverter's delay tables, read by hand."""
+    """The summary against the greatest [1][1] entry of the inverter's delay tables, read with a regular
+    expression."""
     text = LIBERTY.read_text()
     cell = text[text.index("cell (eftrack_inv_1)"):text.index("cell (", text.index("cell (eftrack_inv_1)") + 5)]
     entries = []
