@@ -12,6 +12,10 @@ KITS = {
         "rules": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
         "maximal": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc",
         "layers": "libs.tech/klayout/tech/sg13g2.lyp",
+        "spiceinit": "libs.tech/ngspice/.spiceinit",
+        "mos_models": "libs.tech/ngspice/models/cornerMOSlv.lib",
+        "liberty_tt": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
+        "liberty_ss": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib",
     },
 }
 

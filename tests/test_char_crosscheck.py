@@ -10,7 +10,7 @@ import subprocess
 import numpy
 import pytest
 
-from eftrack import ROOT
+from eftrack import ROOT, rules
 
 NETLIST = ROOT / "build" / "extracted" / "eftrack_ebufn_2.spice"
 LIBERTY = ROOT / "build" / "lib" / "eftrack_typ_1p20V_25C.lib"
@@ -34,10 +34,9 @@ def _disable_entry(text, group):
 
 
 def _ngspice(tmp_path, deck):
-    models = os.environ.get("PDK_ROOT", "/opt/pdk") + f"/{KIT}/libs.tech/ngspice"
-    spiceinit = open(f"{models}/.spiceinit").read() + "\nset num_threads=1\n"
+    spiceinit = rules.kit_file(KIT, "spiceinit").read_text() + "\nset num_threads=1\n"
     (tmp_path / ".spiceinit").write_text(spiceinit)
-    (tmp_path / "deck.sp").write_text(deck.replace("MODELS", f"{models}/models"))
+    (tmp_path / "deck.sp").write_text(deck.replace("MODELS/cornerMOSlv.lib", str(rules.kit_file(KIT, "mos_models"))))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                           env=dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1"))
     assert done.returncode == 0, done.stdout[-2000:]

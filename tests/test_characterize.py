@@ -207,3 +207,19 @@ def test_exclusive_or_binds_tighter_than_and_as_in_liberty():
     # (A ^ B) & C is 0 here, A ^ (B & C) would be 1
     assert function({"A": 1, "B": 0, "C": 0}) == 0
     assert logic.Function("A * B + C")({"A": 0, "B": 1, "C": 1}) == 1
+
+
+def test_missing_kit_fails_with_its_arc(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    deck = spice.Deck("eftrack_inv_1", "tt", "A->Y", "* empty\n.end\n", ["delay"], str(tmp_path / "run"))
+    with pytest.raises(spice.CharError, match=r"eftrack_inv_1 at tt, A->Y: the spiceinit file .* is missing"):
+        spice.run(deck)
+
+
+def test_pool_passes_on_the_first_error_with_its_arc(tmp_path):
+    text = (CASES / "rc_no_crossing.sp").read_text()
+    decks = [spice.Deck("eftrack_inv_1", "ss", f"A->Y when S: run {index}", text, ["delay"],
+                        str(tmp_path / f"run{index}")) for index in range(2)]
+    with pytest.raises(spice.CharError, match=r"^eftrack_inv_1 at ss, A->Y when S: run 0: ngspice could not "
+                                              r"take the measure delay.*\(1 more failed runs\)$"):
+        run.Pool(2).map(decks)

@@ -1,15 +1,12 @@
-import os
 import re
-from pathlib import Path
 
 import pytest
 
+from eftrack import rules
 from eftrack.views import libparse
 from eftrack.views.libparse import LibertyReadError
 
 from conftest import CASES
-
-KIT_LIBERTY = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
 
 
 def test_small_library_tree():
@@ -62,7 +59,7 @@ def test_short_row_is_refused():
 
 
 def test_kit_liberty_reads():
-    path = Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY
+    path = rules.kit_file("ihp-sg13g2", "liberty_tt")
     library = libparse.read(path)
 
     # Cell count from a plain text search

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from eftrack import ROOT
 from eftrack import library
+from eftrack import rules
 from eftrack.characterize import run, spice
 
 
@@ -42,7 +43,7 @@ def main(argv=None):
                 jobs.append(run.Job(name, entries[name], corner, Path(options.extracted) / f"{name}.spice",
                                     folder))
         results = run.characterize(jobs, pool)
-    except (spice.CharError, ValueError, FileNotFoundError) as error:
+    except (spice.CharError, rules.RuleError, ValueError, FileNotFoundError) as error:
         print(f"characterisation failed: {error}", file=sys.stderr)
         return 1
 

@@ -17,7 +17,7 @@ def _simulate(deck):
     try:
         return spice.run(deck), None
     except spice.CharError as error:
-        return None, (error.cell, error.corner, error.arc, str(error).split(": ", 1)[1])
+        return None, (error.cell, error.corner, error.arc, error.message)
 
 
 class Pool:

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from eftrack import ROOT
+from eftrack import rules
 
 KIT = "ihp-sg13g2"
 LIMITS = ROOT / "signoff" / "central.limits.toml"
@@ -27,7 +28,7 @@ class CharError(Exception):
 
     def __init__(self, cell, corner, arc, message):
         super().__init__(f"{cell} at {corner}, {arc}: {message}")
-        self.cell, self.corner, self.arc = cell, corner, arc
+        self.cell, self.corner, self.arc, self.message = cell, corner, arc, message
 
 
 @dataclass(frozen=True)
@@ -74,16 +75,12 @@ def ports(netlist):
 
 def spiceinit():
     """The kit's .spiceinit, which loads its PSP models, with one thread per run."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit.is_file():
-        raise FileNotFoundError(f"no kit .spiceinit at {kit}")
-    return kit.read_text() + "\nset num_threads=1\n"
+    return rules.kit_file(KIT, "spiceinit").read_text() + "\nset num_threads=1\n"
 
 
 def header(corner, netlist):
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / "models"
     return "\n".join([
-        f".lib '{models / 'cornerMOSlv.lib'}' mos_{corner.process}",
+        f".lib '{rules.kit_file(KIT, 'mos_models')}' mos_{corner.process}",
         f".include '{Path(netlist).resolve()}'",
         f".temp {corner.temp:g}",
         ".option reltol=1e-4 trtol=1",
@@ -119,10 +116,13 @@ def run(deck):
     """Run a deck in its folder and return its measures; raises CharError if any is missing."""
     folder = Path(deck.folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    try:
+        init = spiceinit()
+    except rules.RuleError as error:
+        raise CharError(deck.cell, deck.corner, deck.arc, str(error)) from None
+    (folder / ".spiceinit").write_text(init)
     (folder / "deck.sp").write_text(deck.text)
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1",
-                       PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1", PDK_ROOT=str(rules.pdk_root()))
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                               capture_output=True, text=True, stdin=subprocess.DEVNULL)

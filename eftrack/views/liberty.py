@@ -8,7 +8,7 @@ from pathlib import Path
 
 from eftrack import ROOT
 from eftrack import library
-from eftrack.characterize import spice
+from eftrack.characterize import logic, spice
 
 GENERATOR = "eftrack.views.liberty"
 MAX_TRANSITION = 2.5074
@@ -149,7 +149,7 @@ def cell(name, entry, area, result):
     lines.append(f"    cell_leakage_power : {_number(_mean([item['power'] for item in leakage]))};")
     for item in leakage:
         lines += ["    leakage_power () {", f"      value : {_number(item['power'])};",
-                  f'      when : "{_condition(item["state"])}";', "    }"]
+                  f'      when : "{logic.condition(item["state"])}";', "    }"]
 
     three_state = entry.get("three_state") or {}
     for output, function in entry["function"].items():
@@ -197,10 +197,6 @@ def cell(name, entry, area, result):
             lines.append("      }")
         lines.append("    }")
     return lines + ["  }"]
-
-
-def _condition(state):
-    return "&".join(pin if level else f"!{pin}" for pin, level in sorted(state.items()))
 
 
 def _sdf(when):

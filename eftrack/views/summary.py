@@ -2,17 +2,17 @@
 
 import argparse
 import bisect
-import os
 import sys
 from pathlib import Path
 
 from eftrack import ROOT
 from eftrack import library
+from eftrack import rules
 from eftrack.views import libparse
 
 SLEW, LOAD = 0.0966, 0.0234          # ns, pF
 DELAYS = ("cell_rise", "cell_fall")
-KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+KIT = "ihp-sg13g2"
 
 
 class SummaryError(Exception):
@@ -75,13 +75,12 @@ def main(argv=None):
 
     entries = library.load()
     names = [name for name in library.drawn(entries) if entries[name]["kind"] == "logic"]
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
     ours = {"tt": "eftrack_typ_1p20V_25C.lib", "ss": "eftrack_slow_1p08V_125C.lib"}
     try:
         figures = {corner: worst_of(Path(options.lib) / ours[corner], names) for corner in ours}
         nearest = [entries[name]["nearest"] for name in names]
-        kit_figures = {corner: worst_of(kit / KIT_LIBERTY[corner], nearest) for corner in KIT_LIBERTY}
-    except (SummaryError, libparse.LibertyReadError) as error:
+        kit_figures = {corner: worst_of(rules.kit_file(KIT, f"liberty_{corner}"), nearest) for corner in ours}
+    except (SummaryError, libparse.LibertyReadError, rules.RuleError) as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1
 
