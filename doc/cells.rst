@@ -1,9 +1,9 @@
 Cells
 =====
 
-Every eftrack cell is generated from its CDL schematic and placement in ``cells/``. The devices have the
-same total width per type as the nearest kit cell (``tests/test_cells.py``), so area and, later, delay
-compare like for like.
+Every eftrack cell is generated from its CDL schematic and placement in ``cells/``. The devices of each
+logic cell have the same total width per type as the nearest kit cell (``tests/test_cells.py``), so area and
+delay compare like for like. The tie cells are the exception, described below.
 
 Areas
 -----
@@ -43,6 +43,27 @@ multiplexer and tri-state cells.
      - 18.144
      - 0.711
      - met, 0.70 um2 under
+   * - eftrack_buf_2
+     - 5
+     - 8.064
+     - sg13g2_buf_2
+     - 9.072
+     - 0.889
+     -
+   * - eftrack_tiehi
+     - 3
+     - 4.838
+     - sg13g2_tiehi
+     - 7.258
+     - 0.667
+     -
+   * - eftrack_tielo
+     - 3
+     - 4.838
+     - sg13g2_tielo
+     - 7.258
+     - 0.667
+     -
 
 eftrack_mux2_1
 --------------
@@ -70,3 +91,36 @@ nodes carry no contacts, so the gates there sit Gat.b apart. Z climbs in Metal2 
 the enable contacts and the te, TE_B and ab trunks, to Metal1 on track 6, where its pin is grown. The output devices are two fingers of 0.74 um (N) and 1.12 um (P), the width
 of the kit's sg13g2_ebufn_2 stack, because a row holds at most 0.74 um of N device and, with gate contacts
 on track 4, 1.19 um of P device.
+
+eftrack_buf_2
+-------------
+
+The two output fingers sit on either side of X, with VSS and VDD columns at both ends, and the A inverter
+(0.64 um N, 1.0 um P) shares the right-hand rail column. X is a Metal1 bar on Metal2 column 1 from its N to
+its P contact. One poly bar under that bar joins both output gates to the ab contact, which stands over the
+middle rail column on track 4, so ab needs no Metal2. A's contact is on track 3, 0.12 um left of its gate,
+and the ab column sits 0.38 um right of the gate. Both offsets keep Gat.b to the ab contact's poly and M1.b
+between A's landing on Metal2 column 3 and the ab bar. A's pin lands on columns 2 and 3. The output fingers
+are 0.74 um (N) and 1.12 um (P), the kit's 1.48 um and 2.24 um in two fingers, as in ebufn_2.
+
+Tie cells
+---------
+
+Each tie cell is one split gate between a rail column and an output column, with two devices that hold
+each other on. No gate connects to a rail.
+
+In eftrack_tiehi the p-channel device (1.0 um) drives L_HI from VDD. Its gate is nlo, which an n-channel
+device (0.5 um) pulls to VSS, and the gate of that device is L_HI itself. nlo has nothing to pull it up,
+and its drain junction and the n-channel device's leakage pull it down, so L_HI = 1 is the only state that
+holds. eftrack_tielo is the mirror image: a 0.74 um n-channel device drives L_LO to VSS, its gate nhi is
+held at VDD by a 0.5 um p-channel device, and that device's gate is L_LO.
+
+The kit's cells use four devices, with a diode-connected device that sets the inner node from the start.
+Ours rely on leakage to leave the wrong state, which is slow but certain. From both nodes at the wrong
+rail with VDD steady, L_HI crossed VDD/2 after 0.70 us at tt and 0.24 us at ss, and L_LO after 41 ns and
+30 ns (ngspice on the extracted netlists, 10 fF load). On a supply ramp both cells follow the right rail
+from the start. ``tests/test_tie_cells.py`` runs both cases at both corners, with a 100 ns supply ramp and
+a 5 us limit for leaving the wrong state.
+
+Both outputs are in Metal1 on track 5 (tiehi) or track 2 (tielo), with landings on Metal2 columns 0 and 1.
+The cells are three sites wide, two thirds of the kit's area.

@@ -179,6 +179,17 @@ interpolation where 23.4 fF is not one of its loads.
      - sg13g2_ebufn_2
      - 154.6
      - 230.0
+   * - eftrack_buf_2
+     - A to X, falling
+     - 117.4
+     - 166.0
+     - sg13g2_buf_2
+     - 128.3
+     - 182.0
+
+The buf_2 row comes from the Liberty of the commit that added the cell, by the same command. The tie cells
+have no arcs. Their Liberty holds the function and one leakage figure (30.1 and 30.9 pW at tt), and their
+power-up is described in ``doc/cells.rst``.
 
 The kit's ebufn_2 tables have loads of their own (0.0055, 0.0513 pF and so on), so its figures above are
 interpolated. Its entries at [1][1], 258.0 and 424.8 ps, are at 54.2 fF. The kit's figures come from its
@@ -191,7 +202,8 @@ Runs and time
 
 The characteriser prints its run count and wall time at the end of ``make char``, and ``.ci/run`` prints its
 share of the CI wall time. In the CI run on a clean clone of commit b3ee4c3 (8 workers on the machine's 8
-cores) it made 938 ngspice runs in 90 s, 56% of the 159 s that the whole CI run took.
+cores) it made 938 ngspice runs in 90 s, 56% of the 159 s that the whole CI run took. With buf_2 and the
+tie cells, ``make char`` makes 1046 runs (113 s in the run that added them, on the same machine).
 
 .. list-table::
    :header-rows: 1
@@ -200,26 +212,38 @@ cores) it made 938 ngspice runs in 90 s, 56% of the 159 s that the whole CI run 
      - eftrack_inv_1
      - eftrack_mux2_1
      - eftrack_ebufn_2
+     - eftrack_buf_2
+     - each tie cell
    * - side states at one point
      - 1
      - 6
      - 5
+     - 1
+     - 0
    * - sweeps of the slowest states
      - 49
      - 196
      - 161
+     - 49
+     - 0
    * - leakage states
      - 2
      - 8
      - 4
+     - 2
+     - 1
    * - input toggles with no output moving
      - 0
      - 6 + 21
      - 1 + 7
+     - 0
+     - 0
    * - output capacitance with the driver off
      - 0
      - 0
      - 2
+     - 0
+     - 0
 
 Sweeping every side state instead would take 294 runs per corner for mux2_1 where we take 196. The saving
 grows quickly with wider cells (design review R10), which is why the slowest state is chosen first.

@@ -44,7 +44,8 @@ it now, or the part it comes with.
      - The first block has no buffer or tie cell, and OpenROAD's repair steps stop with RSZ-0022.
      - high
      - buf_2, tiehi and tielo are release 0.1 cells.
-     - ``cells/library.yaml``; pending until drawn (``spec:cell:eftrack_buf_2`` and the tie cells)
+     - eftrack_buf_2, eftrack_tiehi and eftrack_tielo pass every cell check of ``signoff run
+       signoff/central.toml``; their use in the repair steps comes with the block (``central:routed``)
    * - R5
      - tapcell with the full spacing starts one distance in and alternates rows, so a cell at a row start
        lies about 38 um from its tie.

@@ -8,6 +8,8 @@ from eftrack import ROOT
 
 LIBRARY = ROOT / "cells" / "library.yaml"
 ROW_KINDS = ("logic", "tap", "fill", "tiehi", "tielo")
+# row cells with a function, which are characterised
+CHARACTERISED = ("logic", "tiehi", "tielo")
 RELEASES = ("0.1", "0.2", "0.3", "later")
 
 

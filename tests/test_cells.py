@@ -11,8 +11,12 @@ from eftrack.netlist import NetlistError
 from eftrack.views import lef
 
 KIT = Path("/opt/pdk") / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-CENTRAL = ["eftrack_inv_1", "eftrack_mux2_1", "eftrack_ebufn_2", "eftrack_tap_1", "eftrack_fill_1"]
-NEAREST = {"eftrack_inv_1": "sg13g2_inv_1", "eftrack_mux2_1": "sg13g2_mux2_1", "eftrack_ebufn_2": "sg13g2_ebufn_2"}
+CENTRAL = ["eftrack_inv_1", "eftrack_mux2_1", "eftrack_ebufn_2", "eftrack_buf_2", "eftrack_tiehi", "eftrack_tielo",
+           "eftrack_tap_1", "eftrack_fill_1"]
+NEAREST = {"eftrack_inv_1": "sg13g2_inv_1", "eftrack_mux2_1": "sg13g2_mux2_1", "eftrack_ebufn_2": "sg13g2_ebufn_2",
+           "eftrack_buf_2": "sg13g2_buf_2"}
+# tie cells hold their output with two devices where the kit's use four, so only their area is compared
+TIES = {"eftrack_tiehi": "sg13g2_tiehi", "eftrack_tielo": "sg13g2_tielo"}
 
 
 def kit_size(name):
@@ -38,10 +42,10 @@ def test_cells_build_on_the_template(name, context):
     assert sites == pytest.approx(round(sites))
 
 
-@pytest.mark.parametrize("name", sorted(NEAREST))
+@pytest.mark.parametrize("name", sorted(NEAREST) + sorted(TIES))
 def test_logic_cells_are_no_larger_than_the_nearest_kit_cell(name, context):
     drawn = cell.build(name, context)
-    width, height = kit_size(NEAREST[name])
+    width, height = kit_size({**NEAREST, **TIES}[name])
     assert drawn.width * drawn.height <= width * height
 
 

@@ -56,6 +56,26 @@ def test_cell_with_no_logic_is_kept_out_of_synthesis():
     assert "dont_use : true;" in tap and "pin (" not in tap
 
 
+def _tie():
+    return {"cell": "eftrack_tiehi", "corner": "tt", "vdd": 1.2, "temp": 25.0, "slews": SLEWS, "loads": LOADS,
+            "arcs": [], "pins": {}, "leakage": [{"state": {}, "power": 30.1}]}
+
+
+def test_tie_cell_has_its_function_and_one_leakage_figure():
+    cells = {**_cells(), "eftrack_tiehi": library.load()["eftrack_tiehi"]}
+    text = liberty.write(TT, [_inverter(), _tie()], cells, {**AREAS, "eftrack_tiehi": 4.8384}, SITE)
+    tie = text[text.index("cell (eftrack_tiehi)"):]
+    tie = tie[:tie.index("\n  }\n")]
+    assert "cell_leakage_power : 30.1;" in tie and "leakage_power ()" not in tie
+    assert 'function : "1";' in tie and "max_capacitance" not in tie and "dont_use" not in tie
+
+
+def test_uncharacterised_tie_cell_fails():
+    cells = {**_cells(), "eftrack_tielo": library.load()["eftrack_tielo"]}
+    with pytest.raises(liberty.LibertyError, match="eftrack_tielo: no characterisation"):
+        liberty.write(TT, [_inverter()], cells, {**AREAS, "eftrack_tielo": 4.8384}, SITE)
+
+
 def test_missing_table_fails():
     result = _inverter()
     del result["arcs"][0]["tables"]["fall_transition"]

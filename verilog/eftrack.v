@@ -60,3 +60,32 @@ endmodule
 module eftrack_fill_1 ();
 endmodule
 `endcelldefine
+
+`celldefine
+module eftrack_buf_2 (X, A);
+  output X;
+  input A;
+
+  assign X = A;
+
+  specify
+    (A +=> X) = (0.1167, 0.1174);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module eftrack_tiehi (L_HI);
+  output L_HI;
+
+  assign L_HI = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
+module eftrack_tielo (L_LO);
+  output L_LO;
+
+  assign L_LO = 1'b0;
+endmodule
+`endcelldefine

@@ -1,4 +1,4 @@
-"""python -m eftrack.characterize: every drawn logic cell at every corner of the sign-off limits."""
+"""python -m eftrack.characterize: every drawn cell with a function at every corner of the sign-off limits."""
 
 import argparse
 import json
@@ -21,11 +21,12 @@ def main(argv=None):
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"),
                         help="folder of the netlists that signoff extract writes")
     parser.add_argument("--out", default=str(ROOT / "build" / "char"))
-    parser.add_argument("cells", nargs="*", help="cells (default: every drawn logic cell)")
+    parser.add_argument("cells", nargs="*", help="cells (default: every drawn cell with a function)")
     options = parser.parse_args(argv)
 
     entries = library.load()
-    names = options.cells or [name for name in library.drawn(entries) if entries[name]["kind"] == "logic"]
+    names = options.cells or [name for name in library.drawn(entries)
+                              if entries[name]["kind"] in library.CHARACTERISED]
     unknown = [name for name in names if name not in entries]
     if unknown:
         parser.error(f"not in cells/library.yaml: {', '.join(unknown)}")

@@ -147,18 +147,20 @@ def cell(name, entry, area, result):
     if not leakage:
         raise LibertyError(f"{name}: no leakage figures")
     lines.append(f"    cell_leakage_power : {_number(_mean([item['power'] for item in leakage]))};")
-    for item in leakage:
+    # a tie cell has one state, so no condition
+    for item in [item for item in leakage if item["state"]]:
         lines += ["    leakage_power () {", f"      value : {_number(item['power'])};",
                   f'      when : "{logic.condition(item["state"])}";', "    }"]
 
     three_state = entry.get("three_state") or {}
     for output, function in entry["function"].items():
-        lines += [f"    pin ({output}) {{", '      direction : "output";', f'      function : "{function}";',
-                  f"      max_capacitance : {_number(loads[-1])};"]
+        arcs = [arc for arc in result["arcs"] if arc["output"] == output]
+        lines += [f"    pin ({output}) {{", '      direction : "output";', f'      function : "{function}";']
+        if arcs:
+            lines.append(f"      max_capacitance : {_number(loads[-1])};")
         if output in three_state:
             lines.append(f'      three_state : "{three_state[output]}";')
             _capacitance(lines, result["pins"][output], 6)
-        arcs = [arc for arc in result["arcs"] if arc["output"] == output]
         for arc in arcs:
             lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
                       f"        timing_sense : {arc['sense']};", f"        timing_type : {arc['kind']};"]
@@ -221,7 +223,7 @@ def write(corner, results, cells, cell_areas, row_site):
         if name not in cell_areas:
             raise LibertyError(f"{name}: no area in the LEF")
         result = by_name.get(name)
-        if entry["kind"] == "logic" and result is None:
+        if entry["kind"] in library.CHARACTERISED and result is None:
             raise LibertyError(f"{name}: no characterisation at {corner.name}")
         if result is not None and (result["corner"] != corner.name or result["vdd"] != corner.vdd):
             raise LibertyError(f"{name}: results are for {result['corner']}, not {corner.name}")
@@ -249,7 +251,7 @@ def main(argv=None):
         results = []
         for name in names:
             path = Path(options.results) / corner.name / f"{name}.json"
-            if cells[name]["kind"] == "logic":
+            if cells[name]["kind"] in library.CHARACTERISED:
                 if not path.is_file():
                     raise LibertyError(f"{name}: no results at {corner.name} ({path})")
                 results.append(json.loads(path.read_text()))

@@ -46,9 +46,10 @@ here, so no substitute is used.
 
 ## Status
 
-Release 0.1 is under way. eftrack_inv_1, eftrack_mux2_1, eftrack_ebufn_2, eftrack_tap_1 and eftrack_fill_1
-are drawn, mux2_1 and ebufn_2 wired by the channel router, and pass the kit's DRC, abutment, LVS,
-extraction, LEF and originality checks in `signoff run signoff/central.toml`. Their Liberty at tt and ss
-and their Verilog pass its logic, liberty and arcs checks. Their areas beside the kit's are in
-`doc/cells.rst`, their delays in `doc/characterization.rst`, and the router is described in
-`doc/router.rst`. Everything else that the specification asks for is listed in `signoff/pending`.
+Release 0.1 is under way. eftrack_inv_1, eftrack_mux2_1, eftrack_ebufn_2, eftrack_buf_2, eftrack_tiehi,
+eftrack_tielo, eftrack_tap_1 and eftrack_fill_1 are drawn, all but the inverter, tap and fill wired by the
+channel router, and pass the kit's DRC, abutment, LVS, extraction, LEF and originality checks in `signoff run
+signoff/central.toml`. Their Liberty at tt and ss and their Verilog pass its logic, liberty and arcs checks.
+Their areas beside the kit's are in `doc/cells.rst`, their delays in `doc/characterization.rst`, and the
+router is described in `doc/router.rst`. Everything else that the specification asks for is listed in
+`signoff/pending`.
