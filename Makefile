@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all char views test pytest signoff clean
+.PHONY: all char views test pytest signoff clean platform block block-kit
 
 all: $(VENV)/.installed
 	$(PYTHON) -m eftrack.build
@@ -28,15 +28,16 @@ views: char
 	cp build/lef/eftrack.lef build/lef/eftrack_site.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/eftrack.v verilog/
+	$(PYTHON) -m eftrack.block --release 0.1 -o block/busmux/busmux.v
 
-test: char pytest signoff
+test: char block pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
 
-signoff: char
+signoff: char block
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -44,3 +45,33 @@ signoff: char
 
 clean:
 	rm -rf build
+
+# bus-multiplexer block: netlist from cells/library.yaml, placed and routed on our own platform
+FLOW_HOME ?= /opt/orfs/flow
+NUM_CORES ?= $(shell nproc)
+BLOCK_RUN := build/block/busmux
+KIT_RUN := build/block/busmux_kit
+KIT_TECH := $(PDK_ROOT)/ihp-sg13g2
+KIT_PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
+ORFS = env PDK=ihp-sg13g2 $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile
+
+# the kit's technology files, and the kit platform's parasitics, copied for this build only
+platform:
+	rm -rf build/platform
+	mkdir -p build/platform
+	cp $(KIT_TECH)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef build/platform/
+	cp $(KIT_TECH)/libs.tech/klayout/tech/sg13g2.lyt $(KIT_TECH)/libs.tech/klayout/tech/sg13g2.lyp \
+		$(KIT_TECH)/libs.tech/klayout/tech/sg13g2.map build/platform/
+	cp $(KIT_PLATFORM)/setRC.tcl $(KIT_PLATFORM)/rcx_patterns.rules $(KIT_PLATFORM)/fastroute.tcl build/platform/
+
+block: char platform
+	rm -rf $(BLOCK_RUN)
+	$(PYTHON) -m eftrack.block --release 0.1 -o $(BLOCK_RUN)/busmux.v
+	$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/busmux/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_RUN) NUM_CORES=$(NUM_CORES)
+	cp $(BLOCK_RUN)/results/eftrack/busmux/base/6_final.odb $(BLOCK_RUN)/results/eftrack/busmux/base/6_final.gds $(BLOCK_RUN)/
+
+# the same netlist on the kit's cells and the kit's own platform, floorplan only, for the core area
+block-kit: $(VENV)/.installed
+	rm -rf $(KIT_RUN)
+	$(PYTHON) -m eftrack.block --release 0.1 --kit -o $(KIT_RUN)/busmux.v
+	$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/busmux/kit.mk WORK_HOME=$(CURDIR)/$(KIT_RUN) NUM_CORES=$(NUM_CORES) 2_1_floorplan

@@ -1,0 +1,20 @@
+# bus-multiplexer block on the eftrack platform
+
+EFTRACK_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))../..)
+
+export DESIGN_NAME = busmux
+export PLATFORM = eftrack
+export PLATFORM_DIR = $(EFTRACK_ROOT)/block/platform
+
+# The netlist is already mapped to our cells, so synthesis is skipped.
+export SYNTH_NETLIST_FILES = $(EFTRACK_ROOT)/build/block/busmux/busmux.v
+export SDC_FILE = $(EFTRACK_ROOT)/block/busmux/constraint.sdc
+
+export CORE_UTILIZATION = 50
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY = 0.85
+
+export POST_SYNTH_TCL = $(EFTRACK_ROOT)/block/busmux/keep.tcl
+export BUFFER_PORTS_ARGS = -inputs
+
+export OR_SEED = 1
