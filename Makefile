@@ -67,7 +67,9 @@ platform:
 block: char platform
 	rm -rf $(BLOCK_RUN)
 	$(PYTHON) -m eftrack.block --release 0.1 -o $(BLOCK_RUN)/busmux.v
-	$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/busmux/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_RUN) NUM_CORES=$(NUM_CORES)
+	start=$$(date +%s) && \
+	$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/busmux/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_RUN) NUM_CORES=$(NUM_CORES) && \
+	echo $$(( $$(date +%s) - start )) > $(BLOCK_RUN)/flow_seconds
 	cp $(BLOCK_RUN)/results/eftrack/busmux/base/6_final.odb $(BLOCK_RUN)/results/eftrack/busmux/base/6_final.gds $(BLOCK_RUN)/
 
 # the same netlist on the kit's cells and the kit's own platform, floorplan only, for the core area

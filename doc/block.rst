@@ -245,10 +245,10 @@ core is not snapped smaller. It is not part of CI.
 Results
 -------
 
-All figures come from one run of ``make block NUM_CORES=4`` on the 8-core build machine, with the cells,
-LEF and Liberty of commit 9998921 and the block files added with this document, and from ``make block-kit
-NUM_CORES=4`` on the same tree. The routed check is ``signoff run signoff/central.toml --only routed`` on
-that run's layout.
+The figures of our platform come from the CI run on a clean clone of commit 0a9a095 (``make block`` with
+8 cores, within ``make test``), read from the flow's ``6_report.json`` and ``6_finish.rpt`` and from the
+final database. Those of the kit platform come from ``make block-kit NUM_CORES=2`` on the same commit.
+The routed check is that CI run's ``signoff run signoff/central.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -262,9 +262,6 @@ that run's layout.
    * - core area (um2)
      - 1383.8
      - 1776.3
-   * - netlist cell area at floorplan (um2)
-     - 717.7
-     - 912.6
    * - utilisation at floorplan (asked 50%)
      - 51.9%
      - 51.4%
@@ -280,12 +277,12 @@ that run's layout.
    * - routed check
      - 784 devices match, no DRC violation
      -
-   * - wall time of ``make block`` (4 cores)
-     - 58 s (55 s on a repeat), of which 14 s in the flow's steps
-     -
+   * - time in the flow's steps (``make block``)
+     - 11 s
+     - under 1 s
 
-Our core is 0.78 of the kit's at the same utilisation, the same ratio as the cell areas (0.79), since
-both cores are sized from the netlist's cell area.
+Our core is 0.78 of the kit's at the same utilisation, the same ratio as the cell areas of the two
+netlists (717.7 against 912.6 um2), since both cores are sized from the netlist's cell area.
 
 .. list-table::
    :header-rows: 1
@@ -310,5 +307,16 @@ both cores are sized from the netlist's cell area.
      - 154
 
 The worst path runs from ``sel[1]`` through its input buffer, ``src2_enable_mux`` and a ``src2`` driver to
-``clear_mux_1`` and ``out_buffer_1``. It arrives at 2.14 ns, 1.34 ns after the 0.8 ns input delay, against
-3.2 ns required. The detailed router ended with no violation. The kit run took 10 s.
+``clear_mux_6`` and ``out_buffer_6``. It arrives at 2.14 ns, 1.34 ns after the 0.8 ns input delay, against
+3.2 ns required. The detailed router ended with no violation.
+
+Sign-off does not time the block, so ``tests/test_block_path.py`` simulates this path again. It reads the
+path from ``6_finish.rpt``, chains the extracted netlists of its five cells in ngspice at the slow corner,
+loads each net with the capacitance that OpenSTA printed (less the next cell's pin), and holds the side
+inputs at the levels that let the edges through. The bus node starts at the other rail, as an enable arc
+does in the tables. ngspice gave 1.283 ns against OpenSTA's 1.34 ns, and the test allows 10%. The test
+fails if the worst path is no longer this chain of cells and edges, so a new path needs a new bench.
+
+The power grid is the weak point for larger blocks. With straps only over the end caps, every row is fed
+from its two ends along 0.26 um of Metal1, which is fine at 37 um but not across a wide core. Straps across
+the core need cells whose Metal2 stays at least 0.36 um from a rail centre, which mux2_1 and ebufn_2 do not.

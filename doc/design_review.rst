@@ -45,13 +45,16 @@ it now, or the part it comes with.
      - high
      - buf_2, tiehi and tielo are release 0.1 cells.
      - eftrack_buf_2, eftrack_tiehi and eftrack_tielo pass every cell check of ``signoff run
-       signoff/central.toml``; their use in the repair steps comes with the block (``central:routed``)
+       signoff/central.toml``; the block's platform names them for the repair steps, which place 35 buffers
+       and 10 tie cells, and the block passes routed (``doc/block.rst``)
    * - R5
      - tapcell with the full spacing starts one distance in and alternates rows, so a cell at a row start
        lies about 38 um from its tie.
      - high
      - tapcell gets half the in-row spacing and eftrack_tap_1 as end cap.
-     - comes with the block (``spec:block:busmux``, ``central:routed``)
+     - ``block/platform/tapcell.tcl``; the block's 11 rows hold 22 end caps and 6 row taps, and routed
+       passes the kit's DRC in ``signoff run signoff/central.toml``, where LU.a ran with no error. The
+       kit's deck has no LU.b rule, so the substrate ties' spacing rests on the tap placement alone
    * - R6
      - Views written straight into the committed folders let ``rebuilt`` compare each file with itself.
      - medium
