@@ -2,12 +2,11 @@
 
 import argparse
 import dataclasses
-import os
 import re
 import sys
 from pathlib import Path
 
-from eftrack import ROOT
+from eftrack import ROOT, replace_file
 from eftrack import library
 from eftrack import rules
 from eftrack.characterize import logic
@@ -197,12 +196,8 @@ def main(argv=None):
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1
 
-    out = Path(options.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_name(out.name + ".partial")
-    temporary.write_text(text)
-    os.replace(temporary, out)
-    print(f"{TOP} -> {out}")
+    replace_file(options.out, text)
+    print(f"{TOP} -> {options.out}")
     return 0
 
 

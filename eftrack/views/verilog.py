@@ -1,11 +1,10 @@
 """Verilog models of the cells with specify delays from the Liberty tables."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
-from eftrack import ROOT
+from eftrack import ROOT, replace_file
 from eftrack import netlist
 from eftrack.characterize import logic
 from eftrack.views import libparse
@@ -265,13 +264,8 @@ def main(argv=None):
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1
 
-    # Write through a temporary file to avoid leaving a partial model behind.
-    out = Path(options.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_name(out.name + ".partial")
-    temporary.write_text(text)
-    os.replace(temporary, out)
-    print(f"Verilog -> {out}")
+    replace_file(options.out, text)
+    print(f"Verilog -> {options.out}")
     return 0
 
 
