@@ -281,6 +281,10 @@ The routed check is that CI run's ``signoff run signoff/central.toml``.
      - 11 s
      - under 1 s
 
+``make block`` records the flow's whole wall time in ``build/block/busmux/flow_seconds``, which CI prints.
+It was 56 s in the CI run on a clean clone of commit 54478a7, 13 s of them in the flow's steps and the
+rest in starting its tools, and the whole CI run took 272 s.
+
 Our core is 0.78 of the kit's at the same utilisation, the same ratio as the cell areas of the two
 netlists (717.7 against 912.6 um2), since both cores are sized from the netlist's cell area.
 
