@@ -55,10 +55,12 @@ KIT_TECH := $(PDK_ROOT)/ihp-sg13g2
 KIT_PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
 ORFS = env PDK=ihp-sg13g2 $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile
 
-# the kit's technology files, and the kit platform's parasitics, copied for this build only
-platform:
+# the kit's technology files and the kit platform's parasitics, copied for this build only, and the
+# template's values for the platform scripts
+platform: $(VENV)/.installed
 	rm -rf build/platform
 	mkdir -p build/platform
+	$(PYTHON) -m eftrack.template --tcl build/platform/template.tcl
 	cp $(KIT_TECH)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef build/platform/
 	cp $(KIT_TECH)/libs.tech/klayout/tech/sg13g2.lyt $(KIT_TECH)/libs.tech/klayout/tech/sg13g2.lyp \
 		$(KIT_TECH)/libs.tech/klayout/tech/sg13g2.map build/platform/

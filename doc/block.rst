@@ -118,9 +118,10 @@ None of them is committed. The technology LEF under ``$PDK_ROOT`` differs from t
 few values, such as the TopMetal1 pitch (3.28 against 2.28 um), and ours follows the kit. The site has a LEF
 of its own (``eftrack_site.lef``), which the flow reads as its standard-cell LEF before the cells.
 
-The platform scripts read the site, pitches, rail width, tap cell and tap spacing from
-``template/eftrack.yaml``, through ``block/platform/template.tcl``, and stop on a missing or unknown key as
-every other template reader does.
+The platform scripts take the pitches, rail width, tap cell and tap spacing from
+``build/platform/template.tcl``, which ``make platform`` writes with ``python -m eftrack.template`` from
+``template/eftrack.yaml``. The template is thus read by the same strict reader as the cell generator, and a
+missing, unknown or ill-typed key stops the build before the flow starts.
 
 .. list-table::
    :header-rows: 1

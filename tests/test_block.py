@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -11,7 +10,6 @@ from eftrack.characterize import logic
 from eftrack.views import verilog
 
 CASES = ROOT / "tests" / "cases" / "block"
-PLATFORM = ROOT / "block" / "platform"
 COMMITTED = ROOT / "block" / "busmux" / "busmux.v"
 
 
@@ -182,25 +180,3 @@ def test_command_line_writes_the_file(tmp_path):
     assert block.main(["--release", "0.1", "--library", str(CASES / "library_garbled.yaml"),
                        "-o", str(tmp_path / "other.v")]) == 1
     assert not (tmp_path / "other.v").exists()
-
-
-def platform_template(tmp_path, path=""):
-    script = tmp_path / "template_value.tcl"
-    script.write_text(f"source {PLATFORM / 'template.tcl'}\n"
-                      f"puts [dict get [eftrack_template {{{path}}}] tap_spacing_max]\n")
-    return subprocess.run([tool("tclsh"), str(script)], capture_output=True, text=True,
-                          env={**os.environ, "PLATFORM_DIR": str(PLATFORM)})
-
-
-def test_platform_reads_the_template(tmp_path):
-    run = platform_template(tmp_path)
-    assert run.returncode == 0, run.stderr
-    assert run.stdout.strip() == "38.56"
-
-
-@pytest.mark.parametrize("case, message", [("template_missing_key.yaml", "has no key rail_width"),
-                                           ("template_misspelt_key.yaml", "has the unknown key rail_widht")])
-def test_platform_refuses_a_wrong_template(tmp_path, case, message):
-    run = platform_template(tmp_path, ROOT / "tests" / "cases" / case)
-    assert run.returncode != 0
-    assert message in run.stderr

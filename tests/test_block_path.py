@@ -4,9 +4,7 @@ Runs after make block. The report is the flow's 6_finish.rpt, and every load is 
 OpenSTA printed, less the pin capacitance of the next cell on the path, which is in the bench itself.
 """
 
-import os
 import re
-import subprocess
 
 import pytest
 
@@ -122,14 +120,9 @@ def test_path_is_the_one_the_bench_sensitises(path):
 def test_arrival_against_ngspice(tmp_path, path):
     start, arrival, stages = path
     corner = next(corner for corner in spice.corners() if corner.name == "ss")
-    (tmp_path / ".spiceinit").write_text(spice.spiceinit())
-    (tmp_path / "path.sp").write_text(bench(corner, stages, libparse.read(LIBERTY)))
-    done = subprocess.run(["ngspice", "-b", "path.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, PDK=spice.KIT, OMP_NUM_THREADS="1"), timeout=300)
-    assert done.returncode == 0, done.stdout[-2000:]
-    found = re.search(r"^delay\s*=\s*([-+0-9.eE]+)", done.stdout, re.M)
-    assert found, done.stdout[-2000:]
-    assert float(found[1]) * 1e9 == pytest.approx(arrival - start, rel=0.10)
+    deck = spice.Deck("busmux", corner.name, "worst path", bench(corner, stages, libparse.read(LIBERTY)),
+                      ["delay"], tmp_path)
+    assert spice.run(deck)["delay"] * 1e9 == pytest.approx(arrival - start, rel=0.10)
 
 
 def test_report_without_a_max_path_fails():

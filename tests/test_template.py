@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from conftest import CASES
@@ -104,3 +106,19 @@ def test_well_and_implant_edges_are_frozen():
     template = row_template.load()
     assert (template.nwell_bottom, template.nwell_top) == (1.32, 3.40)
     assert (template.psd_bottom, template.psd_top) == (1.32, 3.40)
+
+
+def test_platform_reads_the_values_through_tcl(tmp_path):
+    out = tmp_path / "template.tcl"
+    assert row_template.main(["--tcl", str(out)]) == 0
+    script = tmp_path / "read.tcl"
+    script.write_text(f"source {out}\nputs [dict get $template tap_spacing_max]\nputs [dict get $template site]\n")
+    run = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.split() == ["38.56", "eftrack_site"]
+
+
+def test_platform_values_of_a_wrong_template_are_not_written(tmp_path):
+    out = tmp_path / "template.tcl"
+    assert row_template.main(["--template", str(CASES / "template_missing_key.yaml"), "--tcl", str(out)]) == 1
+    assert not out.exists()

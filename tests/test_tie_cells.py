@@ -1,9 +1,5 @@
 """Tie cells from power-up, on the netlists that signoff extract writes (run after make char)."""
 
-import os
-import re
-import subprocess
-
 import pytest
 
 from eftrack import ROOT
@@ -17,8 +13,7 @@ RECOVERY_NS = 5000
 def _run(tmp_path, corner, cell, output, supply, start, stop_ns):
     netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     assert netlist.is_file(), "run make char first"
-    (tmp_path / ".spiceinit").write_text(spice.spiceinit())
-    (tmp_path / "deck.sp").write_text(f"""* {cell} power-up at {corner.name}
+    text = f"""* {cell} from power-up at {corner.name}
 {spice.header(corner, netlist)}
 vVDD VDD 0 {supply}
 vVSS VSS 0 0
@@ -28,13 +23,8 @@ cload {output} 0 {LOAD_FF}f
 .tran 0.1n {stop_ns}n uic
 .meas tran level find v({output}) at={stop_ns}n
 .end
-""")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, PDK=spice.KIT, OMP_NUM_THREADS="1"), timeout=120)
-    assert done.returncode == 0, done.stdout[-2000:]
-    found = re.search(r"^level\s*=\s*([-+0-9.eE]+)", done.stdout, re.M)
-    assert found, done.stdout[-2000:]
-    return float(found[1])
+"""
+    return spice.run(spice.Deck(cell, corner.name, "power-up", text, ["level"], tmp_path))["level"]
 
 
 def _power_up(tmp_path, corner, cell, output):

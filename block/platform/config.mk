@@ -4,12 +4,12 @@ export PROCESS = ihp-sg13g2
 
 EFTRACK_ROOT := $(abspath $(PLATFORM_DIR)/../..)
 EFTRACK_BUILD ?= $(EFTRACK_ROOT)/build
-# the kit's files, copied by make platform
-KIT_FILES = $(EFTRACK_BUILD)/platform
+# the kit's files and the template's values, which make platform puts here
+export EFTRACK_PLATFORM_BUILD = $(EFTRACK_BUILD)/platform
 
 # views
 # The site has a LEF of its own, read before the cells that name it.
-export TECH_LEF = $(KIT_FILES)/sg13g2_tech.lef
+export TECH_LEF = $(EFTRACK_PLATFORM_BUILD)/sg13g2_tech.lef
 export SC_LEF = $(EFTRACK_BUILD)/lef/eftrack_site.lef
 export ADDITIONAL_LEFS += $(EFTRACK_BUILD)/lef/eftrack.lef
 export GDS_FILES = $(sort $(wildcard $(EFTRACK_BUILD)/gds/eftrack_*.gds))
@@ -42,16 +42,16 @@ export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 export PLACE_DENSITY ?= 0.65
 export MIN_ROUTING_LAYER ?= Metal2
 export MAX_ROUTING_LAYER ?= Metal5
-export FASTROUTE_TCL ?= $(KIT_FILES)/fastroute.tcl
-export RCX_RULES = $(KIT_FILES)/rcx_patterns.rules
+export FASTROUTE_TCL ?= $(EFTRACK_PLATFORM_BUILD)/fastroute.tcl
+export RCX_RULES = $(EFTRACK_PLATFORM_BUILD)/rcx_patterns.rules
 
 # No cell has an antenna diode, so antenna repair has nothing to insert.
 export SKIP_ANTENNA_REPAIR ?= 1
 
 # GDS
 # The generated .lyt names the layer map relative to itself, so the map is given by its full path.
-export KLAYOUT_TECH_FILE = $(KIT_FILES)/sg13g2.lyt
-export GDS_LAYER_MAP = $(KIT_FILES)/sg13g2.map
+export KLAYOUT_TECH_FILE = $(EFTRACK_PLATFORM_BUILD)/sg13g2.lyt
+export GDS_LAYER_MAP = $(EFTRACK_PLATFORM_BUILD)/sg13g2.map
 
 export PWR_NETS_VOLTAGES ?= VDD 1.2
 export GND_NETS_VOLTAGES ?= VSS 0.0

@@ -1,7 +1,6 @@
 # Routing tracks on the eftrack_site grid, upper layers as in the kit's platform
 
-source [file join $::env(PLATFORM_DIR) template.tcl]
-set template [eftrack_template]
+source [file join $::env(EFTRACK_PLATFORM_BUILD) template.tcl]
 set metal1_pitch [dict get $template metal1_pitch]
 set metal2_pitch [dict get $template metal2_pitch]
 set metal2_offset [dict get $template metal2_offset]

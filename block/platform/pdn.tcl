@@ -1,7 +1,6 @@
 # Supply grid: Metal1 rails on every row, joined by TopMetal1 straps that are the block's supply pins
 
-source [file join $::env(PLATFORM_DIR) template.tcl]
-set template [eftrack_template]
+source [file join $::env(EFTRACK_PLATFORM_BUILD) template.tcl]
 
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground

@@ -1,2 +1,2 @@
 # Wire and via parasitics of the kit's platform, which has the same metal stack
-source [file join $::env(PLATFORM_DIR) .. .. build platform setRC.tcl]
+source [file join $::env(EFTRACK_PLATFORM_BUILD) setRC.tcl]

@@ -1,7 +1,6 @@
 # Well taps and row ends
 
-source [file join $::env(PLATFORM_DIR) template.tcl]
-set template [eftrack_template]
+source [file join $::env(EFTRACK_PLATFORM_BUILD) template.tcl]
 set tap [dict get $template tap_cell]
 
 # tapcell puts its first tap one distance into the row and alternates rows, so it gets half the
