@@ -47,12 +47,21 @@ def _read_mapping(path):
     return data
 
 
+KINDS = ("name", "length", "track")
+
+
 def keys(path=KEYS_FILE):
-    kinds = _read_mapping(path)
-    known = {"name", "length", "edge", "track"}
-    for key, kind in kinds.items():
-        if kind not in known:
-            raise TemplateError(f"{path}: key '{key}' has unknown kind '{kind}'")
+    """Each key with its kind and whether it may be per_cell."""
+    entries = _read_mapping(path)
+    kinds = {}
+    for key, text in entries.items():
+        words = text.split() if isinstance(text, str) else []
+        if len(words) == 1 and words[0] in KINDS:
+            kinds[key] = (words[0], False)
+        elif len(words) == 3 and words[0] in KINDS and words[1:] == ["or", PER_CELL]:
+            kinds[key] = (words[0], True)
+        else:
+            raise TemplateError(f"{path}: key '{key}' has unknown kind {text!r}")
     return kinds
 
 
@@ -61,16 +70,18 @@ def _number(value):
 
 
 def _check(key, kind, value, path):
+    kind, per_cell = kind
+    if per_cell and value == PER_CELL:
+        return
     if kind == "name":
-        ok = isinstance(value, str) and value != ""
+        ok = isinstance(value, str) and value not in ("", PER_CELL)
     elif kind == "length":
         ok = _number(value) and value >= 0
-    elif kind == "edge":
-        ok = (_number(value) and value >= 0) or value == PER_CELL
     else:
         ok = isinstance(value, int) and not isinstance(value, bool) and value >= 0
     if not ok:
-        raise TemplateError(f"{path}: '{key}' must be a {kind}, not {value!r}")
+        allowed = f"{kind} or {PER_CELL}" if per_cell else kind
+        raise TemplateError(f"{path}: '{key}' must be a {allowed}, not {value!r}")
 
 
 class Template:
@@ -117,6 +128,9 @@ def load(path=DEFAULT, keys_path=KEYS_FILE):
 def problems(template, rules, tap_width):
     """Where a template disagrees with the kit's rules; an empty list when it holds."""
     found = []
+    left = [key for key, value in template.values.items() if value == PER_CELL]
+    if left:
+        return [f"the cell generator needs one value for {', '.join(left)}, not {PER_CELL}"]
     if abs(template.tracks * template.metal1_pitch - template.height) > 1e-9:
         found.append(f"height {template.height} um is not a whole number of {template.metal1_pitch} um tracks")
     if abs(template.metal2_pitch - template.site_width) > 1e-9 or \
@@ -131,12 +145,16 @@ def problems(template, rules, tap_width):
     if clearance < rules.M1_b - 1e-9:
         found.append(f"a landing on track 1 is {clearance:.3f} um from a rail, under M1.b ({rules.M1_b} um)")
 
+    if abs(template.pin_width - 2 * landing) > 1e-9:
+        found.append(f"pin_width {template.pin_width} um is not a Via1 landing across "
+                     f"(V1.a + 2 x V1.c = {2 * landing:.2f} um)")
+
     limit = 2 * min(rules.LU_a, rules.LU_b) - tap_width
     if template.tap_spacing_max > limit + 1e-9:
         found.append(f"tap spacing {template.tap_spacing_max} um is over 2 x LU.a less the tap width ({limit:.2f} um)")
-    for key in ("nwell_bottom", "nwell_top", "psd_bottom", "psd_top"):
+    for key in ("nwell_bottom", "nwell_top", "psd_bottom", "psd_top", "pin_width"):
         value = getattr(template, key)
-        if value != PER_CELL and not rules.on_grid(value):
+        if not rules.on_grid(value):
             found.append(f"{key} = {value} um is off the {rules.grid} um grid")
     return found
 

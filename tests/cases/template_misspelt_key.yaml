@@ -19,6 +19,8 @@ psd_bottom: 1.32
 psd_top: 3.40
 
 pin_grid: 0.005
+# a pin bar is at least a Via1 landing across
+pin_width: 0.21
 
 # device rows hang from their contacts: N row on track 1, P row on track 7, gate contacts on track 3
 n_contact_track: 1

@@ -1,0 +1,376 @@
+# eftrack row template deck
+#
+# klayout -b -r decks/template.drc -rd gds=A.gds,B.gds -rd template=template/eftrack.yaml
+#         -rd keys=template/keys.yaml -rd layers=prBoundary.boundary=189/4,... -rd report=OUT.lyrdb
+#
+# Every top cell of every file is checked. The report is written only when the whole run got through, so a
+# deck that stops early leaves no report behind.
+
+require "yaml"
+
+module TemplateDeck
+  extend self
+
+  PER_CELL = "per_cell"
+  KINDS = %w[name length track]
+  LAYERS = %w[prBoundary.boundary Metal1.drawing Metal1.pin NWell.drawing pSD.drawing]
+
+  CATEGORIES = [
+    ["boundary", "one prBoundary box with its lower left corner at the origin"],
+    ["height", "cell height equal to the template's"],
+    ["width", "cell width a whole number of sites"],
+    ["rails", "a Metal1 rail of the template's width across the full width, centred on each horizontal edge"],
+    ["well_edges", "NWell and pSD meet both sides at the template's edges"],
+    ["pins", "signal pin vertices on the pin grid, every pin with a bar, every bar centred on a track"],
+    ["edges_per_cell", "NWell and pSD at the sides where the template leaves the edges to each cell (information)"],
+  ]
+
+  class DeckError < RuntimeError
+  end
+
+  def stop(message)
+    raise DeckError, "template deck: #{message}"
+  end
+
+  def argument(name)
+    value = eval("$#{name}")
+    (value.is_a?(String) && !value.empty?) or stop("no -rd #{name}=... given")
+    value
+  end
+
+  # strict template reader
+
+  def read_mapping(path)
+    File.file?(path) or stop("file is missing: #{path}")
+    begin
+      document = Psych.parse_file(path)
+    rescue Psych::SyntaxError => error
+      stop("cannot parse #{path}: #{error.message}")
+    end
+    root = document && document.root
+    root.is_a?(Psych::Nodes::Mapping) or stop("#{path} is not a mapping of keys to values")
+    values = {}
+    root.children.each_slice(2) do |key_node, value_node|
+      key_node.is_a?(Psych::Nodes::Scalar) or stop("#{path}: a key is not a plain name (line #{key_node.start_line + 1})")
+      key = key_node.value
+      values.key?(key) and stop("#{path}: key '#{key}' appears twice (line #{key_node.start_line + 1})")
+      value_node.is_a?(Psych::Nodes::Scalar) or stop("#{path}: '#{key}' is not a single value")
+      values[key] = value_node.to_ruby
+    end
+    values
+  end
+
+  def read_kinds(path)
+    kinds = {}
+    read_mapping(path).each do |key, text|
+      words = text.is_a?(String) ? text.split : []
+      if words.size == 1 && KINDS.include?(words[0])
+        kinds[key] = [words[0], false]
+      elsif words.size == 3 && KINDS.include?(words[0]) && words[1..2] == ["or", PER_CELL]
+        kinds[key] = [words[0], true]
+      else
+        stop("#{path}: key '#{key}' has unknown kind #{text.inspect}")
+      end
+    end
+    kinds
+  end
+
+  def number?(value)
+    value.is_a?(Integer) || value.is_a?(Float)
+  end
+
+  def read_template(path, keys_path)
+    kinds = read_kinds(keys_path)
+    values = read_mapping(path)
+    missing = kinds.keys - values.keys
+    unknown = values.keys - kinds.keys
+    problems = []
+    problems << "missing key(s) #{missing.join(', ')}" unless missing.empty?
+    problems << "unknown key(s) #{unknown.join(', ')}" unless unknown.empty?
+    problems.empty? or stop("#{path}: #{problems.join('; ')}")
+    kinds.each do |key, (kind, per_cell)|
+      value = values[key]
+      next if per_cell && value == PER_CELL
+      ok = case kind
+           when "name" then value.is_a?(String) && !value.empty? && value != PER_CELL
+           when "length" then number?(value) && value >= 0
+           else value.is_a?(Integer) && value >= 0
+           end
+      allowed = per_cell ? "#{kind} or #{PER_CELL}" : kind
+      ok or stop("#{path}: '#{key}' must be a #{allowed}, not #{value.inspect}")
+    end
+    values
+  end
+
+  def read_layers(text)
+    table = {}
+    text.split(",").each do |entry|
+      entry =~ /\A([\w.]+)=(\d+)\/(\d+)\z/ or stop("cannot read layer '#{entry}' in -rd layers")
+      table[$1] = [$2.to_i, $3.to_i]
+    end
+    missing = LAYERS - table.keys
+    missing.empty? or stop("-rd layers lacks #{missing.join(', ')}")
+    table
+  end
+
+  # lengths in database units
+
+  def units(value, dbu, key)
+    steps = value / dbu
+    (steps - steps.round).abs < 1e-6 or stop("#{key} = #{value} um is off the #{dbu} um database grid")
+    steps.round
+  end
+
+  def um(value, dbu)
+    format("%.3f", value * dbu)
+  end
+
+  def region(layout, cell, layer)
+    index = layout.find_layer(*layer)
+    index ? RBA::Region.new(cell.begin_shapes_rec(index)).merged : RBA::Region.new
+  end
+
+  # the y range around an edge over which the metal runs the cell's full width, or nil where it does not
+  def full_width_span(metal, width, edge, reach)
+    window = RBA::Box.new(0, edge - reach, width, edge + reach)
+    low, high = edge - reach, edge + reach
+    (RBA::Region.new(window) - metal).each do |gap|
+      bottom, top = gap.bbox.bottom, gap.bbox.top
+      return nil if bottom < edge && top > edge
+      low = [low, top].max if top <= edge
+      high = [high, bottom].min if bottom >= edge
+    end
+    low < high ? [low, high] : nil
+  end
+
+  # maximal rectangles of a Manhattan polygon at least min_across wide and twice as long as wide
+  def bars(polygon, min_across)
+    points = polygon.each_point_hull.to_a
+    polygon.holes.times { |hole| points.concat(polygon.each_point_hole(hole).to_a) }
+    xs = points.map(&:x).uniq.sort
+    ys = points.map(&:y).uniq.sort
+    doubled = polygon.transformed(RBA::ICplxTrans.new(2.0))
+    inside = (0...ys.size - 1).map do |j|
+      (0...xs.size - 1).map { |i| doubled.inside?(RBA::Point.new(xs[i] + xs[i + 1], ys[j] + ys[j + 1])) }
+    end
+
+    found = []
+    (0...ys.size - 1).each do |j0|
+      columns = inside[j0].dup
+      (j0 + 1...ys.size).each do |j1|
+        columns = columns.each_with_index.map { |value, i| value && inside[j1 - 1][i] } if j1 > j0 + 1
+        break unless columns.any?
+        height = ys[j1] - ys[j0]
+        next if height < min_across
+        i = 0
+        while i < columns.size
+          unless columns[i]
+            i += 1
+            next
+          end
+          start = i
+          i += 1 while i < columns.size && columns[i]
+          below = j0 > 0 && (start...i).all? { |k| inside[j0 - 1][k] }
+          above = j1 < ys.size - 1 && (start...i).all? { |k| inside[j1][k] }
+          next if below || above
+          width = xs[i] - xs[start]
+          across, along = [width, height].min, [width, height].max
+          next if across < min_across || along < 2 * across
+          found << [RBA::Box.new(xs[start], ys[j0], xs[i], ys[j1]), width > height ? :horizontal : :vertical]
+        end
+      end
+    end
+    found
+  end
+
+  def nearest(value, offset, pitch)
+    offset + ((value - offset).to_f / pitch).round * pitch
+  end
+
+  # checks of one cell
+
+  class CellCheck
+    include TemplateDeck
+
+    def initialize(layout, cell, template, layers, rdb, categories)
+      @layout, @cell, @template, @layers = layout, cell, template, layers
+      @rdb, @categories = rdb, categories
+      @dbu = layout.dbu
+      @entry = rdb.create_cell(cell.name)
+    end
+
+    def value(key)
+      units(@template[key], @dbu, key)
+    end
+
+    def report(category, message, shape = nil)
+      item = @rdb.create_item(@entry.rdb_id, @categories[category].rdb_id)
+      item.add_value(shape.to_dtype(@dbu)) if shape
+      item.add_value(message)
+    end
+
+    def run
+      boundary = region(@layout, @cell, @layers["prBoundary.boundary"])
+      shapes = boundary.each.to_a
+      if shapes.size != 1 || !shapes[0].is_box?
+        report("boundary", "#{shapes.size} prBoundary shapes where one box is needed, so no other check ran")
+        return
+      end
+      box = boundary.bbox
+      if box.left != 0 || box.bottom != 0
+        report("boundary", "lower left corner at (#{um(box.left, @dbu)}, #{um(box.bottom, @dbu)}) um, not at the origin, " \
+                           "so no other check ran", box)
+        return
+      end
+      @width, @height = box.width, box.height
+      frame
+      rails
+      edges("NWell", "NWell.drawing", "nwell_bottom", "nwell_top")
+      edges("pSD", "pSD.drawing", "psd_bottom", "psd_top")
+      pins
+    end
+
+    def frame
+      height = value("height")
+      if @height != height
+        report("height", "cell is #{um(@height, @dbu)} um high, the template's height is #{um(height, @dbu)} um")
+      end
+      site = value("site_width")
+      if @width % site != 0
+        report("width", "cell is #{um(@width, @dbu)} um wide, #{format('%.4f', @width.to_f / site)} sites of " \
+                        "#{um(site, @dbu)} um")
+      end
+    end
+
+    def rails
+      metal = region(@layout, @cell, @layers["Metal1.drawing"])
+      width = value("rail_width")
+      [["bottom", 0], ["top", @height]].each do |side, edge|
+        span = full_width_span(metal, @width, edge, @height / 2)
+        if span.nil?
+          report("rails", "no Metal1 runs the full cell width across the #{side} edge (y = #{um(edge, @dbu)} um)",
+                 RBA::Box.new(0, edge - width / 2, @width, edge + width / 2))
+          next
+        end
+        low, high = span
+        problems = []
+        problems << "is #{um(high - low, @dbu)} um wide, the template's rail is #{um(width, @dbu)} um" if high - low != width
+        if low + high != 2 * edge
+          problems << "is centred #{format('%.4f', (low + high - 2 * edge) * @dbu / 2)} um off the edge"
+        end
+        next if problems.empty?
+        report("rails", "the #{side} rail (y = #{um(low, @dbu)} to #{um(high, @dbu)} um) #{problems.join(' and ')}",
+               RBA::Box.new(0, low, @width, high))
+      end
+    end
+
+    def side_strips(low, high)
+      RBA::Region.new([RBA::Box.new(-1, low, 1, high), RBA::Box.new(@width - 1, low, @width + 1, high)])
+    end
+
+    def edges(name, layer, bottom_key, top_key)
+      drawn = region(@layout, @cell, @layers[layer])
+      per_cell = [bottom_key, top_key].map { |key| @template[key] == PER_CELL }
+      if per_cell.uniq.size > 1
+        stop("#{bottom_key} and #{top_key} must both be values or both be #{PER_CELL}")
+      end
+      reach = [drawn.bbox.height, @height].max * 2
+      if per_cell[0]
+        spans = [0, @width].map do |x|
+          pieces = drawn & RBA::Region.new(RBA::Box.new(x == 0 ? 0 : x - 1, -reach, x == 0 ? 1 : x, reach))
+          spans = pieces.merged.each.map { |piece| "#{um(piece.bbox.bottom, @dbu)} to #{um(piece.bbox.top, @dbu)}" }
+          spans.empty? ? "none" : spans.join(" and ")
+        end
+        report("edges_per_cell", "#{name} at the left side from #{spans[0]} um, at the right side from #{spans[1]} um")
+        return
+      end
+
+      bottom, top = value(bottom_key), value(top_key)
+      band = RBA::Region.new(RBA::Box.new(0, bottom, @width, top))
+      sides = side_strips(-reach, reach)
+      band_text = "the template's band (#{um(bottom, @dbu)} to #{um(top, @dbu)} um)"
+      (drawn - band).interacting(sides).each do |piece|
+        report("well_edges", "#{name} outside #{band_text} at a side, y = #{um(piece.bbox.bottom, @dbu)} to " \
+                             "#{um(piece.bbox.top, @dbu)} um", piece)
+      end
+      (band - drawn).interacting(sides).each do |piece|
+        report("well_edges", "#{name} missing from #{band_text} at a side, y = #{um(piece.bbox.bottom, @dbu)} to " \
+                             "#{um(piece.bbox.top, @dbu)} um", piece)
+      end
+    end
+
+    def pins
+      grid = value("pin_grid")
+      across = value("pin_width")
+      metal1, metal2 = value("metal1_pitch"), value("metal2_pitch")
+      offset = value("metal2_offset")
+      rail_lines = RBA::Region.new([RBA::Box.new(0, -1, @width, 1), RBA::Box.new(0, @height - 1, @width, @height + 1)])
+      shapes = region(@layout, @cell, @layers["Metal1.pin"])
+      shapes.not_interacting(rail_lines).each do |pin|
+        where = "pin shape at x = #{um(pin.bbox.left, @dbu)} to #{um(pin.bbox.right, @dbu)}, " \
+                "y = #{um(pin.bbox.bottom, @dbu)} to #{um(pin.bbox.top, @dbu)} um"
+        points = pin.each_point_hull.to_a
+        pin.holes.times { |hole| points.concat(pin.each_point_hole(hole).to_a) }
+        off = points.reject { |point| point.x % grid == 0 && point.y % grid == 0 }
+        unless off.empty?
+          report("pins", "#{where} has #{off.size} vertices off the #{um(grid, @dbu)} um pin grid, the first at " \
+                         "(#{um(off[0].x, @dbu)}, #{um(off[0].y, @dbu)}) um", pin)
+        end
+
+        found = bars(pin, across)
+        if found.empty?
+          report("pins", "#{where} has no bar at least #{um(across, @dbu)} um across and twice as long", pin)
+        end
+        found.each do |bar, direction|
+          if direction == :horizontal
+            doubled, pitch, start, kind = bar.bottom + bar.top, metal1, 0, "Metal1 track"
+          else
+            doubled, pitch, start, kind = bar.left + bar.right, metal2, offset, "Metal2 column"
+          end
+          next if (doubled - 2 * start) % (2 * pitch) == 0
+          centre = doubled / 2.0
+          track = nearest(centre, start, pitch)
+          report("pins", "#{direction} bar at x = #{um(bar.left, @dbu)} to #{um(bar.right, @dbu)}, y = " \
+                         "#{um(bar.bottom, @dbu)} to #{um(bar.top, @dbu)} um is centred at #{format('%.4f', centre * @dbu)} um, " \
+                         "#{format('%.4f', (centre - track).abs * @dbu)} um off the nearest #{kind} " \
+                         "(#{format('%.3f', track * @dbu)} um)", bar)
+        end
+      end
+    end
+  end
+end
+
+# run
+
+deck = TemplateDeck
+template = deck.read_template(deck.argument("template"), deck.argument("keys"))
+layers = deck.read_layers(deck.argument("layers"))
+files = deck.argument("gds").split(",")
+report_path = deck.argument("report")
+
+rdb = RBA::ReportDatabase.new("template")
+rdb.generator = "decks/template.drc"
+categories = {}
+deck::CATEGORIES.each do |name, description|
+  categories[name] = rdb.create_category(name)
+  categories[name].description = description
+end
+
+checked = 0
+files.each do |path|
+  File.file?(path) or deck.stop("layout is missing: #{path}")
+  layout = RBA::Layout.new
+  begin
+    layout.read(path)
+  rescue => error
+    deck.stop("cannot read #{path}: #{error.message}")
+  end
+  cells = layout.top_cells
+  cells.empty? and deck.stop("#{path} holds no cell")
+  cells.each do |cell|
+    deck::CellCheck.new(layout, cell, template, layers, rdb, categories).run
+    checked += 1
+  end
+end
+checked > 0 or deck.stop("no cell was checked")
+rdb.save(report_path)
