@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all char views test pytest signoff clean platform block block-kit
+.PHONY: all char views test pytest signoff clean platform block block-kit decks kit-study
 
 all: $(VENV)/.installed
 	$(PYTHON) -m eftrack.build
@@ -23,21 +23,31 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # copy the built views over the committed ones
-views: char
+views: char kit-study
 	mkdir -p lef lib verilog
 	cp build/lef/eftrack.lef build/lef/eftrack_site.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/eftrack.v verilog/
+	cp build/template/sg13g2_stdcell.yaml template/
 	$(PYTHON) -m eftrack.block --release 0.1 -o block/busmux/busmux.v
 
-test: char block pytest signoff
+# our decks over every built cell; any finding fails
+decks: all
+	$(PYTHON) -m eftrack.decks template build/gds
+
+# the kit's library through our decks, against its own template read from the kit; findings are reported only
+kit-study: $(VENV)/.installed
+	$(PYTHON) -m eftrack.kit_template -o build/template/sg13g2_stdcell.yaml
+	$(PYTHON) -m eftrack.decks.study -o build/reports/kit_template.md
+
+test: char block decks kit-study pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
 
-signoff: char block
+signoff: char block kit-study
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

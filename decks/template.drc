@@ -256,7 +256,8 @@ module TemplateDeck
         problems = []
         problems << "is #{um(high - low, @dbu)} um wide, the template's rail is #{um(width, @dbu)} um" if high - low != width
         if low + high != 2 * edge
-          problems << "is centred #{format('%.4f', (low + high - 2 * edge) * @dbu / 2)} um off the edge"
+          off = (low + high - 2 * edge) * @dbu / 2
+          problems << "is centred #{format('%.4f', off.abs)} um #{off > 0 ? 'above' : 'below'} the edge"
         end
         next if problems.empty?
         report("rails", "the #{side} rail (y = #{um(low, @dbu)} to #{um(high, @dbu)} um) #{problems.join(' and ')}",
@@ -274,7 +275,8 @@ module TemplateDeck
       if per_cell.uniq.size > 1
         stop("#{bottom_key} and #{top_key} must both be values or both be #{PER_CELL}")
       end
-      reach = [drawn.bbox.height, @height].max * 2
+      extent = drawn.is_empty? ? 0 : [drawn.bbox.top.abs, drawn.bbox.bottom.abs].max
+      reach = [extent, @height].max * 2
       if per_cell[0]
         spans = [0, @width].map do |x|
           pieces = drawn & RBA::Region.new(RBA::Box.new(x == 0 ? 0 : x - 1, -reach, x == 0 ? 1 : x, reach))
@@ -285,6 +287,9 @@ module TemplateDeck
         return
       end
 
+      # Only what meets the sides from inside the cell is judged. A band that runs on past a side, as the kit's
+      # NWell does, overlaps its neighbour and keeps its edges.
+      drawn &= RBA::Region.new(RBA::Box.new(0, -reach, @width, reach))
       bottom, top = value(bottom_key), value(top_key)
       band = RBA::Region.new(RBA::Box.new(0, bottom, @width, top))
       sides = side_strips(-reach, reach)

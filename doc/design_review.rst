@@ -75,8 +75,10 @@ it now, or the part it comes with.
      - A missing or misspelt template key reads as 0.0 in Ruby, and the deck passes.
      - medium
      - Every reader takes its keys from ``template/keys.yaml`` and fails on a missing or unknown key.
-     - Python reader: ``tests/test_template.py`` with ``tests/cases/template_*.yaml``; Ruby reader comes with
-       the template deck (``spec:deck:template:ruby_keys``)
+     - Python reader: ``tests/test_template.py`` with ``tests/cases/template_*.yaml``. Ruby reader in
+       ``decks/template.drc``: ``tests/test_template_deck.py`` runs the deck on the same cases and on a
+       non-numeric value, and each stops the run, which ``eftrack.decks`` reports as a failure. The kit's
+       template leaves pSD to each cell (``per_cell``), and the deck reports each kit cell's pSD at the sides.
    * - R10
      - Every side state of every arc on a 7 x 7 grid is about 17,000 ngspice runs, half of CI.
      - medium

@@ -67,3 +67,111 @@ A tri-state output stack has columns whose N and P devices take different gate n
 eftrack_ebufn_2). Such a column gets two polys that end in the gap between the rows, and each is contacted
 there. Two contacts stacked in one column fit at y = 1.23 and 1.71 um with Gat.b between their poly pads
 and Cnt.e to both rows, provided the P row ends at 1.93 um or higher.
+
+Pins
+----
+
+A pin is Metal1, and every vertex of a pin shape lies on the 5 nm grid. Where a pin offers a router a place
+to land, it does so along a bar: a rectangle at least ``pin_width`` across (0.21 um, a Via1 with its Metal1
+enclosure) and at least twice as long as it is wide. A horizontal bar is centred on a Metal1 track and a
+vertical bar on a Metal2 column. The cell generator grows every signal pin into such a bar (``grow_pin`` and
+the vertical wires). Contact pads and stubs on a pin net are narrower than ``pin_width``, so they are not bars
+and may sit where the devices need them.
+
+Template deck
+=============
+
+``decks/template.drc`` checks every top cell of the layouts it is given against a row template. It reads the
+template in Ruby through a reader that takes its keys from ``template/keys.yaml`` and stops the run on a
+missing, unknown, repeated or wrongly typed key, because Ruby would otherwise read a missing number as 0.0
+and the deck would pass. The deck writes a KLayout report database with one category per check, and only at
+the end of a run that got through, so a deck that stops leaves no report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - category
+     - what must hold
+   * - ``boundary``
+     - one prBoundary box with its lower left corner at the origin (no other check runs without it)
+   * - ``height``
+     - the boundary is ``height`` high
+   * - ``width``
+     - the boundary is a whole number of ``site_width`` wide
+   * - ``rails``
+     - at the bottom and top edges, the Metal1 that runs the full cell width spans exactly ``rail_width``,
+       centred on the edge
+   * - ``well_edges``
+     - NWell and pSD meet both sides exactly from their ``_bottom`` to their ``_top`` value
+   * - ``pins``
+     - every signal pin shape has its vertices on ``pin_grid``, holds at least one bar, and every bar is
+       centred on a Metal1 track (y = k x ``metal1_pitch``) or a Metal2 column
+       (x = ``metal2_offset`` + k x ``metal2_pitch``)
+   * - ``edges_per_cell``
+     - information only: where NWell and pSD meet the sides, for a template that leaves them to each cell
+
+A rail is measured as the band around the edge in which Metal1 covers the cell's whole width, so straps that
+join the rail do not widen it and a full-width strip that touches it does. A signal pin shape is any shape on
+the pin layer (Metal1 purpose pin) that does not cross the top or bottom edge. For the well edges only what
+meets a side from inside the cell counts. The tap cell's hole in pSD around its ntap and its ptap implant in
+the N band stay inside the cell, and a band that runs on past a side (as the kit's NWell does by 0.24 um)
+keeps its edges.
+
+``python -m eftrack.decks template build/gds`` runs the deck (``make decks``). ``eftrack.decks`` starts
+KLayout in batch, reads the report back with the klayout module, and counts a run as failed when KLayout
+exits non-zero or does not finish, when the report is missing or lacks a category, holds a category the
+deck does not have, or leaves out a cell of the layouts given. Every eftrack cell must come out clean.
+
+Cases past each limit
+---------------------
+
+``tests/past_limit.py`` writes copies of real cells with one feature moved one grid step (5 nm) past the
+template's value. The first ten are faults in ``signoff/central.toml``: each builds its cell over the built
+GDS in sign-off's copy of the project, and the deck must fail naming that check and cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - cell
+     - what is moved
+     - check
+   * - ``height_tall``, ``height_short``
+     - eftrack_inv_1
+     - top edge and VDD rail up or down by 5 nm
+     - ``height``
+   * - ``width_over``, ``width_under``
+     - eftrack_mux2_1
+     - right edge, rails, NWell and pSD out or in by 5 nm
+     - ``width``
+   * - ``rail_wide``, ``rail_narrow``
+     - eftrack_ebufn_2
+     - inner edge of the VSS rail up or down by 5 nm (0.265 and 0.255 um rails)
+     - ``rails``
+   * - ``nwell_low``, ``nwell_high``
+     - eftrack_buf_2
+     - NWell's bottom edge down or up by 5 nm
+     - ``well_edges``
+   * - ``pin_up``, ``pin_down``
+     - eftrack_inv_1
+     - the A pin's bar up or down by 5 nm
+     - ``pins``
+
+``tests/test_template_deck.py`` runs every case, the ten above and further ones (a rail short of a side by
+one step, a rail off centre, pSD edges, a vertical bar either side of its column, a pin off the 5 nm grid, a
+pin with no bar, a missing or shifted boundary), and requires that exactly the named check fires. Bare cells
+hold bars just long enough and just too short, and full-width strips beside the rails that must not be taken
+for them. The same file covers the Ruby reader (missing, unknown, repeated, garbled and non-numeric keys) and
+the runner (a missing report, an unknown or missing category, a deck that exits non-zero or hangs).
+
+The kit's library
+-----------------
+
+``template/sg13g2_stdcell.yaml`` is the kit's row template, written by ``python -m eftrack.kit_template`` from
+the kit's cell LEF, technology LEF and GDS. The kit's rails are 0.44 um on a 3.78 um row, its Metal2 columns
+lie on the site edges (offset 0), and NWell meets the sides of every kit cell from 1.75 to 4.17 um. The 1.615 um
+NWell edge of sg13g2_mux4_1 is a notch inside the cell and does not reach a side. pSD meets the sides in two
+bands (the ptap band under VSS and the P band), so its edges are left to each cell, as are the contact
+tracks and the taps, which every kit cell carries inside. ``make kit-study`` runs the deck over the kit's 84
+cells and writes ``build/reports/kit_template.md``. The committed copy in ``doc/reports/kit_template.md``
+names the run that made it. Its findings are reported and never gate CI.

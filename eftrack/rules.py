@@ -16,6 +16,9 @@ KITS = {
         "mos_models": "libs.tech/ngspice/models/cornerMOSlv.lib",
         "liberty_tt": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
         "liberty_ss": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib",
+        "cell_lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+        "tech_lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
+        "cell_gds": "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
     },
 }
 

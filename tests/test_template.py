@@ -122,3 +122,31 @@ def test_platform_values_of_a_wrong_template_are_not_written(tmp_path):
     out = tmp_path / "template.tcl"
     assert row_template.main(["--template", str(CASES / "template_missing_key.yaml"), "--tcl", str(out)]) == 1
     assert not out.exists()
+
+
+def test_keys_that_may_be_left_to_each_cell(tmp_path):
+    assert _variant(tmp_path, "gate_track", "per_cell").gate_track == row_template.PER_CELL
+    assert _variant(tmp_path, "tap_cell", "per_cell").tap_cell == row_template.PER_CELL
+    with pytest.raises(TemplateError, match="'site' must be a name, not 'per_cell'"):
+        _variant(tmp_path, "site", "per_cell")
+    with pytest.raises(TemplateError, match="'pin_width' must be a length, not 'per_cell'"):
+        _variant(tmp_path, "pin_width", "per_cell")
+
+
+def test_key_list_with_an_unknown_kind_fails(tmp_path):
+    path = tmp_path / "keys.yaml"
+    path.write_text(row_template.KEYS_FILE.read_text().replace("rail_width: length", "rail_width: length or none"))
+    with pytest.raises(TemplateError, match="rail_width.*unknown kind"):
+        row_template.keys(path)
+
+
+def test_generator_refuses_a_template_left_to_each_cell(tmp_path, rules):
+    found = row_template.problems(_variant(tmp_path, "gate_track", "per_cell"), rules, TAP_WIDTH)
+    assert found == ["the cell generator needs one value for gate_track, not per_cell"]
+
+
+def test_pin_width_one_step_off_the_landing_fails(tmp_path, rules):
+    # a Via1 landing is 0.19 + 2 x 0.01 = 0.21 um across
+    for value in (0.205, 0.215):
+        found = row_template.problems(_variant(tmp_path, "pin_width", value), rules, TAP_WIDTH)
+        assert any("pin_width" in problem and "Via1 landing" in problem for problem in found), value

@@ -12,15 +12,18 @@ from eftrack import template as row_template
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m eftrack.decks")
     parser.add_argument("deck", choices=sorted(decks.CATEGORIES))
-    parser.add_argument("gds", nargs="+", help="layouts; every top cell is checked")
+    parser.add_argument("gds", nargs="+", help="layouts or folders of them; every top cell is checked")
     parser.add_argument("--template", default=str(row_template.DEFAULT))
     parser.add_argument("--report", help="report database (default: build/decks/DECK.lyrdb)")
     parser.add_argument("--information", action="store_true", help="print information findings too")
     options = parser.parse_args(argv)
     report = Path(options.report or ROOT / "build" / "decks" / f"{options.deck}.lyrdb")
 
+    files = []
+    for path in map(Path, options.gds):
+        files += sorted(path.glob("*.gds")) if path.is_dir() else [path]
     try:
-        result = decks.template(options.gds, report, options.template)
+        result = decks.template(files, report, options.template)
     except decks.DeckError as error:
         print(f"{options.deck} deck: cannot run: {error}", file=sys.stderr)
         return 1

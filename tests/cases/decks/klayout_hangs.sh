@@ -1,0 +1,3 @@
+#!/bin/sh
+# stands in for KLayout: never finishes
+exec sleep 60

@@ -11,12 +11,17 @@ with gdstk from our own device primitives, whose sizes come from the kit's rule 
 make         # build every drawn cell and its LEF under build/
 make char    # signoff extract, then characterise at tt and ss and write Liberty and Verilog under build/
 make block   # make char, then place and route the bus-multiplexer block in build/block/busmux/
-make test    # make char and make block, pytest, signoff run on every configuration, then print signoff/pending
+make decks   # our decks over every built cell under build/gds; any finding fails
+make kit-study  # the kit's row template from its LEF and GDS, and the kit's cells through the template deck
+make test    # make char, block, decks and kit-study, pytest, signoff run on every configuration, then print
+             # signoff/pending
 ```
 
 `make` creates a virtual environment in `.venv` with the Python packages of `pyproject.toml` on first use.
 `make views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and
-`verilog/` after a change, and writes the block's netlist again into `block/busmux/`.
+`verilog/` after a change, writes the block's netlist again into `block/busmux/`, and copies the kit's
+generated row template into `template/`. The kit study's report is refreshed by copying
+`build/reports/kit_template.md` into `doc/reports/`.
 
 ## Tools
 
@@ -27,7 +32,7 @@ make test    # make char and make block, pytest, signoff run on every configurat
 | ngspice 45 | our characterisation, on the netlists that `signoff extract` writes |
 | OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), with OpenROAD, Yosys and KLayout | the bus-multiplexer block on our own platform |
 | Icarus Verilog and Yosys | tests of the block's netlist |
-| KLayout, Magic 8.3 with Netgen, OpenSTA | run by `signoff`, and by our decks later |
+| KLayout, Magic 8.3 with Netgen, OpenSTA | run by `signoff`; KLayout also runs our decks in batch |
 | the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | rule values, layer numbers, device models, the kit's cells for comparison |
 
 `signoff` is installed on the build machine and is the project's sign-off. Only `SIGNOFF PASS` on the last line
@@ -39,14 +44,15 @@ here, so no substitute is used.
 
 | folder | holds |
 |---|---|
-| `eftrack/` | the Python package: `rules`, `template`, `layout/` (primitives, channel router, connectivity, cell assembly), `characterize/` (ngspice runs), `views/` (LEF, Liberty, Verilog), `block` (the block's netlist), `build` |
+| `eftrack/` | the Python package: `rules`, `template`, `kit_template`, `layout/` (primitives, channel router, connectivity, cell assembly), `characterize/` (ngspice runs), `views/` (LEF, Liberty, Verilog), `decks/` (deck runner and the kit study), `block` (the block's netlist), `build` |
+| `decks/` | KLayout decks: `template.drc` |
 | `cells/` | per cell its CDL schematic and placement YAML, and `library.yaml` with every cell of the library |
-| `template/` | the row template and the key list that every template reader follows |
+| `template/` | our row template, the kit's (generated from its LEF and GDS) and the key list that every template reader follows |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, each a copy of its twin under `build/` |
 | `block/` | our ORFS platform in `platform/`, and the bus-multiplexer block in `busmux/` with its generated netlist |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `tests/` | pytest, with `tests/cases/` for inputs we write and `tests/faults/` for planted test bugs |
-| `doc/` | design notes and the design review table |
+| `tests/` | pytest, with `tests/cases/` for inputs we write, `tests/faults/` for planted test bugs and `tests/past_limit.py` for cells drawn past a template limit |
+| `doc/` | design notes, the design review table and study reports in `doc/reports/` |
 
 ## Status
 
@@ -57,5 +63,7 @@ kit's DRC, abutment, LVS, extraction, LEF and originality checks, their Liberty 
 Verilog pass the logic, liberty and arcs checks, and the bus-multiplexer block built from them passes the
 routed check. Their areas beside the kit's are in `doc/cells.rst`, their delays in
 `doc/characterization.rst` and the block in `doc/block.rst`. The router is described in `doc/router.rst`.
-The template deck, the last part of release 0.1, and everything else that the specification asks for are
-listed in `signoff/pending`.
+The template deck (`decks/template.drc`, described in `doc/template.rst`) is clean on every eftrack cell,
+and its ten past-limit cells are faults that `signoff run signoff/central.toml` must see caught. The kit's
+library through the same deck is reported in `doc/reports/kit_template.md`. The datasheets, the rest of the
+mux2_1 area aim and everything of releases 0.2 and 0.3 are listed in `signoff/pending`.
