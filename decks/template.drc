@@ -1,10 +1,4 @@
-# eftrack row template deck
-#
-# klayout -b -r decks/template.drc -rd gds=A.gds,B.gds -rd template=template/eftrack.yaml
-#         -rd keys=template/keys.yaml -rd layers=prBoundary.boundary=189/4,... -rd report=OUT.lyrdb
-#
-# Every top cell of every file is checked. The report is written only when the whole run got through, so a
-# deck that stops early leaves no report behind.
+# eftrack row template deck, run by python -m eftrack.decks template
 
 require "yaml"
 
@@ -13,7 +7,7 @@ module TemplateDeck
 
   PER_CELL = "per_cell"
   KINDS = %w[name length track]
-  LAYERS = %w[prBoundary.boundary Metal1.drawing Metal1.pin NWell.drawing pSD.drawing]
+  LAYERS = %w[prBoundary.boundary Metal1.drawing Metal1.pin Metal2.pin NWell.drawing pSD.drawing]
 
   CATEGORIES = [
     ["boundary", "one prBoundary box with its lower left corner at the origin"],
@@ -21,7 +15,7 @@ module TemplateDeck
     ["width", "cell width a whole number of sites"],
     ["rails", "a Metal1 rail of the template's width across the full width, centred on each horizontal edge"],
     ["well_edges", "NWell and pSD meet both sides at the template's edges"],
-    ["pins", "signal pin vertices on the pin grid, every pin with a bar, every bar centred on a track"],
+    ["pins", "signal pins on Metal1, their vertices on the pin grid, every pin with a bar, every bar centred on a track"],
     ["edges_per_cell", "NWell and pSD at the sides where the template leaves the edges to each cell (information)"],
   ]
 
@@ -310,6 +304,12 @@ module TemplateDeck
       metal1, metal2 = value("metal1_pitch"), value("metal2_pitch")
       offset = value("metal2_offset")
       rail_lines = RBA::Region.new([RBA::Box.new(0, -1, @width, 1), RBA::Box.new(0, @height - 1, @width, @height + 1)])
+      region(@layout, @cell, @layers["Metal2.pin"]).each do |pin|
+        report("pins", "pin shape at x = #{um(pin.bbox.left, @dbu)} to #{um(pin.bbox.right, @dbu)}, y = " \
+                       "#{um(pin.bbox.bottom, @dbu)} to #{um(pin.bbox.top, @dbu)} um is on Metal2, where the " \
+                       "template's pins are Metal1", pin)
+      end
+
       shapes = region(@layout, @cell, @layers["Metal1.pin"])
       shapes.not_interacting(rail_lines).each do |pin|
         where = "pin shape at x = #{um(pin.bbox.left, @dbu)} to #{um(pin.bbox.right, @dbu)}, " \
@@ -378,4 +378,6 @@ files.each do |path|
   end
 end
 checked > 0 or deck.stop("no cell was checked")
+
+# The report is saved only after every cell, so a run that stops part way leaves none to be read as clean.
 rdb.save(report_path)

@@ -104,7 +104,8 @@ the end of a run that got through, so a deck that stops leaves no report.
    * - ``well_edges``
      - NWell and pSD meet both sides exactly from their ``_bottom`` to their ``_top`` value
    * - ``pins``
-     - every signal pin shape has its vertices on ``pin_grid``, holds at least one bar, and every bar is
+     - no pin is on Metal2, and every signal pin shape has its vertices on ``pin_grid``, holds at least
+       one bar, and every bar is
        centred on a Metal1 track (y = k x ``metal1_pitch``) or a Metal2 column
        (x = ``metal2_offset`` + k x ``metal2_pitch``)
    * - ``edges_per_cell``

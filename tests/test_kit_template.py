@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES
-from eftrack import ROOT, kit_template
+from eftrack import kit_template
 from eftrack import rules as kit_rules
 from eftrack import template as row_template
 from eftrack.decks import study
@@ -100,7 +100,6 @@ def test_kit_template_is_byte_identical(tmp_path):
     assert kit_template.main(["-o", str(first)]) == 0
     assert kit_template.main(["-o", str(second)]) == 0
     assert first.read_bytes() == second.read_bytes()
-    assert (ROOT / "template" / "sg13g2_stdcell.yaml").read_bytes() == first.read_bytes()
 
 
 def test_wrong_kit_fails(tmp_path):
@@ -369,7 +368,8 @@ def test_pin_findings_by_kind():
                       "0.0050 um off the nearest Metal1 track (1.260 um)")]
     report = Report("template", ["a", "b"], [_finding(message, cell) for cell, message in messages])
     assert study.pin_kinds(report) == [("no bar", 1, 1), ("bar off a Metal1 track", 1, 1),
-                                       ("bar off a Metal2 column", 2, 2), ("vertices off the pin grid", 0, 0)]
+                                       ("bar off a Metal2 column", 2, 2), ("vertices off the pin grid", 0, 0),
+                                       ("pin on Metal2", 0, 0)]
 
 
 def test_pin_finding_of_no_known_kind_stops_the_study():

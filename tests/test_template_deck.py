@@ -85,7 +85,7 @@ def test_measured_values_in_the_messages(past_limit_report):
 WELLS = {(31, 0): (0, 1320, 1440, 3400), (14, 0): (0, 1320, 1440, 3400)}
 
 
-def synthetic_cell(path, pins, name="bare", metal=(), wells=None):
+def synthetic_cell(path, pins, name="bare", metal=(), wells=None, metal2_pins=()):
     """A bare three-site cell on the template, with the given pin boxes and further Metal1 (dbu)."""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -100,11 +100,14 @@ def synthetic_cell(path, pins, name="bare", metal=(), wells=None):
             top.shapes(layout.layer(*layer)).insert(db.Box(*box))
     for box in metal:
         top.shapes(layout.layer(8, 0)).insert(db.Box(*box))
+    for box in metal2_pins:
+        for layer in ((10, 0), (10, 2)):
+            top.shapes(layout.layer(*layer)).insert(db.Box(*box))
     layout.write(str(path))
     return path
 
 
-# Bare cells: an NWell that runs on past both sides, a cell with no pSD, pins just off a column or track on each side, bars just too short or narrow, and full-width
+# Bare cells: an NWell that runs on past both sides, a cell with no pSD, a pin on Metal2, pins just off a column or track on each side, bars just too short or narrow, and full-width
 # Metal1 strips beside both rails, a nearer and a farther one on each side of each edge, which must not be
 # taken for the rail.
 STRIPS = [(0, y, 1440, y + 50) for y in (200, 330, -300, -450, 3110, 2980, 3540, 3690)]
@@ -119,6 +122,7 @@ BARE = {
     "short": ([(270, 1155, 685, 1365)], (), "has no bar at least 0.210 um across and twice as long"),
     "narrow": ([(270, 1155, 690, 1360)], (), "has no bar at least 0.210 um across and twice as long"),
     "strips": ([], STRIPS, None),
+    "metal2_pin": ([], (), "pin shape at x = 1.095 to 1.305, y = 0.340 to 3.020 um is on Metal2"),
     "touching": ([], [(0, 130, 1440, 180)], "the bottom rail (y = -0.130 to 0.180 um) is 0.310 um wide"),
     "top_touching": ([], [(0, 3180, 1440, 3230)], "the top rail (y = 3.180 to 3.490 um) is 0.310 um wide"),
 }
@@ -129,7 +133,8 @@ def bare_report(tmp_path_factory):
     folder = tmp_path_factory.mktemp("bare")
     wells = {"overhang": {(31, 0): (-240, 1320, 1680, 3400), (14, 0): WELLS[(14, 0)]},
              "no_psd": {(31, 0): WELLS[(31, 0)]}}
-    files = [synthetic_cell(folder / f"{name}.gds", pins, name, metal, wells.get(name))
+    files = [synthetic_cell(folder / f"{name}.gds", pins, name, metal, wells.get(name),
+                            [(1095, 340, 1305, 3020)] if name == "metal2_pin" else ())
              for name, (pins, metal, _) in BARE.items()]
     return decks.template(files, folder / "template.lyrdb")
 

@@ -30,8 +30,8 @@ CATEGORIES = {
 }
 FILES = {"template": "template.drc"}
 LAYERS = {
-    "template": [("prBoundary", "boundary"), ("Metal1", "drawing"), ("Metal1", "pin"), ("NWell", "drawing"),
-                 ("pSD", "drawing")],
+    "template": [("prBoundary", "boundary"), ("Metal1", "drawing"), ("Metal1", "pin"), ("Metal2", "pin"),
+                 ("NWell", "drawing"), ("pSD", "drawing")],
 }
 
 # A deck run that takes longer than this has hung; the kit's library takes seconds.

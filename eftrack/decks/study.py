@@ -23,7 +23,8 @@ EDGES = re.compile(r"(\w+) at the left side from (.+) um, at the right side from
 PIN_KINDS = (("no bar", re.compile(r"pin shape .* has no bar ")),
              ("bar off a Metal1 track", re.compile(r"horizontal bar .* off the nearest Metal1 track ")),
              ("bar off a Metal2 column", re.compile(r"vertical bar .* off the nearest Metal2 column ")),
-             ("vertices off the pin grid", re.compile(r"pin shape .* vertices off the .* pin grid")))
+             ("vertices off the pin grid", re.compile(r"pin shape .* vertices off the .* pin grid")),
+             ("pin on Metal2", re.compile(r"pin shape .* is on Metal2, ")))
 
 
 class StudyError(Exception):
