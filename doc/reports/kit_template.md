@@ -12,10 +12,10 @@ The template deck (`decks/template.drc`) was run over the kit's standard-cell li
 | width | error | 0 | 0 |
 | rails | error | 0 | 0 |
 | well_edges | error | 0 | 0 |
-| pins | error | 76 | 266 |
+| pins | error | 76 | 267 |
 | edges_per_cell | information | 84 | 84 |
 
-The checks of the error kind found 266 findings in all, and the information check found 84.
+The checks of the error kind found 267 findings in all, and the information check found 84.
 
 The pins findings fall into these kinds.
 
@@ -25,6 +25,7 @@ The pins findings fall into these kinds.
 | bar off a Metal1 track | 19 | 23 |
 | bar off a Metal2 column | 52 | 70 |
 | vertices off the pin grid | 0 | 0 |
+| pin on Metal2 | 1 | 1 |
 
 ## Examples
 
@@ -58,8 +59,8 @@ The template leaves pSD to each cell. The deck reports where each cell meets its
 
 ## Wall time
 
-The deck took 4.3 s of wall time over the 84 cells, from the start of KLayout to its exit.
+The deck took 3.7 s of wall time over the 84 cells, from the start of KLayout to its exit.
 
 | Run | Cells | Wall time (s) |
 | --- | --- | --- |
-| python -m eftrack.decks.study on commit a8cbf2f, 8 cores | 84 | 4.3 |
+| python -m eftrack.decks.study on commit 62a2966, 8 cores | 84 | 3.7 |
