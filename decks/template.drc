@@ -137,10 +137,15 @@ module TemplateDeck
     low < high ? [low, high] : nil
   end
 
-  # maximal rectangles of a Manhattan polygon at least min_across wide and twice as long as wide
-  def bars(polygon, min_across)
+  def vertices(polygon)
     points = polygon.each_point_hull.to_a
     polygon.holes.times { |hole| points.concat(polygon.each_point_hole(hole).to_a) }
+    points
+  end
+
+  # maximal rectangles of a Manhattan polygon at least min_across wide and twice as long as wide
+  def bars(polygon, min_across)
+    points = vertices(polygon)
     xs = points.map(&:x).uniq.sort
     ys = points.map(&:y).uniq.sort
     doubled = polygon.transformed(RBA::ICplxTrans.new(2.0))
@@ -314,9 +319,7 @@ module TemplateDeck
       shapes.not_interacting(rail_lines).each do |pin|
         where = "pin shape at x = #{um(pin.bbox.left, @dbu)} to #{um(pin.bbox.right, @dbu)}, " \
                 "y = #{um(pin.bbox.bottom, @dbu)} to #{um(pin.bbox.top, @dbu)} um"
-        points = pin.each_point_hull.to_a
-        pin.holes.times { |hole| points.concat(pin.each_point_hole(hole).to_a) }
-        off = points.reject { |point| point.x % grid == 0 && point.y % grid == 0 }
+        off = vertices(pin).reject { |point| point.x % grid == 0 && point.y % grid == 0 }
         unless off.empty?
           report("pins", "#{where} has #{off.size} vertices off the #{um(grid, @dbu)} um pin grid, the first at " \
                          "(#{um(off[0].x, @dbu)}, #{um(off[0].y, @dbu)}) um", pin)

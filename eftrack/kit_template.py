@@ -1,10 +1,9 @@
 """The kit's row template, read out of its cell LEF, technology LEF and GDS."""
 
 import argparse
-import re
 import sys
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
@@ -14,6 +13,7 @@ import yaml
 from eftrack import ROOT, replace_file
 from eftrack import rules as kit_rules
 from eftrack import template as row_template
+from eftrack.views import lefparse
 
 KIT = "ihp-sg13g2"
 DEFAULT = ROOT / "template" / "sg13g2_stdcell.yaml"
@@ -29,157 +29,11 @@ class KitTemplateError(Exception):
     pass
 
 
-# LEF reader
-
-@dataclass
-class Statement:
-    words: list
-    line: int
-
-    @property
-    def keyword(self):
-        return self.words[0].upper()
-
-
-@dataclass
-class Block:
-    keyword: str
-    name: str
-    line: int
-    header: list = field(default_factory=list)
-    items: list = field(default_factory=list)
-
-    def blocks(self, keyword):
-        return [item for item in self.items if isinstance(item, Block) and item.keyword == keyword]
-
-    def statements(self, keyword):
-        return [item for item in self.items if isinstance(item, Statement) and item.keyword == keyword]
-
-    def one(self, keyword, path):
-        """The words after the keyword of the block's only statement of that keyword."""
-        found = self.statements(keyword)
-        if len(found) != 1:
-            raise KitTemplateError(f"{path}: {self.describe()} has {len(found)} {keyword} statements, not one")
-        return found[0].words[1:]
-
-    def describe(self):
-        if self.keyword == "LIBRARY":
-            return "the file"
-        return f"{self.keyword} {self.name} (line {self.line})" if self.name else f"{self.keyword} (line {self.line})"
-
-
-# Blocks that each kind of block may open. A named block closes with END and its name, a keyword block with
-# END and its keyword, a plain block with END alone.
-OPENERS = {
-    "LIBRARY": {"SITE": "named", "MACRO": "named", "LAYER": "named", "VIA": "named", "VIARULE": "named",
-                "NONDEFAULTRULE": "named", "UNITS": "keyword", "PROPERTYDEFINITIONS": "keyword"},
-    "MACRO": {"PIN": "named", "OBS": "plain"},
-    "PIN": {"PORT": "plain"},
-}
-TOKEN = re.compile(r'"[^"]*"|#.*|;|[^\s;"#]+|"')
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-
-
-def _tokens(text, path):
-    for number, line in enumerate(text.splitlines(), 1):
-        for match in TOKEN.finditer(line):
-            token = match.group()
-            if token.startswith("#"):
-                break
-            if token == '"':
-                raise KitTemplateError(f"{path}: line {number} has an unterminated string")
-            yield token, number
-
-
 def read_lef(path):
-    path = Path(path)
-    if not path.is_file():
-        raise KitTemplateError(f"LEF file is missing: {path}")
-    tokens = list(_tokens(path.read_text(errors="replace"), path))
-    root = Block("LIBRARY", "", 1)
-    stack = [(root, None)]
-    position = 0
-    while position < len(tokens):
-        block, closer = stack[-1]
-        word, line = tokens[position]
-        keyword = word.upper()
-
-        # end of a block, or of the library
-        if keyword == "END":
-            following = tokens[position + 1][0] if position + 1 < len(tokens) else None
-            if block is root:
-                if following is None or following.upper() != "LIBRARY":
-                    raise KitTemplateError(f"{path}: line {line} has an END with no open block")
-                if position + 2 != len(tokens):
-                    raise KitTemplateError(f"{path}: text follows END LIBRARY (line {line})")
-                return root
-            if closer is None:
-                if following is not None and tokens[position + 1][1] == line:
-                    raise KitTemplateError(f"{path}: line {line} ends {block.describe()} with END {following}, "
-                                           f"where END stands alone")
-                stack.pop()
-                position += 1
-                continue
-            closes = following is not None and tokens[position + 1][1] == line and \
-                (following == closer or following.upper() == closer == block.keyword)
-            if not closes:
-                raise KitTemplateError(f"{path}: line {line} ends {block.describe()} without END {closer}")
-            stack.pop()
-            position += 2
-            continue
-
-        # a nested block, its header on the opening line
-        kind = OPENERS.get(block.keyword, {}).get(keyword)
-        if kind is not None:
-            header = [word]
-            position += 1
-            while position < len(tokens) and tokens[position][1] == line and tokens[position][0] != ";":
-                header.append(tokens[position][0])
-                position += 1
-            if kind == "named" and len(header) < 2:
-                raise KitTemplateError(f"{path}: {keyword} on line {line} has no name")
-            name = header[1] if kind == "named" else ""
-            child = Block(keyword, name, line, header[2:])
-            block.items.append(child)
-            stack.append((child, {"named": name, "keyword": keyword, "plain": None}[kind]))
-            continue
-
-        # a statement, up to its semicolon
-        words = []
-        while position < len(tokens) and tokens[position][0] != ";":
-            if tokens[position][0].upper() == "END":
-                raise KitTemplateError(f"{path}: the statement on line {line} ({' '.join(words[:4])} ...) "
-                                       f"has no semicolon before END on line {tokens[position][1]}")
-            words.append(tokens[position][0])
-            position += 1
-        if position == len(tokens):
-            raise KitTemplateError(f"{path}: the statement on line {line} has no semicolon")
-        block.items.append(Statement(words, line))
-        position += 1
-
-    if len(stack) > 1:
-        raise KitTemplateError(f"{path}: {stack[-1][0].describe()} has no END")
-    return root
-
-
-def _number(word, path, where):
-    if not NUMBER.fullmatch(word):
-        raise KitTemplateError(f"{path}: {where} has '{word}' where a number belongs")
-    return Decimal(word)
-
-
-def _numbers(words, count, path, where):
-    if len(words) != count:
-        raise KitTemplateError(f"{path}: {where} has {len(words)} values where {count} belong "
-                               f"({' '.join(words) or 'none'})")
-    return [_number(word, path, where) for word in words]
-
-
-def _size(block, path):
-    words = block.one("SIZE", path)
-    if len(words) != 3 or words[1].upper() != "BY":
-        raise KitTemplateError(f"{path}: {block.describe()} has SIZE {' '.join(words)}, not 'SIZE width BY height'")
-    return _number(words[0], path, block.describe()), _number(words[2], path, block.describe())
+    try:
+        return lefparse.read(path)
+    except lefparse.LefParseError as error:
+        raise KitTemplateError(str(error)) from None
 
 
 def _text(value):
@@ -220,7 +74,7 @@ def site(library, path):
     found = [block for block in library.blocks("SITE") if block.name == name]
     if len(found) != 1:
         raise KitTemplateError(f"{path}: site {name} is defined {len(found)} times, not once")
-    width, height = _size(found[0], path)
+    width, height = lefparse.size(found[0], path)
     return name, width, height
 
 
@@ -229,14 +83,14 @@ def _metal1_rects(pin, path):
     for port in pin.blocks("PORT"):
         layer = None
         for item in port.items:
-            if not isinstance(item, Statement):
+            if not isinstance(item, lefparse.Statement):
                 continue
             if item.keyword == "LAYER":
                 if len(item.words) < 2:
                     raise KitTemplateError(f"{path}: LAYER on line {item.line} names no layer")
                 layer = item.words[1]
             elif item.keyword == "RECT" and layer == "Metal1":
-                x0, y0, x1, y1 = _numbers(item.words[1:], 4, path, f"RECT on line {item.line}")
+                x0, y0, x1, y1 = lefparse.numbers(item.words[1:], 4, path, f"RECT on line {item.line}")
                 rects.append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
     return rects
 
@@ -250,9 +104,9 @@ def rails(library, path):
     found = []
     for macro in library.blocks("MACRO"):
         origin = macro.statements("ORIGIN")
-        if origin and _numbers(origin[0].words[1:], 2, path, f"ORIGIN of {macro.name}") != [0, 0]:
+        if origin and lefparse.numbers(origin[0].words[1:], 2, path, f"ORIGIN of {macro.name}") != [0, 0]:
             raise KitTemplateError(f"{path}: {macro.describe()} has its origin off the lower left corner")
-        width, height = _size(macro, path)
+        width, height = lefparse.size(macro, path)
         for use, edge, side in (("POWER", height, "top"), ("GROUND", Decimal(0), "bottom")):
             pins = [pin for pin in macro.blocks("PIN") if _uses(pin) == [use]]
             if len(pins) != 1:
@@ -303,15 +157,15 @@ def routing(library, name, path):
     layer = _layer(library, name, path)
     if [word.upper() for word in layer.one("TYPE", path)] != ["ROUTING"]:
         raise KitTemplateError(f"{path}: {layer.describe()} is not a routing layer")
-    pitch, = _numbers(layer.one("PITCH", path), 1, path, f"PITCH of {name}")
-    offset, = _numbers(layer.one("OFFSET", path), 1, path, f"OFFSET of {name}")
+    pitch, = lefparse.numbers(layer.one("PITCH", path), 1, path, f"PITCH of {name}")
+    offset, = lefparse.numbers(layer.one("OFFSET", path), 1, path, f"OFFSET of {name}")
     if pitch <= 0:
         raise KitTemplateError(f"{path}: {name} has PITCH {pitch}")
     return pitch, offset
 
 
 def manufacturing_grid(library, path):
-    grid, = _numbers(library.one("MANUFACTURINGGRID", path), 1, path, "MANUFACTURINGGRID")
+    grid, = lefparse.numbers(library.one("MANUFACTURINGGRID", path), 1, path, "MANUFACTURINGGRID")
     if grid <= 0:
         raise KitTemplateError(f"{path}: MANUFACTURINGGRID is {grid}")
     return grid
@@ -321,7 +175,7 @@ def _by_layer(block, path):
     sections = {}
     layer = None
     for item in block.items:
-        if isinstance(item, Block):
+        if isinstance(item, lefparse.Block):
             continue
         if item.keyword == "LAYER":
             if len(item.words) != 2:
@@ -349,7 +203,7 @@ def landing_width(library, path, cut_layer="Via1", below="Metal1"):
     cuts = [item for item in sections[cut_layer] if item.keyword == "RECT"]
     if len(cuts) != 1:
         raise KitTemplateError(f"{path}: {rule.describe()} has {len(cuts)} {cut_layer} RECTs, not one")
-    x0, y0, x1, y1 = _numbers(cuts[0].words[1:], 4, path, f"RECT on line {cuts[0].line}")
+    x0, y0, x1, y1 = lefparse.numbers(cuts[0].words[1:], 4, path, f"RECT on line {cuts[0].line}")
     cut = abs(x1 - x0)
     if cut != abs(y1 - y0) or cut == 0:
         raise KitTemplateError(f"{path}: the {cut_layer} cut of {rule.name} is {abs(x1 - x0)} by {abs(y1 - y0)} um, "
@@ -358,7 +212,7 @@ def landing_width(library, path, cut_layer="Via1", below="Metal1"):
     enclosures = [item for item in sections[below] if item.keyword == "ENCLOSURE"]
     if len(enclosures) != 1:
         raise KitTemplateError(f"{path}: {rule.describe()} has {len(enclosures)} {below} ENCLOSUREs, not one")
-    first, second = _numbers(enclosures[0].words[1:], 2, path, f"ENCLOSURE on line {enclosures[0].line}")
+    first, second = lefparse.numbers(enclosures[0].words[1:], 2, path, f"ENCLOSURE on line {enclosures[0].line}")
     return cut + 2 * min(first, second)
 
 
@@ -428,6 +282,13 @@ def edge_band(bands, layer):
 
 def values(cell_lef, tech_lef, gds, layers):
     """Every template key with its value, and a comment for some keys."""
+    try:
+        return _values(cell_lef, tech_lef, gds, layers)
+    except lefparse.LefParseError as error:
+        raise KitTemplateError(str(error)) from None
+
+
+def _values(cell_lef, tech_lef, gds, layers):
     library = read_lef(cell_lef)
     technology = read_lef(tech_lef)
     found, notes = {}, {}

@@ -120,3 +120,17 @@ def test_areas_and_site_are_read_from_lef():
 def test_conditions_get_their_sdf_form():
     assert liberty._sdf("!A0&A1") == "A0 == 1'b0 && A1 == 1'b1"
     assert liberty._sdf("(A&!B) | (!A&B)") == "(A == 1'b1 && B == 1'b0) || (A == 1'b0 && B == 1'b1)"
+
+
+def test_a_macro_without_size_fails_and_takes_no_other_cell_size():
+    lef = ("MACRO eftrack_inv_1\n  CLASS CORE ;\nEND eftrack_inv_1\n"
+           "MACRO eftrack_buf_2\n  CLASS CORE ;\n  SIZE 2.40 BY 3.36 ;\nEND eftrack_buf_2\n")
+    with pytest.raises(liberty.LibertyError, match="MACRO eftrack_inv_1 .* has 0 SIZE statements"):
+        liberty.areas(lef)
+
+
+def test_garbled_lef_fails():
+    with pytest.raises(liberty.LibertyError, match="has no END"):
+        liberty.areas("MACRO eftrack_inv_1\n  SIZE 1.44 BY 3.36 ;\n")
+    with pytest.raises(liberty.LibertyError, match="2 SITE blocks"):
+        liberty.site("SITE a\n  SIZE 0.48 BY 3.36 ;\nEND a\nSITE b\n  SIZE 0.48 BY 3.36 ;\nEND b\n")

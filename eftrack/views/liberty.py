@@ -2,13 +2,13 @@
 
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
 from eftrack import ROOT
 from eftrack import library
 from eftrack.characterize import logic, spice
+from eftrack.views import lefparse
 
 GENERATOR = "eftrack.views.liberty"
 MAX_TRANSITION = 2.5074
@@ -22,20 +22,28 @@ def library_name(corner):
     return Path(corner.liberty).stem
 
 
-def areas(lef_text):
+def areas(lef_text, source="the cell LEF"):
     """Cell areas in um2 from the SIZE of each MACRO of a LEF file."""
     found = {}
-    for name, width, height in re.findall(r"MACRO\s+(\S+).*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef_text, re.S):
-        found[name] = round(float(width) * float(height), 6)
+    try:
+        for macro in lefparse.parse(lef_text, source).blocks("MACRO"):
+            width, height = lefparse.size(macro, source)
+            found[macro.name] = round(float(width) * float(height), 6)
+    except lefparse.LefParseError as error:
+        raise LibertyError(str(error)) from None
     return found
 
 
-def site(lef_text):
-    """Name, width and height of the SITE in a LEF file."""
-    match = re.search(r"SITE\s+(\S+).*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef_text, re.S)
-    if not match:
-        raise LibertyError("the site LEF has no SITE with a SIZE")
-    return match[1], float(match[2]), float(match[3])
+def site(lef_text, source="the site LEF"):
+    """Name, width and height of the one SITE in a LEF file."""
+    try:
+        sites = lefparse.parse(lef_text, source).blocks("SITE")
+        if len(sites) != 1:
+            raise LibertyError(f"{source} has {len(sites)} SITE blocks, not one")
+        width, height = lefparse.size(sites[0], source)
+    except lefparse.LefParseError as error:
+        raise LibertyError(str(error)) from None
+    return sites[0].name, float(width), float(height)
 
 
 def _number(value):
@@ -243,8 +251,8 @@ def main(argv=None):
     entries = library.load()
     names = library.drawn(entries)
     cells = {name: entries[name] for name in names}
-    cell_areas = areas(Path(options.lef).read_text())
-    row_site = site(Path(options.site).read_text())
+    cell_areas = areas(Path(options.lef).read_text(), options.lef)
+    row_site = site(Path(options.site).read_text(), options.site)
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
     for corner in spice.corners():
