@@ -2,9 +2,14 @@
 
 import random
 
+from eftrack.layout import connectivity
 from eftrack.layout.primitives import Shape
-from eftrack.layout.router import Channel, Terminal
+from eftrack.layout.router import Channel, Terminal, Unroutable, route
+from layout_check import area_check, spacing_check
 
+SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Via1": 0.22}
+WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Via1": 0.19}
+AREA = {"Metal1": 0.09, "Metal2": 0.144}
 PITCH = 0.42
 COLUMN_PITCH = 0.255
 ORIGIN = 0.4
@@ -79,3 +84,40 @@ def density(channel):
         spans[terminal.net] = (min(low, x), max(high, x))
     return max(sum(1 for low, high in spans.values() if low < x < high or low == x or high == x)
                for x in channel.columns)
+
+
+def problems(channel, routing):
+    """What a finished routing breaks, found apart from the router: connectivity by geometry (networkx),
+    spacing and width (KLayout), area, and shapes too near the channel's side."""
+    shapes = channel.obstacles + routing.shapes
+    terminals = [(terminal.net, "Metal1", (channel.columns[terminal.column], terminal.track * PITCH))
+                 for terminal in channel.terminals]
+    for index, block in enumerate(shape for shape in channel.obstacles if shape.net is None):
+        terminals.append((f"block{index}", "Metal1", ((block.box[0] + block.box[2]) / 2,
+                                                       (block.box[1] + block.box[3]) / 2)))
+    found = connectivity.check(shapes, terminals)
+    found += spacing_check(shapes, SPACE, WIDTH)
+    found += area_check(shapes, AREA)
+    low, high = channel.x_range
+    found += [f"{shape.layer} at x = {shape.box[0]} to {shape.box[2]} leaves the channel"
+              for shape in routing.shapes if shape.box[0] < low + 0.09 or shape.box[2] > high - 0.09]
+    return found
+
+
+_RULES = []
+
+
+def outcome(job):
+    """(seed, blocked) -> (seed, blocked, kind, text, doglegs): kind is 'routed', 'wrong' (a routing that
+    problems() faults) or the Unroutable's reason."""
+    seed, blocked = job
+    if not _RULES:
+        from eftrack import rules as kit_rules
+        _RULES.append(kit_rules.load())
+    channel = generated(seed, blocked=blocked)
+    try:
+        routing = route(channel, _RULES[0])
+    except Unroutable as error:
+        return seed, blocked, getattr(error, "why", "unroutable"), str(error), 0
+    found = problems(channel, routing)
+    return seed, blocked, "wrong" if found else "routed", "; ".join(found), routing.doglegs

@@ -76,7 +76,7 @@ def test_a_gate_contact_naming_a_column_without_its_gate_is_refused(context, tmp
 def test_a_cell_the_router_cannot_wire_is_refused_with_its_column(context, tmp_path):
     folder = variant(tmp_path, "eftrack_ebufn_2", [("route: [ab, te, TE_B, Z]",
                                                     "route: [ab, te, TE_B, Z]\ntracks: [2, 3]")])
-    with pytest.raises(CellError, match=r"unroutable at column \d+ \(x = [0-9.]+ um\)"):
+    with pytest.raises(CellError, match=r"unroutable \((density|cycle|search)\) at column \d+ \(x = [0-9.]+ um\)"):
         cell.build("eftrack_ebufn_2", context, folder)
 
 

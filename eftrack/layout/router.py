@@ -1,24 +1,38 @@
 """Left-edge channel router with doglegs: Metal1 trunks, Metal2 branches, Via1 at each junction."""
 
+from collections import deque
 from dataclasses import dataclass, field
+from itertools import combinations
 
 import klayout.db as db
 import networkx as nx
 
+from eftrack.layout import connectivity
 from eftrack.layout.primitives import Shape, distance, landing_length, landing_width
 
 DBU = 1000
 LAYERS = ("Metal1", "Via1", "Metal2")
+# a dogleg site with more groups of other nets than this within reach of its branch is not tried
+CROWDING = 2
 
 
 class ChannelError(Exception):
     """The channel itself is garbled."""
 
 
+WHY = ("density", "cycle", "search")
+
+
 class Unroutable(Exception):
-    def __init__(self, column, x, density, free, reason=""):
-        self.column, self.x, self.density, self.free = column, x, density, free
-        text = f"unroutable at column {column} (x = {x:.3f} um): density {density}, {free} free track(s)"
+    """No wiring. why is 'density' (more nets cross a column than it has free tracks), 'cycle' (a constraint
+    cycle that no dogleg broke) or 'search' (every track and dogleg choice tried, or the counts spent)."""
+
+    def __init__(self, column, x, density, free, why, reason=""):
+        if why not in WHY:
+            raise ValueError(f"Unroutable needs one of {WHY}, not {why!r}")
+        self.column, self.x, self.density, self.free, self.why = column, x, density, free, why
+        text = (f"unroutable ({why}) at column {column} (x = {x:.3f} um): density {density}, "
+                f"{free} free track(s)")
         super().__init__(text + (f"; {reason}" if reason else ""))
 
 
@@ -50,6 +64,7 @@ class Routing:
     doglegs: int
     hops: int
     tries: int
+    assignments: int = 1
 
 
 @dataclass
@@ -81,6 +96,7 @@ class _Geometry:
         self.metal2_cap = round(rules.V1_a / 2 + rules.M2_c1, 6)
         self.space = {"Metal1": rules.M1_b, "Via1": rules.V1_b, "Metal2": rules.M2_b}
         self.area = {"Metal1": rules.M1_d, "Metal2": rules.M2_d}
+        self.width = {"Metal1": rules.M1_a, "Metal2": rules.M2_a}
         # a pad under a via that carries no other Metal1 must reach M1.d on its own
         self.pad_half = self.up(rules.M1_d / (2 * self.trunk_half) / 2)
 
@@ -140,15 +156,17 @@ def _validate(channel):
 
 
 class _Router:
-    def __init__(self, channel, rules, max_doglegs, max_tries):
+    def __init__(self, channel, rules, max_doglegs, max_tries, max_dogleg_tries):
         self.channel = channel
         self.max_tries = max_tries
+        self.max_dogleg_tries = max_dogleg_tries
         self.tries = 0
         self.geometry = _Geometry(rules, channel.pitch)
         self.max_doglegs = max_doglegs
         self.tracks = sorted(channel.tracks)
         self.obstacles = list(channel.obstacles)
         self.baseline = self._violations(self.obstacles)
+        self.baseline_shorts = self._shorts(self._pieces([])[2])
 
     # subnets and the vertical constraint graph
     def split(self, groups):
@@ -236,11 +254,11 @@ class _Router:
         for column, x in enumerate(self.channel.columns):
             crossing, free = self.density(groups, subnets, x)
             if crossing > free:
-                raise Unroutable(column, x, crossing, free)
+                raise Unroutable(column, x, crossing, free, "density")
 
-    def unroutable(self, groups, subnets, column, reason):
+    def unroutable(self, groups, subnets, column, why, reason):
         x = self.channel.columns[column]
-        return Unroutable(column, x, *self.density(groups, subnets, x), reason=reason)
+        return Unroutable(column, x, *self.density(groups, subnets, x), why, reason)
 
     # drawing a partial or whole assignment
     def draw(self, groups, subnets, attached, placed):
@@ -318,7 +336,9 @@ class _Router:
             cap = max(geometry.metal2_cap, geometry.hop_cap(y1 - y0))
             shapes.append(Shape("Metal2", _box(x - geometry.metal2_half, y0 - cap,
                                                x + geometry.metal2_half, y1 + cap), net))
-            for track in (start, end):
+            # a hop that passes one of its own stations (a trunk or a terminal) lands on it too
+            passed = [track for track in stations if start < track < end]
+            for track in [start, *passed, end]:
                 y = geometry.y(track)
                 shapes.append(Shape("Via1", _box(x - geometry.via_half, y - geometry.via_half,
                                                  x + geometry.via_half, y + geometry.via_half), net))
@@ -346,7 +366,7 @@ class _Router:
         return {key: region.merged() for key, region in regions.items()}
 
     def _violations(self, shapes):
-        """Spacing between nets, via spacing, shorts and small areas, as comparable keys."""
+        """Spacing between nets, via spacing, shorts, narrow and small shapes of one net, as comparable keys."""
         found = set()
         regions = self._regions(shapes)
         for layer in LAYERS:
@@ -369,6 +389,10 @@ class _Router:
                         for pair in regions[first].separation_check(regions[second], space, False,
                                                                     db.Region.Euclidian).each():
                             found.add((layer, "space", str(pair.first), str(pair.second)))
+                if layer in self.geometry.width:
+                    for pair in regions[first].width_check(round(self.geometry.width[layer] * DBU), False,
+                                                           db.Region.Euclidian).each():
+                        found.add((layer, "width", str(pair.first), str(pair.second)))
                 if layer in self.geometry.area:
                     least = self.geometry.area[layer] * DBU * DBU - 1e-6
                     for polygon in regions[first].each():
@@ -391,13 +415,20 @@ class _Router:
                                    net))
         return added
 
-    def clean(self, shapes):
+    def edge_problems(self, shapes):
         geometry = self.geometry
         low, high = self.channel.x_range
+        found = []
         for shape in shapes:
             margin = geometry.space.get(shape.layer, 0) / 2
             if shape.box[0] < low + margin - 1e-9 or shape.box[2] > high - margin + 1e-9:
-                return False
+                found.append(f"{shape.layer} of net {shape.net} at x = {shape.box[0]} to {shape.box[2]} um comes "
+                             f"within half a spacing of the channel's side")
+        return found
+
+    def clean(self, shapes):
+        if self.edge_problems(shapes):
+            return False
         return not self._violations(self.obstacles + shapes) - self.baseline
 
     def finish(self, shapes):
@@ -410,6 +441,72 @@ class _Router:
             return None
         return shapes
 
+    # connectivity of a drawing, by geometry alone
+    def _pieces(self, shapes):
+        """Every shape (obstacles first), its piece, and the names in each piece: nets, or one name for each
+        obstacle that carries no net."""
+        everything = self.obstacles + shapes
+        piece_of = {}
+        names = []
+        for number, piece in enumerate(nx.connected_components(connectivity.graph(everything))):
+            found = set()
+            for index in piece:
+                piece_of[index] = number
+                net = everything[index].net
+                found.add(net if net is not None else f"obstacle {index}")
+            names.append(found)
+        return everything, piece_of, names
+
+    @staticmethod
+    def _shorts(names):
+        return {pair for found in names for pair in combinations(sorted(found), 2)}
+
+    def connection_problems(self, shapes, stations):
+        """Shorts that the obstacles alone do not have, and opens: each (net, points) in stations must have
+        its points on Metal1 of that net, all in one piece."""
+        everything, piece_of, names = self._pieces(shapes)
+        found = [f"nets {first} and {second} are shorted"
+                 for first, second in sorted(self._shorts(names) - self.baseline_shorts)]
+        metal1 = [(index, shape.net, tuple(round(value * DBU) for value in shape.box))
+                  for index, shape in enumerate(everything) if shape.layer == "Metal1"]
+        for net, points in stations:
+            pieces = set()
+            for x, y in points:
+                px, py = round(x * DBU), round(y * DBU)
+                hits = {piece_of[index] for index, owner, box in metal1
+                        if owner == net and box[0] <= px <= box[2] and box[1] <= py <= box[3]}
+                if not hits:
+                    found.append(f"net {net} has no Metal1 at ({x:.3f}, {y:.3f}) um")
+                pieces |= hits
+            if len(pieces) > 1:
+                found.append(f"net {net} is open: its stations fall in {len(pieces)} separate pieces")
+        return found
+
+    def group_stations(self, groups, attached, placed):
+        """Per group, its terminals and the ends of its placed trunks, which its branch must join."""
+        stations = []
+        for index, group in enumerate(groups):
+            tracks = set(group.tracks) | {placed[subnet] for subnet in attached[index] if subnet in placed}
+            if len(tracks) > 1:
+                stations.append((group.net, [(group.x, self.geometry.y(track)) for track in sorted(tracks)]))
+        return stations
+
+    def net_stations(self):
+        """Per net, every terminal of the channel."""
+        nets = {}
+        for terminal in self.channel.terminals:
+            nets.setdefault(terminal.net, []).append((self.channel.columns[terminal.column],
+                                                      self.geometry.y(terminal.track)))
+        return sorted(nets.items())
+
+    def problems(self, shapes):
+        """What a finished wiring breaks: an open or shorted net, a spacing, short or area rule between the
+        drawn shapes and the obstacles, or a shape too near the channel's side. Empty when it is clean."""
+        found = self.edge_problems(shapes)
+        found += [" ".join(str(part) for part in violation)
+                  for violation in sorted(self._violations(self.obstacles + shapes) - self.baseline)]
+        return found + self.connection_problems(shapes, self.net_stations())
+
     # assignment
     def preference(self, subnet, groups):
         """Tracks nearest the subnet's own terminals first, so branches stay short."""
@@ -417,17 +514,34 @@ class _Router:
         aim = sum(tracks) / len(tracks) if tracks else (self.tracks[0] + self.tracks[-1]) / 2
         return sorted(self.tracks, key=lambda track: (abs(track - aim), -track))
 
-    def assign(self, groups, subnets, graph, attached):
-        """Subnets in left-edge order, each on the first clean track; back up when one finds none.
+    def accept(self, groups, subnets, attached, placed, complete):
+        """The finished drawing of this assignment, or None where it breaks a rule or leaves a net open."""
+        shapes = self.finish(self.draw(groups, subnets, attached, placed))
+        if shapes is None:
+            return None
+        if complete:
+            return None if self.problems(shapes) else shapes
+        return None if self.connection_problems(shapes, self.group_stations(groups, attached, placed)) else shapes
 
-        Returns the tracks by subnet, or None with the deepest subnet that found no track and whether the
-        count of tries ran out before every choice was seen.
+    def assign(self, groups, subnets, graph, attached):
+        """Subnets in left-edge order, each on the first track that draws clean and connected; back up when one
+        finds none.
+
+        Returns the tracks by subnet and the finished drawing, or None, None with the deepest subnet that
+        found no track and whether the count of tries ran out before every choice was seen.
         """
         order = sorted(subnets, key=lambda subnet: (groups[subnet.left].x, groups[subnet.right].x, subnet.net))
+        if not order:
+            # every net lies in one column: only branches to draw
+            self.tries += 1
+            shapes = self.accept(groups, subnets, attached, {}, True)
+            return ({}, shapes, None, False) if shapes is not None else (None, None, None, False)
         choices = [self.preference(subnet, groups) for subnet in order]
         placed = {}
+        shapes = None
         position = [0] * len(order)
         depth = deepest = 0
+        tries = 0
         while depth < len(order):
             subnet = order[depth]
             placed.pop(subnet.index, None)
@@ -439,12 +553,14 @@ class _Router:
                     continue
                 if any(other in placed and placed[other] >= track for other in graph.successors(subnet.index)):
                     continue
+                tries += 1
+                if tries > self.max_tries:
+                    return None, None, order[deepest], True
                 self.tries += 1
-                if self.tries > self.max_tries:
-                    return None, order[deepest], True
                 trial = dict(placed)
                 trial[subnet.index] = track
-                if self.finish(self.draw(groups, subnets, attached, trial)) is not None:
+                shapes = self.accept(groups, subnets, attached, trial, depth == len(order) - 1)
+                if shapes is not None:
                     placed = trial
                     found = True
                     break
@@ -455,44 +571,132 @@ class _Router:
                     position[depth] = 0
                 continue
             if depth == 0:
-                return None, order[deepest], False
+                return None, None, order[deepest], False
             depth -= 1
-        return placed, None, False
+        return placed, shapes, None, False
 
-    def run(self):
-        groups = _groups(self.channel)
+    # doglegs
+    def untangle(self, groups):
+        """Doglegs that break every constraint cycle; the groups, subnets, graph and attachments after them."""
         doglegs = 0
         while True:
             subnets = self.split(groups)
             graph, attached = self.constraints(groups, subnets)
             if nx.is_directed_acyclic_graph(graph):
-                break
+                return groups, subnets, graph, attached
             column = groups[subnets[nx.find_cycle(graph)[0][0]].left].column
             if doglegs >= self.max_doglegs:
-                raise self.unroutable(groups, subnets, column, f"constraint cycle left after {doglegs} dogleg(s)")
+                raise self.unroutable(groups, subnets, column, "cycle",
+                                      f"constraint cycle left after {doglegs} dogleg(s)")
             dogleg = self.break_cycle(groups, subnets, graph)
             if dogleg is None:
-                raise self.unroutable(groups, subnets, column, "constraint cycle with no room for a dogleg")
-            groups.append(dogleg)
+                raise self.unroutable(groups, subnets, column, "cycle", "constraint cycle with no room for a dogleg")
+            groups = groups + [dogleg]
             doglegs += 1
 
+    def dogleg_sites(self, groups, subnets, failed):
+        """Doglegs that split one subnet at a column or a half column inside it, best first.
+
+        A site with more than CROWDING groups of other nets within reach of its branch is not offered. The
+        rest go in this order: fewest such groups, columns before half columns, the subnet that found no
+        track and subnets of other nets that share its stretch before the rest, sites inside that stretch
+        first, then nearest its ends.
+        """
+        columns = self.channel.columns
+        sites = list(enumerate(columns))
+        sites += [(index, round((x + later) / 2, 6)) for index, (x, later) in enumerate(zip(columns, columns[1:]))]
+        on_column = {round(x, 6) for x in columns}
+        reach = self.reach()
+        low, high = groups[failed.left].x, groups[failed.right].x
+        candidates = []
+        for subnet in subnets:
+            x0, x1 = groups[subnet.left].x, groups[subnet.right].x
+            near = subnet.index == failed.index or (
+                subnet.net != failed.net and x1 > low + 1e-9 and x0 < high - 1e-9)
+            for column, x in sites:
+                if not x0 + 1e-9 < x < x1 - 1e-9:
+                    continue
+                if any(group.net == subnet.net and abs(group.x - x) < 1e-9 for group in groups):
+                    continue
+                crowding = sum(1 for group in groups if group.net != subnet.net and abs(x - group.x) < reach)
+                if crowding > CROWDING:
+                    continue
+                inside = low + 1e-9 < x < high - 1e-9
+                edge = min(abs(x - low), abs(x - high))
+                rank = (crowding, round(x, 6) not in on_column, not near, not inside, round(edge, 6), x,
+                        subnet.net)
+                candidates.append((rank, _Group(subnet.net, x, column, (), dogleg=True)))
+        candidates.sort(key=lambda item: item[0])
+        return [group for _, group in candidates]
+
+    def run(self):
+        groups, subnets, graph, attached = self.untangle(_groups(self.channel))
         self.check_density(groups, subnets)
-        placed, failed, spent = self.assign(groups, subnets, graph, attached)
-        if placed is None:
-            reason = (f"the search spent its {self.max_tries} tries" if spent else "every track choice was tried")
-            raise self.unroutable(groups, subnets, groups[failed.left].column,
-                                  f"no track for net '{failed.net}'; {reason}")
+        cycle_doglegs = sum(1 for group in groups if group.dogleg)
 
-        shapes = self.finish(self.draw(groups, subnets, attached, placed))
-        if shapes is None:
-            raise self.unroutable(groups, subnets, groups[0].column, "the finished wiring breaks a spacing rule")
-        trunks = [(subnet.net, placed[subnet.index], groups[subnet.left].x, groups[subnet.right].x)
-                  for subnet in subnets]
-        hops = sum(1 for shape in shapes if shape.layer == "Metal2")
-        return Routing(shapes, trunks, doglegs, hops, self.tries)
+        first = None
+        queue = deque([groups])
+        seen = {self.signature(groups)}
+        runs = 0
+        while queue and runs <= self.max_dogleg_tries:
+            groups = queue.popleft()
+            runs += 1
+            subnets = self.split(groups)
+            graph, attached = self.constraints(groups, subnets)
+            if not nx.is_directed_acyclic_graph(graph):
+                continue
+            placed, shapes, failed, spent = self.assign(groups, subnets, graph, attached)
+            if placed is not None:
+                trunks = [(subnet.net, placed[subnet.index], groups[subnet.left].x, groups[subnet.right].x)
+                          for subnet in subnets]
+                hops = sum(1 for shape in shapes if shape.layer == "Metal2")
+                doglegs = sum(1 for group in groups if group.dogleg)
+                return Routing(shapes, trunks, doglegs, hops, self.tries, runs)
+            if first is None:
+                first = (groups, subnets, failed, spent)
+            if sum(1 for group in groups if group.dogleg) >= self.max_doglegs:
+                continue
+            for site in self.dogleg_sites(groups, subnets, failed):
+                trial = groups + [site]
+                key = self.signature(trial)
+                if key not in seen:
+                    seen.add(key)
+                    queue.append(trial)
+
+        groups, subnets, failed, spent = first
+        if failed is None:
+            raise self.unroutable(groups, subnets, groups[0].column, "search",
+                                  "the branches of nets that lie in one column each break a rule")
+        tracks = f"the search spent its {self.max_tries} tries" if spent else "every track choice was tried"
+        if queue:
+            doglegs = f"the count of {self.max_dogleg_tries} dogleg choices was spent"
+        else:
+            doglegs = f"every dogleg choice with up to {self.max_doglegs} dogleg(s) was tried ({runs - 1})"
+        raise self.unroutable(groups, subnets, groups[failed.left].column, "search",
+                              f"no track for net '{failed.net}'; {tracks}; {doglegs}"
+                              + (f"; {cycle_doglegs} dogleg(s) broke constraint cycles" if cycle_doglegs else ""))
+
+    @staticmethod
+    def signature(groups):
+        return frozenset((group.net, round(group.x, 6)) for group in groups if group.dogleg)
 
 
-def route(channel, rules, max_doglegs=8, max_tries=400):
-    """Wire every net of the channel, or raise Unroutable; never returns partial wiring."""
+def check(channel, rules, shapes):
+    """The router's final check of a finished wiring of the channel: opens and shorts found by geometry with
+    eftrack.layout.connectivity, spacing, short and area rules, and the channel's sides. Empty when clean."""
     _validate(channel)
-    return _Router(channel, rules, max_doglegs, max_tries).run()
+    return _Router(channel, rules, 0, 0, 0).problems(list(shapes))
+
+
+def route(channel, rules, max_doglegs=8, max_tries=400, max_dogleg_tries=16):
+    """Wire every net of the channel, or raise Unroutable; never returns partial, open or shorted wiring.
+
+    max_tries bounds the track choices of one assignment; max_dogleg_tries bounds the assignments tried
+    again with one more dogleg after the first finds no track; max_doglegs bounds the doglegs in one channel.
+    """
+    _validate(channel)
+    for name, value in (("max_doglegs", max_doglegs), ("max_tries", max_tries),
+                        ("max_dogleg_tries", max_dogleg_tries)):
+        if not isinstance(value, int) or value < 0:
+            raise ValueError(f"{name} must be a count of 0 or more, not {value!r}")
+    return _Router(channel, rules, max_doglegs, max_tries, max_dogleg_tries).run()
