@@ -3,8 +3,8 @@ Design review
 
 Before design work the architecture went to reviewers who had only the specification and the architecture
 document, and who reported the faults they could show with a concrete case (rows R1 to R11). A second set of
-cases came later from a reading of the same two documents (row S1), and one from drawing the first routed
-cells (row S2). Each row gives a failing case, its severity, the fix (or the reason for none) and what covers
+cases came later from a reading of the same two documents (row S1), one from drawing the first routed
+cells (row S2), and two from routing fresh draws of generated channels (rows S3 and S4). Each row gives a failing case, its severity, the fix (or the reason for none) and what covers
 it now, or the part it comes with.
 
 .. list-table::
@@ -112,3 +112,23 @@ it now, or the part it comes with.
      - The router draws the M1.d pad and refuses a choice where it does not fit. The mux2_1 placement moves
        the neighbours of that contact 0.12 um further out.
      - the router's geometry check; ``signoff run signoff/central.toml``: drc on eftrack_mux2_1
+   * - S3
+     - ``channels.generated(20261318)``: net n3 has contacts on the N and P rows of column 6 and its trunk on
+       a middle track, and foreign Metal1 blocks every step of its branch there. The branch hops in Metal2
+       from track 1 to track 6 with a Via1 only at its ends, over its own trunk, which gets none. The
+       router's final check judged spacing, shorts and area but not connectivity, so it returned n3 open.
+     - high
+     - A hop lands on every station of its own net that it passes. Every drawing the search accepts is
+       judged for connectivity by geometry (``eftrack.layout.connectivity``), and a complete one goes
+       through ``router.check``, which refuses an open or shorted net, so the search goes on.
+     - ``tests/test_router.py``: ``test_a_branch_over_its_own_trunk_lands_on_it`` and
+       ``test_the_final_check_refuses_an_open_net_and_passes_it_with_its_via`` (the same routing with and
+       without that Via1); counts before and after in ``doc/router.rst``
+   * - S4
+     - ``channels.generated(20262126)``: two Metal2 hops of net n2 in neighbouring columns, 0.255 um apart,
+       end and start at one track, and the notch fills between them leave Metal2 0.13 um wide (M2.a
+       0.2 um). The drawing check had no width rule, so the routing was returned.
+     - medium
+     - The drawing check measures each net's merged Metal1 and Metal2 against M1.a and M2.a (Euclidean).
+     - ``tests/test_router.py``: ``test_a_notch_fill_that_leaves_metal2_narrow_is_refused`` and
+       ``test_the_final_check_refuses_metal2_one_grid_step_under_its_width``

@@ -51,7 +51,7 @@ here, so no substitute is used.
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, each a copy of its twin under `build/` |
 | `block/` | our ORFS platform in `platform/`, and the bus-multiplexer block in `busmux/` with its generated netlist |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `tests/` | pytest, with `tests/cases/` for inputs we write, `tests/faults/` for planted test bugs and `tests/past_limit.py` for cells drawn past a template limit |
+| `tests/` | pytest, with `tests/cases/` for inputs we write, `tests/faults/` for planted test bugs, `tests/past_limit.py` for cells drawn past a template limit, and `tests/router_bench.py` and `tests/dogleg_study.py`, the router's benchmark and dogleg site study (run by hand, not in CI) |
 | `doc/` | design notes, the design review table and study reports in `doc/reports/` |
 
 ## Status
