@@ -143,8 +143,9 @@ draws bore on no choice. After, 107 routings on the three draws used doglegs (to
 failed assignment): 106 used one and one used two.
 
 The cells' routed nets (mux2_1, ebufn_2, buf_2, tiehi and tielo) come out of the router of 4c6274c with the
-same shapes as from the router of e7437a1: each drawn cell's shape list, built by ``eftrack.layout.cell``,
-was compared whole between the two.
+same shapes as from the router of e7437a1: each drawn cell's sorted shape list, built by
+``eftrack.layout.cell.build``, was compared whole between the two in a one-off run that the project does
+not keep. ``signoff run signoff/central.toml`` signs the cells off as before.
 
 The same file holds the cases on each side of the limits. Five crossing nets on five tracks route, and six
 raise ``Unroutable`` (``density``) with density 6 and 5 free tracks. A constraint cycle routes with a dogleg,
