@@ -138,8 +138,9 @@ reason. It is a benchmark, not a timed test. "Before" is the router of e7437a1 r
 No channel came back with a constraint cycle left. Every "wrong" routing before was an open net except one,
 20262126 open, whose Metal2 hops of one net in neighbouring columns met through notch fills 0.13 um wide; the
 width rule in the drawing check came from that channel. Seeds 0 to 39 and 20261000 to 20261099 were used to
-choose the dogleg site order above, and 20262126 to find the width fault, so only the rest of the last two
-draws bore on no choice. After, 107 routings on the three draws used doglegs (to break a cycle or after a
+choose the dogleg site order above, 20261257 and 20261318 are test cases that shaped the dogleg search and
+the landing on a passed trunk, and 20262126 found the width fault; the rest of the last two draws bore on no
+choice. After, 107 routings on the three draws used doglegs (to break a cycle or after a
 failed assignment): 106 used one and one used two.
 
 The cells' routed nets (mux2_1, ebufn_2, buf_2, tiehi and tielo) come out of the router of 4c6274c with the
