@@ -37,24 +37,15 @@ def study(job):
     if placed is not None:
         return None
 
-    columns = channel.columns
-    sites = list(enumerate(columns))
-    sites += [(index, round((x + later) / 2, 6)) for index, (x, later) in enumerate(zip(columns, columns[1:]))]
     routes = set()
     tried = 0
     for subnet in subnets:
-        x0, x1 = groups[subnet.left].x, groups[subnet.right].x
-        for column, x in sites:
-            if not x0 + 1e-9 < x < x1 - 1e-9:
-                continue
-            if any(group.net == subnet.net and abs(group.x - x) < 1e-9 for group in groups):
-                continue
+        for column, x in router.inside(groups, subnet):
             trial = groups + [module._Group(subnet.net, x, column, (), dogleg=True)]
             parts = router.split(trial)
             constraint, joined = router.constraints(trial, parts)
             tried += 1
-            if module.nx.is_directed_acyclic_graph(constraint) and \
-                    router.assign(trial, parts, constraint, joined)[0] is not None:
+            if router.assign(trial, parts, constraint, joined)[0] is not None:
                 routes.add((subnet.net, round(x, 6)))
     offered = [(site.net, round(site.x, 6)) for site in router.dogleg_sites(groups, subnets, failed)]
     rank = next((position + 1 for position, site in enumerate(offered) if site in routes), None)

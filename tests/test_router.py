@@ -6,7 +6,7 @@ import channels
 from channels import Terminal, problems
 from eftrack.layout.connectivity import ConnectivityError
 from eftrack.layout.primitives import Shape
-from eftrack.layout.router import ChannelError, Unroutable, check, route
+from eftrack.layout.router import ChannelError, Routing, Unroutable, check, route
 
 SEEDS = range(40)
 
@@ -92,7 +92,7 @@ def test_the_final_check_refuses_an_open_net_and_passes_it_with_its_via(rules):
     assert check(channel, rules, routing.shapes) == []
     opened = [shape for shape in routing.shapes if shape is not landing[0]]
     assert any("net n3 is open" in problem for problem in check(channel, rules, opened))
-    assert any("net n3 is open" in problem for problem in problems(channel, type(routing)(opened, [], 0, 0, 0)))
+    assert any("net n3 is open" in problem for problem in problems(channel, Routing(opened, [], 0, 0, 0)))
 
 
 def test_the_final_check_refuses_a_short_and_garbled_shapes(rules):

@@ -165,6 +165,10 @@ class _Router:
         self.max_doglegs = max_doglegs
         self.tracks = sorted(channel.tracks)
         self.obstacles = list(channel.obstacles)
+        columns = channel.columns
+        # dogleg sites: every column and every half column, as (column index on the left, x)
+        self.sites = list(enumerate(columns)) + [
+            (index, round((x + later) / 2, 6)) for index, (x, later) in enumerate(zip(columns, columns[1:]))]
         self.baseline = self._violations(self.obstacles)
         self.baseline_shorts = self._shorts(self._pieces([])[2])
 
@@ -211,26 +215,28 @@ class _Router:
                         graph.add_edge(above, below)
         return graph, attached
 
+    def inside(self, groups, subnet):
+        """Dogleg sites strictly inside the subnet. Its ends are neighbouring groups of its net, so no other
+        group of the net lies there."""
+        x0, x1 = groups[subnet.left].x, groups[subnet.right].x
+        return [(column, x) for column, x in self.sites if x0 + 1e-9 < x < x1 - 1e-9]
+
+    def crowding(self, groups, net, x):
+        """Groups of other nets within reach of a branch at x."""
+        reach = self.reach()
+        return sum(1 for group in groups if group.net != net and abs(x - group.x) < reach)
+
     def break_cycle(self, groups, subnets, graph):
         """A dogleg group inside the longest subnet of the cycle, where the fewest other terminals lie near."""
         cycle = nx.find_cycle(graph)
-        reach = self.reach()
-        columns = self.channel.columns
-        sites = list(enumerate(columns))
-        sites += [(index, round((x + later) / 2, 6)) for index, (x, later) in enumerate(zip(columns, columns[1:]))]
         for subnet in sorted((subnets[edge[0]] for edge in cycle),
                              key=lambda item: groups[item.left].x - groups[item.right].x):
-            x0, x1 = groups[subnet.left].x, groups[subnet.right].x
-            inside = [(column, x) for column, x in sites if x0 + 1e-9 < x < x1 - 1e-9]
+            inside = self.inside(groups, subnet)
             if not inside:
                 continue
-            middle = (x0 + x1) / 2
-
-            def crowding(site):
-                near = sum(1 for group in groups if group.net != subnet.net and abs(site[1] - group.x) < reach)
-                return near, abs(site[1] - middle)
-
-            column, x = min(inside, key=crowding)
+            middle = (groups[subnet.left].x + groups[subnet.right].x) / 2
+            column, x = min(inside, key=lambda site: (self.crowding(groups, subnet.net, site[1]),
+                                                      abs(site[1] - middle)))
             return _Group(subnet.net, x, column, (), dogleg=True)
         return None
 
@@ -448,7 +454,7 @@ class _Router:
         everything = self.obstacles + shapes
         piece_of = {}
         names = []
-        for number, piece in enumerate(nx.connected_components(connectivity.graph(everything))):
+        for number, piece in enumerate(connectivity.components(everything)):
             found = set()
             for index in piece:
                 piece_of[index] = number
@@ -519,9 +525,9 @@ class _Router:
         shapes = self.finish(self.draw(groups, subnets, attached, placed))
         if shapes is None:
             return None
-        if complete:
-            return None if self.problems(shapes) else shapes
-        return None if self.connection_problems(shapes, self.group_stations(groups, attached, placed)) else shapes
+        # finish() has judged the rules and the sides; what check() adds is connectivity, net by net
+        stations = self.net_stations() if complete else self.group_stations(groups, attached, placed)
+        return None if self.connection_problems(shapes, stations) else shapes
 
     def assign(self, groups, subnets, graph, attached):
         """Subnets in left-edge order, each on the first track that draws clean and connected; back up when one
@@ -602,23 +608,15 @@ class _Router:
         track and subnets of other nets that share its stretch before the rest, sites inside that stretch
         first, then nearest its ends.
         """
-        columns = self.channel.columns
-        sites = list(enumerate(columns))
-        sites += [(index, round((x + later) / 2, 6)) for index, (x, later) in enumerate(zip(columns, columns[1:]))]
-        on_column = {round(x, 6) for x in columns}
-        reach = self.reach()
+        on_column = {round(x, 6) for x in self.channel.columns}
         low, high = groups[failed.left].x, groups[failed.right].x
         candidates = []
         for subnet in subnets:
             x0, x1 = groups[subnet.left].x, groups[subnet.right].x
             near = subnet.index == failed.index or (
                 subnet.net != failed.net and x1 > low + 1e-9 and x0 < high - 1e-9)
-            for column, x in sites:
-                if not x0 + 1e-9 < x < x1 - 1e-9:
-                    continue
-                if any(group.net == subnet.net and abs(group.x - x) < 1e-9 for group in groups):
-                    continue
-                crowding = sum(1 for group in groups if group.net != subnet.net and abs(x - group.x) < reach)
+            for column, x in self.inside(groups, subnet):
+                crowding = self.crowding(groups, subnet.net, x)
                 if crowding > CROWDING:
                     continue
                 inside = low + 1e-9 < x < high - 1e-9
@@ -643,8 +641,9 @@ class _Router:
             runs += 1
             subnets = self.split(groups)
             graph, attached = self.constraints(groups, subnets)
+            # a dogleg splits a subnet and adds no constraint, so the graph stays acyclic
             if not nx.is_directed_acyclic_graph(graph):
-                continue
+                raise RuntimeError("router: a dogleg left a constraint cycle")
             placed, shapes, failed, spent = self.assign(groups, subnets, graph, attached)
             if placed is not None:
                 trunks = [(subnet.net, placed[subnet.index], groups[subnet.left].x, groups[subnet.right].x)
