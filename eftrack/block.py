@@ -82,10 +82,15 @@ def _release_rank(release):
 
 
 def row_cells(cells, release):
-    """Cells of the release and the ones before it that the block must use, in library order."""
+    """Cells of the release and the ones before it that the netlist must use, in library order.
+
+    A cell that the flow places for buffering and repair (placed_by: flow) is left to the flow, and the
+    routed check finds it in the block.
+    """
     rank = _release_rank(release)
     return [name for name, entry in cells.items()
-            if entry["kind"] in USED_KINDS and library.RELEASES.index(entry["release"]) <= rank]
+            if entry["kind"] in USED_KINDS and entry.get("placed_by") != "flow"
+            and library.RELEASES.index(entry["release"]) <= rank]
 
 
 def check(instances, cells, release, source):

@@ -32,6 +32,8 @@ def load(path=LIBRARY):
             raise LibraryError(f"{path}: cell '{name}' has no known kind")
         if entry.get("release") not in RELEASES:
             raise LibraryError(f"{path}: cell '{name}' has no known release")
+        if entry.get("placed_by", "netlist") not in ("netlist", "flow"):
+            raise LibraryError(f"{path}: cell '{name}' has placed_by '{entry['placed_by']}' (netlist or flow)")
         if "nearest" not in entry:
             raise LibraryError(f"{path}: cell '{name}' names no nearest kit cell (null for none)")
     return cells

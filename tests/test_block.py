@@ -142,6 +142,15 @@ def test_unused_row_cell_fails():
         block.write("0.1", CASES / "library_unused_cell.yaml")
 
 
+def test_cell_placed_by_the_flow_may_stay_out_of_the_netlist():
+    assert "eftrack_nand2_1" not in block.write("0.1", CASES / "library_flow_cell.yaml")
+
+
+def test_unknown_placer_fails():
+    with pytest.raises(block.BlockError, match="placed_by 'router'"):
+        block.write("0.1", CASES / "library_bad_placed_by.yaml")
+
+
 def test_later_release_fails_until_its_cells_are_used():
     with pytest.raises(block.BlockError, match="release 0.2 that the block does not use"):
         block.write("0.2")
