@@ -50,6 +50,15 @@ def test_pin_capacitance_is_the_mean_of_its_edges():
     assert "capacitance : 0.003;" in text
 
 
+def test_every_output_pin_has_a_transition_limit_within_the_tables():
+    cells = {**_cells(), "eftrack_tiehi": library.load()["eftrack_tiehi"]}
+    text = liberty.write(TT, [_inverter(), _tie()], cells, {**AREAS, "eftrack_tiehi": 4.8384}, SITE)
+    outputs = [block for block in text.split("pin (")[1:] if 'direction : "output"' in block]
+    assert len(outputs) == 2
+    assert all(f"max_transition : {SLEWS[-1]};" in block for block in outputs)
+    assert f"default_max_transition : {SLEWS[-1]};" in text and "default_max_fanout : 8;" in text
+
+
 def test_cell_with_no_logic_is_kept_out_of_synthesis():
     text = liberty.write(TT, [_inverter()], _cells(), AREAS, SITE)
     tap = text[text.index("cell (eftrack_tap_1)"):]

@@ -22,6 +22,7 @@ export CORNERS ?= slow typ
 # cells
 export DONT_USE_CELLS = eftrack_tap_1 eftrack_fill_1
 export FILL_CELLS = eftrack_fill_1
+export EFTRACK_ROW_END = eftrack_fill_1
 export TIEHI_CELL_AND_PORT = eftrack_tiehi L_HI
 export TIELO_CELL_AND_PORT = eftrack_tielo L_LO
 export MIN_BUF_CELL_AND_PORTS = eftrack_buf_2 A X

@@ -11,7 +11,8 @@ from eftrack.characterize import logic, spice
 from eftrack.views import lefparse
 
 GENERATOR = "eftrack.views.liberty"
-MAX_TRANSITION = 2.5074
+# the kit's fanout limit, so that the flow splits nets as it does on the kit's cells
+MAX_FANOUT = 8
 
 
 class LibertyError(Exception):
@@ -90,7 +91,8 @@ def header(corner, slews, loads, row_site):
         "  default_input_pin_cap : 0.006;",
         "  default_output_pin_cap : 0;",
         "  default_leakage_power_density : 0;",
-        f"  default_max_transition : {MAX_TRANSITION};",
+        f"  default_max_transition : {_number(slews[-1])};",
+        f"  default_max_fanout : {MAX_FANOUT};",
         f"  default_max_capacitance : {_number(loads[-1])};",
         *[f"  input_threshold_pct_{edge} : {spice.DELAY_THRESHOLD * 100:g};" for edge in ("fall", "rise")],
         *[f"  output_threshold_pct_{edge} : {spice.DELAY_THRESHOLD * 100:g};" for edge in ("fall", "rise")],
@@ -163,7 +165,8 @@ def cell(name, entry, area, result):
     three_state = entry.get("three_state") or {}
     for output, function in entry["function"].items():
         arcs = [arc for arc in result["arcs"] if arc["output"] == output]
-        lines += [f"    pin ({output}) {{", '      direction : "output";', f'      function : "{function}";']
+        lines += [f"    pin ({output}) {{", '      direction : "output";', f'      function : "{function}";',
+                  f"      max_transition : {_number(slews[-1])};"]
         if arcs:
             lines.append(f"      max_capacitance : {_number(loads[-1])};")
         if output in three_state:
@@ -194,7 +197,7 @@ def cell(name, entry, area, result):
     for pin in sorted(result["pins"]):
         if pin in outputs:
             continue
-        lines += [f"    pin ({pin}) {{", '      direction : "input";', f"      max_transition : {MAX_TRANSITION};"]
+        lines += [f"    pin ({pin}) {{", '      direction : "input";', f"      max_transition : {_number(slews[-1])};"]
         _capacitance(lines, result["pins"][pin], 6)
         power = result["pins"][pin].get("power")
         if power:
