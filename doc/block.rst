@@ -145,14 +145,29 @@ the track grid. Signals are routed on Metal2 to Metal5.
 
 The supply grid has Metal1 rails of the template's width (0.26 um) on every row. mux2_1 and ebufn_2 run
 Metal2 to 0.275 um from a rail, and the Metal2 pad of a via stack on that rail would then lie 0.13 um from
-it, under M2.b (0.21 um). The first grid with straps across the core failed the kit's DRC exactly there. The
-rails are therefore joined only over the two columns of end caps, which hold no Metal2. A TopMetal1 strap of
-the layer's least width (1.64 um) runs over each column, VDD on the left and VSS on the right, and reaches
-past the core by the 0.2 um it is wider than the tap cell. The straps are the block's supply pins.
+it, under M2.b (0.21 um). The first grid with straps across the core failed the kit's DRC exactly there, so
+no strap crosses the rows. The rails run on into the core margin instead, to a ring of Metal2 (the sides)
+and Metal3 (top and bottom), 1.0 um wide with 0.4 um between VDD and VSS and 0.5 um from the core. Each
+rail meets its ring at both ends with a Via1, so every row is fed from both ends. The ring is the block's
+supply pins, and it lies inside the 3.36 um margin, so the die is the same size as before. The signal pins
+at the die's edge reach the core across the ring on the other layer (Metal2 pins over the Metal3 sides of
+the ring, Metal3 pins over its Metal2 sides).
 
-Taps are placed by ``tapcell`` with ``eftrack_tap_1`` as both tap and end cap, at half the template's
-spacing (19.28 um). tapcell puts its first tap one distance into the row and alternates rows, so a row gets
-a tap every 38.56 um, and the end caps put a tie at both ends of every row (design review R5).
+Rows that share a rail are flipped, so each NWell and each strip of substrate is shared by two rows, and a
+tap in either row ties it. ``block/platform/tapcell.tcl`` places ``eftrack_tap_1`` with ``place_tapcells``,
+which puts its first tap one distance into the even rows and two distances into the odd ones, then one every
+two distances. Along each shared well that gives a tie every distance. The distance is half the template's
+spacing (19.28 um), so that the ends of a row are within LU.a (20 um) of a tie, or the core's width less a
+tap where the core is narrower, so that a narrow core still gets a tap in each even row. A core up to about
+40 um wide therefore has one tap in each even row and none in the odd ones (6 taps in 11 rows). The first
+block used the tap cell as an end cap as well, which put 22 taps at the row ends on top of 6 in the rows
+(design review R5).
+
+A row cell keeps its Activ only half of Act.b (0.105 um) from its sides. At the core's edge that leaves
+too little NWell and pSD around a P+ Activ (NW.c 0.31 um, pSD.c 0.18 um), and a block without end caps
+failed the kit's DRC there. ``place_endcaps`` therefore puts an ``eftrack_fill_1`` (one site) at both ends
+of every row, which carries both layers on past the cell. The flow counts these row ends as fill, and the
+figures below count them with the placed cells.
 
 .. list-table::
    :header-rows: 1
