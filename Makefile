@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all char views test pytest signoff clean platform block block-kit decks kit-study
+.PHONY: all char views test pytest signoff clean platform block block-kit block-figures decks kit-study
 
 all: $(VENV)/.installed
 	$(PYTHON) -m eftrack.build
@@ -89,3 +89,7 @@ block-kit: $(VENV)/.installed
 	rm -rf $(KIT_RUN)
 	$(PYTHON) -m eftrack.block --release 0.1 --kit -o $(KIT_RUN)/busmux.v
 	$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/busmux/kit.mk WORK_HOME=$(CURDIR)/$(KIT_RUN) NUM_CORES=$(NUM_CORES) 2_1_floorplan
+
+# both blocks' figures side by side, with power and IR drop from our own OpenSTA runs at the typ corner
+block-figures: $(VENV)/.installed
+	$(PYTHON) -m eftrack.blockfigures $(BLOCK_RUN) $(KIT_RUN)

@@ -1,0 +1,399 @@
+import json
+import math
+import re
+import shutil
+
+import pytest
+
+from eftrack import ROOT, blockfigures, template
+from eftrack.blockfigures import FiguresError
+
+FIXTURE = ROOT / "tests" / "fixtures" / "busmux_run"
+CASES = ROOT / "tests" / "cases" / "block_figures"
+RUN = ROOT / "build" / "block" / "busmux"
+PLATFORM = ROOT / "build" / "platform"
+REPORT = "logs/eftrack/busmux/base/6_report.json"
+ROUTE = "logs/eftrack/busmux/base/5_2_route.json"
+SUPPLY = 1.2
+INPUT_ACTIVITY = 0.1         # set_power_activity of block/power.tcl
+
+
+def copy_fixture(tmp_path):
+    run = tmp_path / "busmux"
+    shutil.copytree(FIXTURE, run)
+    return run
+
+
+def edit_json(path, change):
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+# the flow's reports
+
+def test_fixture_reads_right():
+    figures = blockfigures.report_figures(FIXTURE)
+    assert figures["platform"] == "eftrack" and figures["design"] == "busmux"
+    assert figures["core_area"] == 1383.78
+    assert figures["cell_area"] == pytest.approx(1135.41 - 248.371)
+    assert (figures["tap_cells"], figures["tap_area"]) == (28, 135.475)
+    assert (figures["flow_buffers"], figures["flow_buffer_area"]) == (35, 282.24)
+    assert (figures["netlist_buffers"], figures["netlist_buffer_area"]) == (8, 64.512)
+    assert (figures["wirelength"], figures["route_drc_errors"]) == (1320, 0)
+    assert figures["flow_seconds"] == 56
+
+
+def test_platform_and_nickname_come_from_the_results_folder(tmp_path):
+    (tmp_path / "results" / "ihp-sg13g2" / "busmux_kit" / "base").mkdir(parents=True)
+    assert blockfigures.layout(tmp_path) == ("ihp-sg13g2", "busmux_kit")
+    assert blockfigures.views(tmp_path, "ihp-sg13g2")["typ"].name == "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def test_two_designs_in_one_run_fail(tmp_path):
+    for design in ("busmux", "busmux_kit"):
+        (tmp_path / "results" / "eftrack" / design / "base").mkdir(parents=True)
+    with pytest.raises(FiguresError, match="found 2"):
+        blockfigures.layout(tmp_path)
+
+
+def test_unknown_platform_fails(tmp_path):
+    with pytest.raises(FiguresError, match="unknown platform nokit"):
+        blockfigures.views(tmp_path, "nokit")
+
+
+@pytest.mark.parametrize("missing", [REPORT, ROUTE, "flow_seconds"])
+def test_a_missing_file_fails(tmp_path, missing):
+    run = copy_fixture(tmp_path)
+    (run / missing).unlink()
+    with pytest.raises(FiguresError, match="cannot be read"):
+        blockfigures.report_figures(run)
+
+
+def test_a_run_without_results_fails(tmp_path):
+    with pytest.raises(FiguresError, match="no results folder"):
+        blockfigures.report_figures(tmp_path)
+
+
+@pytest.mark.parametrize("path, key", [
+    (REPORT, "finish__design__core__area"),
+    (REPORT, "finish__design__instance__area__class:fill_cell"),
+    (REPORT, "finish__design__instance__count__class:timing_repair_buffer"),
+    (ROUTE, "detailedroute__route__wirelength"),
+    (ROUTE, "detailedroute__route__drc_errors"),
+])
+def test_a_missing_key_fails(tmp_path, path, key):
+    run = copy_fixture(tmp_path)
+    edit_json(run / path, lambda data: data.pop(key))
+    with pytest.raises(FiguresError, match=f"no {re.escape(key)}"):
+        blockfigures.report_figures(run)
+
+
+@pytest.mark.parametrize("path, key, value", [
+    (REPORT, "finish__design__core__area", "1383.78"),
+    (REPORT, "finish__design__core__area", None),
+    (REPORT, "finish__design__core__area", float("nan")),
+    (REPORT, "finish__design__instance__count__class:tap_cell", 28.5),
+    (REPORT, "finish__design__instance__count__class:buffer", True),
+    (ROUTE, "detailedroute__route__drc_errors", "0"),
+])
+def test_a_garbled_number_fails(tmp_path, path, key, value):
+    run = copy_fixture(tmp_path)
+    edit_json(run / path, lambda data: data.update({key: value}))
+    with pytest.raises(FiguresError, match=re.escape(key)):
+        blockfigures.report_figures(run)
+
+
+def test_a_garbled_report_fails(tmp_path):
+    run = copy_fixture(tmp_path)
+    (run / REPORT).write_text('{"finish__design__core__area": 13')
+    with pytest.raises(FiguresError, match="not JSON"):
+        blockfigures.report_figures(run)
+
+
+@pytest.mark.parametrize("text", ["56 s", "", "-3", "5.6"])
+def test_a_garbled_wall_time_fails(tmp_path, text):
+    run = copy_fixture(tmp_path)
+    (run / "flow_seconds").write_text(text)
+    with pytest.raises(FiguresError, match="flow_seconds"):
+        blockfigures.report_figures(run)
+
+
+# our OpenSTA outputs
+
+POWER = {"Total": {"internal": 2.8e-05, "switching": 2.1e-05, "leakage": 1.0e-08, "total": 4.901e-05}}
+
+IR_REPORT = """\
+[INFO PSM-0040] All shapes on net {net} are connected.
+########## IR report #################
+Net              : {net}
+Corner           : default
+Total power      : 4.98e-05 W
+Supply voltage   : 1.20e+00 V
+Worstcase voltage: 1.20e+00 V
+Average voltage  : 1.20e+00 V
+Average IR drop  : 2.89e-04 V
+Worstcase IR drop: {drop} V
+Percentage drop  : 0.07 %
+######################################
+"""
+
+
+def test_power_report_reads_right():
+    power = blockfigures.parse_power(json.dumps(POWER))
+    assert power == POWER["Total"]
+
+
+@pytest.mark.parametrize("text", [
+    "Total 2.8e-05",
+    json.dumps({"Combinational": POWER["Total"]}),
+    json.dumps({"Total": {**POWER["Total"], "leakage": "1.0e-08"}}),
+    json.dumps({"Total": {**POWER["Total"], "total": 5.0e-05}}),
+    json.dumps({"Total": {"internal": 0, "switching": 0, "leakage": 0, "total": 0}}),
+])
+def test_a_garbled_power_report_fails(text):
+    with pytest.raises(FiguresError):
+        blockfigures.parse_power(text)
+
+
+def test_ir_reports_read_right():
+    text = IR_REPORT.format(net="VDD", drop="8.39e-04") + IR_REPORT.format(net="VSS", drop="5.28e-04")
+    assert blockfigures.parse_ir_drop(text, ["VDD", "VSS"]) == {"VDD": 8.39e-4, "VSS": 5.28e-4}
+
+
+@pytest.mark.parametrize("text, message", [
+    (IR_REPORT.format(net="VDD", drop="8.39e-04"), "none for VSS"),
+    (IR_REPORT.format(net="VDD", drop="8.39e-04") * 2 + IR_REPORT.format(net="VSS", drop="1e-4"), "two reports"),
+    (IR_REPORT.format(net="VDD", drop="8.39e-04x") + IR_REPORT.format(net="VSS", drop="1e-4"), "not a number"),
+    (IR_REPORT.format(net="VDD", drop="nan") + IR_REPORT.format(net="VSS", drop="1e-4"), "not a number"),
+    (IR_REPORT.format(net="VDD", drop="1e-4").replace("Percentage", "Peak")
+     + IR_REPORT.format(net="VSS", drop="1e-4"), "unparsed"),
+    (IR_REPORT.format(net="VDD", drop="1e-4").rsplit("#####", 1)[0].rsplit("\n", 1)[0], "no end"),
+])
+def test_a_garbled_ir_report_fails(text, message):
+    with pytest.raises(FiguresError, match=message):
+        blockfigures.parse_ir_drop(text, ["VDD", "VSS"])
+
+
+def test_slack_report_reads_right():
+    assert blockfigures.parse_slack("worst slack max 1.0624\n") == 1.0624
+    assert blockfigures.parse_slack("worst slack max -0.0500\n") == -0.05
+
+
+@pytest.mark.parametrize("text", ["", "worst slack max INF\n", "worst slack max 1.06\nworst slack max 1.07\n"])
+def test_a_garbled_slack_report_fails(text):
+    with pytest.raises(FiguresError, match="slack report"):
+        blockfigures.parse_slack(text)
+
+
+@pytest.mark.parametrize("drops", [{"VDD": 8e-4, "VSS": 5e-4}, {"VDD": 5e-4, "VSS": 8e-4}])
+def test_the_worst_ir_drop_is_the_larger_supply(monkeypatch, drops):
+    monkeypatch.setattr(blockfigures, "power_and_ir_drop",
+                        lambda run, liberty: (POWER["Total"], drops, "6_final.spef"))
+    monkeypatch.setattr(blockfigures, "setup_slack", lambda run, liberty: 1.0)
+    assert blockfigures.figures(FIXTURE)["ir_drop"] == 8e-4
+
+
+def test_ratios_are_ours_over_the_kits():
+    ours = {**blockfigures.report_figures(FIXTURE), **{f"power_{kind}": value for kind, value in POWER["Total"].items()},
+            "setup_slack_slow": 1.0, "ir_drop_VDD": 1e-4, "ir_drop_VSS": 1e-4, "ir_drop": 1e-4,
+            "parasitics": "6_final.spef"}
+    kit = {**ours, "platform": "ihp-sg13g2", "core_area": 2 * ours["core_area"], "cell_area": 4 * ours["cell_area"]}
+    lines = blockfigures.table([ours, kit]).splitlines()
+    assert re.search(r"core area, ratio\s+0\.500$", "\n".join(lines), re.MULTILINE)
+    assert re.search(r"placed cell area without fill, ratio\s+0\.250$", "\n".join(lines), re.MULTILINE)
+
+
+def test_the_command_fails_on_a_missing_run(tmp_path, capsys):
+    assert blockfigures.main([str(tmp_path / "none")]) == 1
+    assert "no results folder" in capsys.readouterr().err
+
+
+def test_the_json_takes_one_run(tmp_path):
+    with pytest.raises(SystemExit) as stopped:
+        blockfigures.main([str(FIXTURE), str(FIXTURE), "--json", str(tmp_path / "out.json")])
+    assert stopped.value.code == 2
+
+
+# supply rails
+
+def test_rail_drop_fed_at_one_end_is_half_of_i_r():
+    # 10 uA over 52 squares of 1 ohm
+    assert blockfigures.rail_drop(10e-6, 13.0, 1.0, 0.25) == pytest.approx(10e-6 * 52 / 2)
+
+
+def test_rail_drop_fed_at_both_ends_is_an_eighth_of_i_r():
+    assert blockfigures.rail_drop(10e-6, 13.0, 1.0, 0.25, ends=2) == pytest.approx(10e-6 * 52 / 8)
+
+
+def test_each_feed_carries_its_share():
+    one = blockfigures.rail_drop(10e-6, 13.0, 1.0, 0.25, feed_resistance=4.0)
+    two = blockfigures.rail_drop(10e-6, 13.0, 1.0, 0.25, ends=2, feed_resistance=4.0)
+    assert one == pytest.approx(10e-6 * (4.0 + 26))
+    assert two == pytest.approx(10e-6 * (2.0 + 6.5))
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(current=1e-6, length=10, sheet_resistance=1, width=0.26, ends=3),
+    dict(current=1e-6, length=10, sheet_resistance=1, width=0.26, ends=0),
+    dict(current=-1e-6, length=10, sheet_resistance=1, width=0.26),
+    dict(current=1e-6, length=10, sheet_resistance=1, width=0),
+])
+def test_a_rail_drop_out_of_range_fails(arguments):
+    with pytest.raises(ValueError):
+        blockfigures.rail_drop(**arguments)
+
+
+RAIL = dict(power_density=3.6e-8, row_height=3.36, sheet_resistance=1.367, rail_width=0.26, supply=1.2)
+
+
+def drop_at(width, ends=1, feed_resistance=0.0):
+    current = RAIL["power_density"] * 2 * RAIL["row_height"] * width / RAIL["supply"]
+    return blockfigures.rail_drop(current, width, RAIL["sheet_resistance"], RAIL["rail_width"], ends,
+                                  feed_resistance)
+
+
+def test_width_for_drop_without_feed_has_a_closed_form():
+    width = blockfigures.width_for_drop(0.012, **RAIL)
+    current_per_um = RAIL["power_density"] * 2 * RAIL["row_height"] / RAIL["supply"]
+    expected = math.sqrt(2 * 0.012 * RAIL["rail_width"] / (current_per_um * RAIL["sheet_resistance"]))
+    assert width == pytest.approx(expected)
+    assert blockfigures.width_for_drop(0.012, **RAIL, ends=2) == pytest.approx(2 * expected)
+
+
+@pytest.mark.parametrize("ends, feed", [(1, 0.0), (1, 2.4), (2, 2.4)])
+def test_width_for_drop_sits_exactly_at_the_limit(ends, feed):
+    width = blockfigures.width_for_drop(0.012, **RAIL, ends=ends, feed_resistance=feed)
+    assert drop_at(width, ends, feed) == pytest.approx(0.012)
+    assert drop_at(width * 0.999, ends, feed) < 0.012 < drop_at(width * 1.001, ends, feed)
+
+
+def test_width_for_drop_out_of_range_fails():
+    with pytest.raises(ValueError):
+        blockfigures.width_for_drop(0.0, **RAIL)
+    with pytest.raises(ValueError):
+        blockfigures.width_for_drop(0.012, **{**RAIL, "sheet_resistance": 0.0})
+
+
+# the block as built: needs make block and openroad
+
+@pytest.fixture(scope="session")
+def built_run():
+    if not (RUN / "results").is_dir():
+        pytest.fail(f"{RUN} has no results: run make block first")
+    return RUN
+
+
+@pytest.fixture(scope="session")
+def built_figures(built_run):
+    return blockfigures.figures(built_run)
+
+
+def finish_report(run):
+    return (run / "reports" / "eftrack" / "busmux" / "base" / "6_finish.rpt").read_text()
+
+
+def test_every_figure_of_the_built_block(built_figures):
+    for figure in blockfigures.FIGURES:
+        assert math.isfinite(built_figures[figure]), figure
+    assert built_figures["parasitics"] == "6_final.spef"
+    assert built_figures["power_total"] > 0 and built_figures["ir_drop"] > 0
+
+
+def test_slow_slack_matches_the_flows_slow_path(built_run, built_figures):
+    # The flow's max path names its corner, and on our platform the worst path is at the slow one.
+    section = finish_report(built_run).split("report_checks -path_delay max")[1].split("=====")[0]
+    assert re.search(r"^Corner: slow$", section, re.MULTILINE)
+    flow_slack = float(re.search(r"^\s+(-?[\d.]+)\s+slack \(", section, re.MULTILINE).group(1))
+    assert built_figures["setup_slack_slow"] == pytest.approx(flow_slack, abs=0.005)
+
+
+def test_slow_power_and_ir_drop_match_the_flows_first_corner(built_run):
+    # The flow reports power only for its first corner, slow, at OpenSTA's default activity, which is ours.
+    section = finish_report(built_run).split("report_power")[1].split("Corner: typ")[0]
+    assert section.lstrip("-\n").startswith("Corner: slow")
+    flow_total = float(re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", section, re.MULTILINE).group(1))
+    report = json.loads((built_run / REPORT).read_text())
+    power, drops, _ = blockfigures.power_and_ir_drop(built_run, blockfigures.views(built_run, "eftrack")["slow"])
+    assert power["total"] == pytest.approx(flow_total, rel=0.01)
+    for net in ("VDD", "VSS"):
+        flow_drop = report[f"finish__design_powergrid__drop__worst__net:{net}__corner:slow"]
+        assert drops[net] == pytest.approx(flow_drop, rel=0.01)
+
+
+def test_a_run_without_spef_uses_the_placement_estimate(built_run, tmp_path):
+    build = tmp_path / "build"
+    run = build / "block" / "busmux"
+    shutil.copytree(built_run / "results", run / "results")
+    (run / "results" / "eftrack" / "busmux" / "base" / "6_final.spef").unlink()
+    (build / "lib").symlink_to(built_run.parent.parent / "lib")
+    (build / "platform").symlink_to(built_run.parent.parent / "platform")
+    power, drops, parasitics = blockfigures.power_and_ir_drop(run, build / "lib" / "eftrack_typ_1p20V_25C.lib")
+    assert parasitics == "estimated from placement"
+    assert 0 < power["total"] and set(drops) == {"VDD", "VSS"}
+
+
+def test_a_liberty_without_the_blocks_cells_fails(built_run):
+    kit = blockfigures.views(built_run, "ihp-sg13g2")["typ"]
+    with pytest.raises(FiguresError, match="have no cell in"):
+        blockfigures.power_and_ir_drop(built_run, kit)
+
+
+def test_switching_power_of_one_net_by_hand(built_run, tmp_path):
+    """OpenSTA's switching power of the sel[1] input buffer against C V^2 a f / 2 with its own net C."""
+    environment, _ = blockfigures.sta_inputs(built_run, blockfigures.views(built_run, "eftrack")["typ"])
+    environment.update({
+        "BLOCK_TCL_DIR": str(ROOT / "block"),
+        "BLOCK_POWER_JSON": str(tmp_path / "power.json"),
+        "BLOCK_SUPPLIES": "VDD 1.2 VSS 0.0",
+        "BLOCK_CHECK_PORT": "sel[1]",
+        "BLOCK_CHECK_JSON": str(tmp_path / "buffer.json"),
+    })
+    output = blockfigures.run_openroad(CASES / "net_power.tcl", environment)
+    assert re.search(r"^check buffer \S+ eftrack_buf_2 net \S+$", output, re.MULTILINE)
+    # OpenSTA loads a driver with the larger of its rise and fall capacitance.
+    capacitance = float(re.search(r"Total capacitance: [\d.]+-([\d.]+)", output).group(1)) * 1e-12
+    switching = json.loads((tmp_path / "buffer.json").read_text())[0]["switching"]
+
+    sdc = (ROOT / "block" / "busmux" / "constraint.sdc").read_text()
+    period = float(re.search(r"^set clk_period ([\d.]+)$", sdc, re.MULTILINE).group(1)) * 1e-9
+    hand = 0.5 * capacitance * SUPPLY ** 2 * INPUT_ACTIVITY / period
+    assert switching == pytest.approx(hand, rel=0.02)
+
+
+def metal1_sheet_resistance():
+    """Metal1 ohm/sq that the flow writes into the database: setRC.tcl's kohm/um at the LEF's Metal1 width."""
+    rc = (PLATFORM / "setRC.tcl").read_text()
+    per_um = float(re.search(r"set_layer_rc -layer Metal1 -resistance (\S+)", rc).group(1)) * 1e3
+    lef = (PLATFORM / "sg13g2_tech.lef").read_text()
+    layer = re.search(r"^LAYER Metal1\n(.*?)^END Metal1", lef, re.MULTILINE | re.DOTALL).group(1)
+    return per_um * float(re.search(r"^\s*WIDTH\s+([\d.]+)\s*;", layer, re.MULTILINE).group(1))
+
+
+def feed_resistance():
+    """Via stack from a rail to its strap: four cuts of each of Via1 to Via4 and one TopVia1 cut."""
+    rc = (PLATFORM / "setRC.tcl").read_text()
+
+    def cut(via):
+        return float(re.search(rf"set_layer_rc -via {via} -resistance (\S+)", rc).group(1)) * 1e3
+
+    return sum(cut(f"Via{level}") / 4 for level in range(1, 5)) + cut("TopVia1")
+
+
+def test_ir_drop_by_hand(built_run, built_figures):
+    """analyze_power_grid's worst drop against a two-row rail fed from one end, power spread evenly.
+
+    Our grid feeds VDD only at the left strap and VSS only at the right, so every rail is fed from one end.
+    Each rail inside the block feeds two rows. The factor of 1.5 allows for rails whose current is above
+    the mean (this placement has rails between 0.5 and 1.1 of it) and for placement along the rail, and is
+    still tight enough to catch a factor of 2, the both-ends formula (4) or the LEF's Metal1 (10).
+    """
+    report = json.loads((built_run / REPORT).read_text())
+    rows = report["finish__design__rows"]
+    height = template.load().height
+    width = template.load().rail_width
+    length = built_figures["core_area"] / (rows * height)
+    current = built_figures["power_total"] / SUPPLY * 2 / rows
+    hand = blockfigures.rail_drop(current, length, metal1_sheet_resistance(), width,
+                                  feed_resistance=feed_resistance())
+    assert 1 / 1.5 < built_figures["ir_drop"] / hand < 1.5
