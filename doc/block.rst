@@ -246,10 +246,20 @@ core is not snapped smaller. It is not part of CI.
 Results
 -------
 
-The figures of our platform come from the CI run on a clean clone of commit 0a9a095 (``make block`` with
-8 cores, within ``make test``), read from the flow's ``6_report.json`` and ``6_finish.rpt`` and from the
-final database. Those of the kit platform come from ``make block-kit NUM_CORES=2`` on the same commit.
-The routed check is that CI run's ``signoff run signoff/central.toml``.
+``make block-figures`` prints the figures of both runs side by side, with the ratios of ours to the kit's
+for the core area and the placed cell area. It runs ``python -m eftrack.blockfigures build/block/busmux
+build/block/busmux_kit``, which takes the platform and design from each run's ``results/`` folder, reads the
+flow's ``6_report.json``, ``5_2_route.json`` and ``flow_seconds``, and runs OpenSTA itself for the slack,
+power and IR drop (see the next section). A figure that is missing or cannot be read stops it with an
+error, and ``--json OUT`` writes the figures of a single run. The placed cell area is the flow's
+``finish__design__instance__area``, which already leaves the fill out. The script checks this against the
+per-class areas, and takes a class that the report does not list as empty only when the listed ones add up
+to the totals.
+
+Our column comes from ``make block NUM_CORES=2`` on commit c0e60f4, pinned to two cores of a loaded
+machine. Another run of the same inputs wrote the same ``6_report.json``. The kit's core area comes from
+``make block-kit NUM_CORES=2`` on commit 0a9a095, which stopped after the floorplan, and the rest of the kit
+column needs a kit run through routing.
 
 .. list-table::
    :header-rows: 1
@@ -257,30 +267,44 @@ The routed check is that CI run's ``signoff run signoff/central.toml``.
    * - figure
      - eftrack platform
      - kit platform
-   * - core (um)
-     - 37.44 x 36.96 (11 rows of 78 sites)
-     - 42.72 x 41.58 (11 rows of 89 sites)
    * - core area (um2)
      - 1383.8
      - 1776.3
-   * - utilisation at floorplan (asked 50%)
-     - 51.9%
-     - 51.4%
-   * - die (um)
-     - 44.61 x 44.61
-     -
-   * - utilisation after routing, with taps and port buffers
-     - 82.1% (1135.4 um2)
-     -
+   * - placed cell area without fill (um2)
+     - 1135.4
+     - not routed
+   * - taps and end caps
+     - 28 (135.5 um2)
+     - not routed
+   * - buffers added by the flow
+     - 35 (282.2 um2), one on each input
+     - not routed
+   * - buffers from the netlist
+     - 8 (64.5 um2), on the outputs
+     - not routed
+   * - routed wirelength (um)
+     - 1320
+     - not routed
+   * - routing DRC errors
+     - 0
+     - not routed
    * - worst setup slack, slow corner, 4.0 ns period
-     - 1.06 ns
-     -
-   * - routed check
-     - 784 devices match, no DRC violation
-     -
-   * - time in the flow's steps (``make block``)
-     - 11 s
-     - under 1 s
+     - 1.062 ns
+     - not routed
+   * - power, typ corner (uW)
+     - 49.84 (28.38 internal, 21.44 switching, 0.017 leakage)
+     - not routed
+   * - worst IR drop at that power (mV)
+     - 0.839 on VDD, 0.528 on VSS
+     - not routed
+   * - flow wall time (s)
+     - 79
+     - not routed
+
+The core of our block is 37.44 x 36.96 um (11 rows of 78 sites) in a die of 44.61 x 44.61 um, and the
+kit's is 42.72 x 41.58 um (11 rows of 89 sites). They are at 51.9% and 51.4% utilisation after the
+floorplan (50% asked), and taps and port buffers bring ours to 82.1% after routing. The routed check of the CI run on
+commit 0a9a095 (``signoff run signoff/central.toml``) matched 784 devices and found no DRC violation.
 
 ``make block`` records the flow's whole wall time in ``build/block/busmux/flow_seconds``, which CI prints.
 It was 56 s in the CI run on a clean clone of commit 54478a7, 13 s of them in the flow's steps and the
@@ -322,6 +346,62 @@ inputs at the levels that let the edges through. The bus node starts at the othe
 does in the tables. ngspice gave 1.283 ns against OpenSTA's 1.34 ns, and the test allows 10%. The test
 fails if the worst path is no longer this chain of cells and edges, so a new path needs a new bench.
 
-The power grid is the weak point for larger blocks. With straps only over the end caps, every row is fed
-from its two ends along 0.26 um of Metal1, which is fine at 37 um but not across a wide core. Straps across
-the core need cells whose Metal2 stays at least 0.36 um from a rail centre, which mux2_1 and ebufn_2 do not.
+Power and IR drop
+-----------------
+
+The flow's own ``finish__power__total`` reads 0 on both platforms, because OpenROAD reports zero power for
+every corner after the first one in a process. ``6_finish.rpt`` of our run shows 40.0 uW at the slow corner
+and 0 at typ. We therefore run OpenSTA ourselves, one corner per process.
+
+``block/power.tcl`` reads the final database with the typ Liberty alone (ours from the ``build/lib`` beside
+the run, the kit's from its ORFS platform), the run's ``6_final.sdc`` and the ``6_final.spef`` that the flow
+extracted. Every input toggles in 10% of the 4.0 ns cycles of the virtual clock with a duty of 0.5
+(``set_power_activity -input -activity 0.1 -duty 0.5``), which is also OpenSTA's default, and the internal
+nets get their activity through the cell functions. The same process then runs ``analyze_power_grid`` on VDD
+at 1.2 V and on VSS at that power. ``block/slack.tcl`` reads the run in the same way with the slow Liberty
+alone and reports the worst setup slack. A run without a SPEF is estimated from placement with the
+platform's ``setRC.tcl``, and the figures then say so. Both scripts stop if an instance other than a tap,
+end cap or fill has no cell in the Liberty, since it would count as no power and no delay.
+
+Run with the slow Liberty instead, ``power.tcl`` gives 40.04 uW and worst drops of 0.676 mV on VDD and
+0.422 mV on VSS, which are the flow's own figures for its first corner, and ``slack.tcl`` gives the flow's
+1.062 ns. ``tests/test_blockfigures.py`` checks both against the flow's reports.
+
+Two hand calculations check the figures at one point each. The input buffer on ``sel[1]`` (``input13`` in
+our run) drives ten loads, and OpenSTA gives its net 74.2 fF. That is the larger of its rise and fall
+capacitance, which is the one OpenSTA uses for power. 1/2 x 74.2 fF x (1.2 V)² x 0.1 x 250 MHz is
+1.336 uW, which is OpenSTA's switching power of the buffer to four digits. The test allows 2%.
+
+For the IR drop, note that the grid feeds VDD only from the left strap and VSS only from the right, so every
+rail is fed from one end. A current I spread evenly along a rail of resistance R then drops I R / 2 at the
+far end, against I R / 8 for a rail fed from both ends. A rail inside the block serves the two rows that
+share it. The flow writes the resistances of the platform's ``setRC.tcl`` into the database, and
+``analyze_power_grid`` uses these, so the calculation does too: Metal1 at 1.367 ohm/sq (8.55e-3 kohm/um at
+the 0.16 um Metal1 width) and 2 ohm per via cut. The kit's technology LEF gives 0.135 ohm/sq for Metal1,
+ten times less, so if the LEF is right these drops overstate the rails by about ten.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - current of one rail, 2/11 of 49.84 uW at 1.2 V
+     - 7.55 uA
+   * - rail, 37.44 um of 0.26 um Metal1
+     - 196.9 ohm
+   * - via stack at the strap, four cuts each of Via1 to Via4 and one of TopVia1
+     - 2.4 ohm
+   * - far-end drop, 7.55 uA x (2.4 + 196.9 / 2) ohm
+     - 0.761 mV
+   * - ``analyze_power_grid``, worst of VDD and VSS
+     - 0.839 mV
+
+The test allows a factor of 1.5 either way, for rails that carry more than the mean current and for where
+the cells sit along each rail. It would still catch a factor of 2, the both-ends formula (0.195 mV) or the
+LEF's Metal1 (0.092 mV). The formula is ``eftrack.blockfigures.rail_drop``, and ``width_for_drop`` turns it
+round to give the rail length at which the drop reaches a limit, from the power density, row height, sheet
+resistance, rail width and the number of fed ends.
+
+The power grid is the weak point for larger blocks. With straps only over the end caps, every rail is fed
+from one end along 0.26 um of Metal1, which is fine at 37 um but not across a wide core. Straps across the
+core need cells whose Metal2 stays at least 0.36 um from a rail centre, which mux2_1 and ebufn_2 do not.

@@ -50,6 +50,10 @@ FIGURES = {
 SCALE = {"uW": 1e6, "mV": 1e3}
 RATIOS = ("core_area", "cell_area")
 
+COUNT_CLASS = "finish__design__instance__count__class:"
+AREA_CLASS = "finish__design__instance__area__class:"
+AREA_ROUNDING = 5e-6
+
 _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
@@ -119,6 +123,31 @@ def metric(metrics, key, path, whole=False):
     return float(value)
 
 
+def instance_classes(report, path):
+    """Count and area of each instance class, checked against the totals, which leave fill out.
+
+    The report lists only the classes that have instances, so a class is taken as empty only once the
+    listed ones add up to the totals.
+    """
+    counts = {key.split(":", 1)[1]: metric(report, key, path, whole=True)
+              for key in report if key.startswith(COUNT_CLASS)}
+    areas = {key.split(":", 1)[1]: metric(report, key, path) for key in report if key.startswith(AREA_CLASS)}
+    if set(counts) != set(areas):
+        raise FiguresError(f"{path}: classes {', '.join(sorted(set(counts) ^ set(areas)))} lack a count or an area")
+    count = metric(report, "finish__design__instance__count", path, whole=True)
+    area = metric(report, "finish__design__instance__area", path)
+
+    placed = [name for name in counts if name != "fill_cell"]
+    if sum(counts[name] for name in placed) != count:
+        raise FiguresError(f"{path}: the class counts without fill do not add up to "
+                           f"finish__design__instance__count ({count})")
+    # Each area is printed to 6 significant digits.
+    if abs(sum(areas[name] for name in placed) - area) > AREA_ROUNDING * area * (len(placed) + 1):
+        raise FiguresError(f"{path}: the class areas without fill do not add up to "
+                           f"finish__design__instance__area ({area})")
+    return area, counts, areas
+
+
 def report_figures(run):
     """Figures that the flow's own reports give."""
     run = Path(run)
@@ -127,12 +156,9 @@ def report_figures(run):
 
     report_path = logs / "6_report.json"
     report = _read_json(report_path)
-
-    def area(key):
-        return metric(report, key, report_path)
-
-    def count(key):
-        return metric(report, key, report_path, whole=True)
+    if not isinstance(report, dict):
+        raise FiguresError(f"{report_path}: not a set of metrics")
+    cell_area, counts, areas = instance_classes(report, report_path)
 
     route_path = logs / "5_2_route.json"
     route = _read_json(route_path)
@@ -149,15 +175,14 @@ def report_figures(run):
         "run": str(run),
         "platform": platform,
         "design": design,
-        "core_area": area("finish__design__core__area"),
-        "cell_area": round(area("finish__design__instance__area")
-                           - area("finish__design__instance__area__class:fill_cell"), 6),
-        "tap_cells": count("finish__design__instance__count__class:tap_cell"),
-        "tap_area": area("finish__design__instance__area__class:tap_cell"),
-        "flow_buffers": count("finish__design__instance__count__class:timing_repair_buffer"),
-        "flow_buffer_area": area("finish__design__instance__area__class:timing_repair_buffer"),
-        "netlist_buffers": count("finish__design__instance__count__class:buffer"),
-        "netlist_buffer_area": area("finish__design__instance__area__class:buffer"),
+        "core_area": metric(report, "finish__design__core__area", report_path),
+        "cell_area": cell_area,
+        "tap_cells": counts.get("tap_cell", 0),
+        "tap_area": areas.get("tap_cell", 0.0),
+        "flow_buffers": counts.get("timing_repair_buffer", 0),
+        "flow_buffer_area": areas.get("timing_repair_buffer", 0.0),
+        "netlist_buffers": counts.get("buffer", 0),
+        "netlist_buffer_area": areas.get("buffer", 0.0),
         "wirelength": metric(route, "detailedroute__route__wirelength", route_path, whole=True),
         "route_drc_errors": metric(route, "detailedroute__route__drc_errors", route_path, whole=True),
         "flow_seconds": int(seconds),

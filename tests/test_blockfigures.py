@@ -36,7 +36,7 @@ def test_fixture_reads_right():
     figures = blockfigures.report_figures(FIXTURE)
     assert figures["platform"] == "eftrack" and figures["design"] == "busmux"
     assert figures["core_area"] == 1383.78
-    assert figures["cell_area"] == pytest.approx(1135.41 - 248.371)
+    assert figures["cell_area"] == 1135.41
     assert (figures["tap_cells"], figures["tap_area"]) == (28, 135.475)
     assert (figures["flow_buffers"], figures["flow_buffer_area"]) == (35, 282.24)
     assert (figures["netlist_buffers"], figures["netlist_buffer_area"]) == (8, 64.512)
@@ -77,8 +77,8 @@ def test_a_run_without_results_fails(tmp_path):
 
 @pytest.mark.parametrize("path, key", [
     (REPORT, "finish__design__core__area"),
-    (REPORT, "finish__design__instance__area__class:fill_cell"),
-    (REPORT, "finish__design__instance__count__class:timing_repair_buffer"),
+    (REPORT, "finish__design__instance__area"),
+    (REPORT, "finish__design__instance__count"),
     (ROUTE, "detailedroute__route__wirelength"),
     (ROUTE, "detailedroute__route__drc_errors"),
 ])
@@ -87,6 +87,55 @@ def test_a_missing_key_fails(tmp_path, path, key):
     edit_json(run / path, lambda data: data.pop(key))
     with pytest.raises(FiguresError, match=f"no {re.escape(key)}"):
         blockfigures.report_figures(run)
+
+
+def test_a_class_with_a_count_and_no_area_fails(tmp_path):
+    run = copy_fixture(tmp_path)
+    edit_json(run / REPORT, lambda data: data.pop("finish__design__instance__area__class:timing_repair_buffer"))
+    with pytest.raises(FiguresError, match="timing_repair_buffer lack a count or an area"):
+        blockfigures.report_figures(run)
+
+
+def test_a_missing_class_fails_unless_the_others_add_up(tmp_path):
+    run = copy_fixture(tmp_path)
+    for kind in ("count", "area"):
+        edit_json(run / REPORT, lambda data: data.pop(f"finish__design__instance__{kind}__class:tap_cell"))
+    with pytest.raises(FiguresError, match="class counts without fill do not add up"):
+        blockfigures.report_figures(run)
+
+
+def test_a_class_that_the_flow_leaves_out_when_empty_reads_as_none(tmp_path):
+    run = copy_fixture(tmp_path)
+
+    def no_taps(data):
+        for kind in ("count", "area"):
+            data.pop(f"finish__design__instance__{kind}__class:tap_cell")
+        data["finish__design__instance__count"] -= 28
+        data["finish__design__instance__area"] = round(data["finish__design__instance__area"] - 135.475, 6)
+
+    edit_json(run / REPORT, no_taps)
+    figures = blockfigures.report_figures(run)
+    assert (figures["tap_cells"], figures["tap_area"]) == (0, 0.0)
+
+
+def test_cell_area_that_includes_fill_fails(tmp_path):
+    run = copy_fixture(tmp_path)
+    edit_json(run / REPORT, lambda data: data.update({"finish__design__instance__area": 1383.78}))
+    with pytest.raises(FiguresError, match="class areas without fill do not add up"):
+        blockfigures.report_figures(run)
+
+
+@pytest.mark.parametrize("change, fails", [(0.03, False), (-0.03, False), (0.05, True), (-0.05, True)])
+def test_class_areas_add_up_to_within_rounding(tmp_path, change, fails):
+    # 7 classes to 6 significant digits allow 0.040 um2 on 1135.41 um2
+    run = copy_fixture(tmp_path)
+    key = "finish__design__instance__area__class:multi_input_combinational_cell"
+    edit_json(run / REPORT, lambda data: data.update({key: data[key] + change}))
+    if fails:
+        with pytest.raises(FiguresError, match="do not add up"):
+            blockfigures.report_figures(run)
+    else:
+        assert blockfigures.report_figures(run)["cell_area"] == 1135.41
 
 
 @pytest.mark.parametrize("path, key, value", [
