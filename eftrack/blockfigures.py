@@ -31,6 +31,8 @@ FIGURES = {
     "cell_area": ("placed cell area without fill", "um2", "{:.1f}"),
     "tap_cells": ("taps and end caps", "", "{:d}"),
     "tap_area": ("tap and end cap area", "um2", "{:.1f}"),
+    "row_ends": ("fill cells at the row ends", "", "{:d}"),
+    "row_end_area": ("area of fill cells at the row ends", "um2", "{:.1f}"),
     "flow_buffers": ("buffers added by the flow", "", "{:d}"),
     "flow_buffer_area": ("area of buffers added by the flow", "um2", "{:.1f}"),
     "netlist_buffers": ("buffers from the netlist", "", "{:d}"),
@@ -284,6 +286,20 @@ def parse_ir_drop(text, nets):
     return reports
 
 
+_ROW_ENDS = re.compile(r"^row ends: (\S+) (\S+)\s*$", re.MULTILINE)
+
+
+def parse_row_ends(text):
+    """Count and area (um2) of the fill cells that power.tcl found standing at the row ends."""
+    found = _ROW_ENDS.findall(text)
+    if len(found) != 1:
+        raise FiguresError(f"row ends: expected one line, found {len(found)}")
+    count, area = found[0]
+    if not count.isdigit():
+        raise FiguresError(f"row ends: {count!r} is not a count")
+    return int(count), number(area, "row ends")
+
+
 _SLACK = re.compile(r"^worst slack max (\S+)\s*$", re.MULTILINE)
 
 
@@ -308,7 +324,7 @@ def power_and_ir_drop(run, liberty):
             raise FiguresError(f"{POWER_TCL.name} wrote no power report") from None
     power = parse_power(power_text)
     drops = parse_ir_drop(output, [net for net, _ in SUPPLIES])
-    return power, drops, parasitics
+    return power, drops, parse_row_ends(output), parasitics
 
 
 def setup_slack(run, liberty):
@@ -321,7 +337,10 @@ def figures(run):
     run = Path(run)
     result = report_figures(run)
     libraries = views(run, result["platform"])
-    power, drops, parasitics = power_and_ir_drop(run, libraries["typ"])
+    power, drops, (row_ends, row_end_area), parasitics = power_and_ir_drop(run, libraries["typ"])
+    # the flow counts the row ends as fill
+    result["row_ends"], result["row_end_area"] = row_ends, row_end_area
+    result["cell_area"] += row_end_area
     result["setup_slack_slow"] = setup_slack(run, libraries["slow"])
     for kind, value in power.items():
         result[f"power_{kind}"] = value

@@ -224,6 +224,17 @@ def test_a_garbled_ir_report_fails(text, message):
         blockfigures.parse_ir_drop(text, ["VDD", "VSS"])
 
 
+def test_row_ends_read_right():
+    assert blockfigures.parse_row_ends("IR\nrow ends: 22 35.4816\n") == (22, 35.4816)
+
+
+@pytest.mark.parametrize("text", ["", "row ends: 22\n", "row ends: 2x 35.4\n", "row ends: 22 3s\n",
+                                  "row ends: 22 35.4\nrow ends: 22 35.4\n"])
+def test_a_garbled_row_end_line_fails(text):
+    with pytest.raises(FiguresError, match="row ends"):
+        blockfigures.parse_row_ends(text)
+
+
 def test_slack_report_reads_right():
     assert blockfigures.parse_slack("worst slack max 1.0624\n") == 1.0624
     assert blockfigures.parse_slack("worst slack max -0.0500\n") == -0.05
@@ -238,14 +249,14 @@ def test_a_garbled_slack_report_fails(text):
 @pytest.mark.parametrize("drops", [{"VDD": 8e-4, "VSS": 5e-4}, {"VDD": 5e-4, "VSS": 8e-4}])
 def test_the_worst_ir_drop_is_the_larger_supply(monkeypatch, drops):
     monkeypatch.setattr(blockfigures, "power_and_ir_drop",
-                        lambda run, liberty: (POWER["Total"], drops, "6_final.spef"))
+                        lambda run, liberty: (POWER["Total"], drops, (0, 0.0), "6_final.spef"))
     monkeypatch.setattr(blockfigures, "setup_slack", lambda run, liberty: 1.0)
     assert blockfigures.figures(FIXTURE)["ir_drop"] == 8e-4
 
 
 def test_ratios_are_ours_over_the_kits():
     ours = {**blockfigures.report_figures(FIXTURE), **{f"power_{kind}": value for kind, value in POWER["Total"].items()},
-            "setup_slack_slow": 1.0, "ir_drop_VDD": 1e-4, "ir_drop_VSS": 1e-4, "ir_drop": 1e-4,
+            "setup_slack_slow": 1.0, "ir_drop_VDD": 1e-4, "ir_drop_VSS": 1e-4, "ir_drop": 1e-4, "row_ends": 0, "row_end_area": 0.0,
             "parasitics": "6_final.spef"}
     kit = {**ours, "platform": "ihp-sg13g2", "core_area": 2 * ours["core_area"], "cell_area": 4 * ours["cell_area"]}
     lines = blockfigures.table([ours, kit]).splitlines()
@@ -349,6 +360,15 @@ def test_every_figure_of_the_built_block(built_figures):
     assert built_figures["power_total"] > 0 and built_figures["ir_drop"] > 0
 
 
+def test_row_ends_count_as_placed_cells(built_run, built_figures):
+    report = json.loads((built_run / REPORT).read_text())
+    rows = report["finish__design__rows"]
+    assert built_figures["row_ends"] == 2 * rows
+    assert built_figures["row_end_area"] == pytest.approx(2 * rows * 0.48 * 3.36)
+    assert built_figures["cell_area"] == pytest.approx(report["finish__design__instance__area"]
+                                                       + built_figures["row_end_area"])
+
+
 def test_slow_slack_matches_the_flows_slow_path(built_run, built_figures):
     # The flow's max path names its corner, and on our platform the worst path is at the slow one.
     section = finish_report(built_run).split("report_checks -path_delay max")[1].split("=====")[0]
@@ -363,7 +383,7 @@ def test_slow_power_and_ir_drop_match_the_flows_first_corner(built_run):
     assert section.lstrip("-\n").startswith("Corner: slow")
     flow_total = float(re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", section, re.MULTILINE).group(1))
     report = json.loads((built_run / REPORT).read_text())
-    power, drops, _ = blockfigures.power_and_ir_drop(built_run, blockfigures.views(built_run, "eftrack")["slow"])
+    power, drops, _, _ = blockfigures.power_and_ir_drop(built_run, blockfigures.views(built_run, "eftrack")["slow"])
     assert power["total"] == pytest.approx(flow_total, rel=0.01)
     for net in ("VDD", "VSS"):
         flow_drop = report[f"finish__design_powergrid__drop__worst__net:{net}__corner:slow"]
@@ -377,7 +397,7 @@ def test_a_run_without_spef_uses_the_placement_estimate(built_run, tmp_path):
     (run / "results" / "eftrack" / "busmux" / "base" / "6_final.spef").unlink()
     (build / "lib").symlink_to(built_run.parent.parent / "lib")
     (build / "platform").symlink_to(built_run.parent.parent / "platform")
-    power, drops, parasitics = blockfigures.power_and_ir_drop(run, build / "lib" / "eftrack_typ_1p20V_25C.lib")
+    power, drops, _, parasitics = blockfigures.power_and_ir_drop(run, build / "lib" / "eftrack_typ_1p20V_25C.lib")
     assert parasitics == "estimated from placement"
     assert 0 < power["total"] and set(drops) == {"VDD", "VSS"}
 
@@ -420,29 +440,25 @@ def metal1_sheet_resistance():
 
 
 def feed_resistance():
-    """Via stack from a rail to its strap: four cuts of each of Via1 to Via4 and one TopVia1 cut."""
+    """One Via1 cut where a rail meets its ring, the fewest that the grid puts there."""
     rc = (PLATFORM / "setRC.tcl").read_text()
-
-    def cut(via):
-        return float(re.search(rf"set_layer_rc -via {via} -resistance (\S+)", rc).group(1)) * 1e3
-
-    return sum(cut(f"Via{level}") / 4 for level in range(1, 5)) + cut("TopVia1")
+    return float(re.search(r"set_layer_rc -via Via1 -resistance (\S+)", rc).group(1)) * 1e3
 
 
 def test_ir_drop_by_hand(built_run, built_figures):
-    """analyze_power_grid's worst drop against a two-row rail fed from one end, power spread evenly.
+    """analyze_power_grid's worst drop against a two-row rail fed from both ends, power spread evenly.
 
-    Our grid feeds VDD only at the left strap and VSS only at the right, so every rail is fed from one end.
-    Each rail inside the block feeds two rows. The factor of 1.5 allows for rails whose current is above
-    the mean (this placement has rails between 0.5 and 1.1 of it) and for placement along the rail, and is
-    still tight enough to catch a factor of 2, the both-ends formula (4) or the LEF's Metal1 (10).
+    The core ring feeds every rail at both ends, and each rail inside the block feeds two rows. The rail
+    runs on past the core to the outer ring, 2.4 um on each side. The factor of 1.5 allows for rails whose
+    current is above the mean and for placement along the rail, and is still tight enough to catch a
+    factor of 2, the one-end formula (4) or the LEF's Metal1 (10).
     """
     report = json.loads((built_run / REPORT).read_text())
     rows = report["finish__design__rows"]
     height = template.load().height
     width = template.load().rail_width
-    length = built_figures["core_area"] / (rows * height)
+    length = built_figures["core_area"] / (rows * height) + 2 * 2.4
     current = built_figures["power_total"] / SUPPLY * 2 / rows
-    hand = blockfigures.rail_drop(current, length, metal1_sheet_resistance(), width,
+    hand = blockfigures.rail_drop(current, length, metal1_sheet_resistance(), width, ends=2,
                                   feed_resistance=feed_resistance())
     assert 1 / 1.5 < built_figures["ir_drop"] / hand < 1.5
