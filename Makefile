@@ -84,8 +84,11 @@ block: char platform
 	echo $$(( $$(date +%s) - start )) > $(BLOCK_RUN)/flow_seconds
 	cp $(BLOCK_RUN)/results/eftrack/busmux/base/6_final.odb $(BLOCK_RUN)/results/eftrack/busmux/base/6_final.gds $(BLOCK_RUN)/
 
-# the same netlist on the kit's cells and the kit's own platform, floorplan only, for the core area
+# the same netlist on the kit's cells, placed and routed on the kit's own platform
 block-kit: $(VENV)/.installed
 	rm -rf $(KIT_RUN)
 	$(PYTHON) -m eftrack.block --release 0.1 --kit -o $(KIT_RUN)/busmux.v
-	$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/busmux/kit.mk WORK_HOME=$(CURDIR)/$(KIT_RUN) NUM_CORES=$(NUM_CORES) 2_1_floorplan
+	start=$$(date +%s) && \
+	$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/busmux/kit.mk WORK_HOME=$(CURDIR)/$(KIT_RUN) NUM_CORES=$(NUM_CORES) && \
+	echo $$(( $$(date +%s) - start )) > $(KIT_RUN)/flow_seconds
+	cp $(KIT_RUN)/results/ihp-sg13g2/busmux_kit/base/6_final.odb $(KIT_RUN)/results/ihp-sg13g2/busmux_kit/base/6_final.gds $(KIT_RUN)/

@@ -1,6 +1,7 @@
 # Tri-state buses and the netlist's output buffers kept through the flow
 
-source [file join $::env(PLATFORM_DIR) tristate.tcl]
+# Read from our platform by path, so the kit run can use it as well.
+source [file join [file dirname [file normalize [info script]]] .. platform tristate.tcl]
 
 # Global placement removes every buffer before it buffers the ports again. The nets that the buf_2
 # drive onto the outputs are marked dont_touch to keep them, so only the inputs are buffered by the flow.

@@ -1,4 +1,4 @@
-# bus-multiplexer on the kit's cells and the kit's own platform, for the core area beside ours
+# bus-multiplexer on the kit's cells and the kit's own platform, beside ours
 
 EFTRACK_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))../..)
 
@@ -9,10 +9,21 @@ export PLATFORM = ihp-sg13g2
 export SYNTH_NETLIST_FILES = $(EFTRACK_ROOT)/build/block/busmux_kit/busmux.v
 export SDC_FILE = $(EFTRACK_ROOT)/block/busmux/constraint.sdc
 
+# as on our platform
 export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY = 0.85
+export CORNERS = slow typ
 
-# Margins on the kit's row and site grid (bottom, top, left, right) keep the core from being snapped smaller.
-export CORE_MARGIN = 3.78 3.78 3.84 3.84
+export POST_SYNTH_TCL = $(EFTRACK_ROOT)/block/busmux/keep.tcl
+export BUFFER_PORTS_ARGS = -inputs
 
-export POST_SYNTH_TCL = $(EFTRACK_ROOT)/block/platform/tristate.tcl
+export OR_SEED = 1
+
+# power grid
+# The kit's ring reaches 16.5 um past the core (4.5 um offset and two 5 um rings 2 um apart). The margins
+# are whole rows and sites, so the core is not snapped smaller, and leave about 2 um between the ring and
+# the die edge. With the ring 0.3 um from the edge, the Metal1 rails' via stacks into the ring took the
+# Metal3 tracks of the pins on the left edge, and the detailed router needed 32 iterations to clear them.
+export CORE_MARGIN = 18.9 18.9 18.72 18.72
+export PDN_TCL = $(EFTRACK_ROOT)/block/busmux/kit_pdn.tcl
