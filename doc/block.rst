@@ -237,11 +237,61 @@ The kit comparison
 ------------------
 
 ``make block-kit`` writes the same netlist with each cell replaced by the nearest kit cell that
-``cells/library.yaml`` names (``python -m eftrack.block --release 0.1 --kit``), and runs the kit's own
-ORFS platform up to the floorplan in ``build/block/busmux_kit/``, at the same utilisation and aspect ratio.
-The generator checks that each kit cell has the same pins, from the kit's Liberty. The kit run gets the same
-``dont_touch`` on the bus nets, and core margins on the kit's grid (3.78 um rows, 0.48 um sites) so that the
-core is not snapped smaller. It is not part of CI.
+``cells/library.yaml`` names (``python -m eftrack.block --release 0.1 --kit``), and places and routes it on
+the kit's own ORFS platform (``$FLOW_HOME/platforms/ihp-sg13g2``) in ``build/block/busmux_kit/``. The
+generator checks that each kit cell has the same pins, from the kit's Liberty. Like ``make block``, it runs
+the whole flow, records the flow's wall time in ``flow_seconds`` and copies ``6_final.odb`` and
+``6_final.gds`` into that folder. The design settings are in ``block/busmux/kit.mk``. It is not part of CI.
+
+The settings that are ours by choice and not by platform are the same on both sides:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - ``CORE_UTILIZATION``
+     - 50, and the command line can override it on both sides (``make block-kit CORE_UTILIZATION=60``)
+   * - ``CORE_ASPECT_RATIO``
+     - 1
+   * - ``PLACE_DENSITY``
+     - 0.85
+   * - ``CORNERS``
+     - ``slow typ``
+   * - ``BUFFER_PORTS_ARGS``
+     - ``-inputs``
+   * - ``OR_SEED``
+     - 1
+   * - constraints
+     - ``block/busmux/constraint.sdc``
+   * - netlist hook (``POST_SYNTH_TCL``)
+     - ``block/busmux/keep.tcl``
+
+The hook finds the bus nets by their drivers and the output buffers by instance name, so it marks the same 8
+bus nets and 8 output nets on the kit cells. It reads ``tristate.tcl`` from our platform by path, because
+the kit platform has no such script. Everything else is the kit platform's own: tie cells, fill cells
+(``sg13g2_fill_1``, ``sg13g2_fill_2``, ``sg13g2_decap_4`` and ``sg13g2_decap_8``), antenna repair, the port
+and repair buffer (``sg13g2_buf_1``), routing layers and parasitics. The kit has no tap or end cap cells, so
+its tapcell step only cuts the rows. Its Liberty limits fanout to 8, so the flow buffers ``sel[0]`` and
+``sel[1]``, which have 10 loads each.
+
+The kit platform's power grid is a TopMetal1/TopMetal2 ring (two 5 um rings 2 um apart, 4.5 um from the
+core), Metal1 rails on every row, and TopMetal1 and TopMetal2 straps 2.2 um wide at a 75.6 um pitch and a
+13.6 um offset. A VDD and VSS pair of those straps needs a core at least 53.6 um across, and ours is about
+42 um at 50%. The block therefore uses ``block/busmux/kit_pdn.tcl``, the kit's script with the strap pitch
+and offset halved (37.8 and 6.8 um). One VSS and one VDD strap then cross the core in each direction, 18.9
+um apart, in any core at least 28 um wide and high. Layers, widths and the ring are the kit's.
+
+The ring reaches 16.5 um past the core, so the core margins are 18.9 um (5 rows) at the bottom and top and
+18.72 um (39 sites) at the sides. They are whole rows and sites of the kit's grid (3.78 um rows, 0.48 um
+sites), so the core is not snapped smaller, and they leave about 2 um between the ring and the die edge.
+With the ring 0.3 um from the edge, the via stacks from the rails into the ring took the Metal3 tracks of
+the pins on the left edge, and the detailed router needed many more iterations to clear them.
+
+The flow sizes the core from the utilisation and then fills it with whole rows, rounding down. A kit row is
+3.78 um high against our 3.36 um, so the kit core can lose more of its height to this rounding, and its
+utilisation at floorplan lies further above the one asked. For example, 55% asks for a core 40.7 um high,
+which holds 10 kit rows (37.8 um), so the core is 7% lower than asked.
 
 Results
 -------

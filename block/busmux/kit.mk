@@ -21,9 +21,9 @@ export BUFFER_PORTS_ARGS = -inputs
 export OR_SEED = 1
 
 # power grid
-# The kit's ring reaches 16.5 um past the core (4.5 um offset and two 5 um rings 2 um apart). The margins
-# are whole rows and sites, so the core is not snapped smaller, and leave about 2 um between the ring and
-# the die edge. With the ring 0.3 um from the edge, the Metal1 rails' via stacks into the ring took the
-# Metal3 tracks of the pins on the left edge, and the detailed router needed 32 iterations to clear them.
+# The kit's ring reaches 16.5 um past the core. The margins are whole rows and sites, so the core is not
+# snapped smaller, and keep the ring about 2 um from the die edge. With the ring 0.3 um from the edge, the
+# rails' via stacks into it took the Metal3 tracks of the pins on the left edge, which the detailed router
+# cleared only after many more iterations.
 export CORE_MARGIN = 18.9 18.9 18.72 18.72
 export PDN_TCL = $(EFTRACK_ROOT)/block/busmux/kit_pdn.tcl
