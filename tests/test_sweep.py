@@ -1,0 +1,188 @@
+import json
+
+import pytest
+
+from conftest import CASES
+from eftrack import sweep
+from eftrack.sweep import SweepError
+
+SWEEP_CASES = CASES / "sweep"
+OURS = sweep.SIDES["ours"]
+
+
+def rows(name, utilisations=(50, 52, 54, 56)):
+    return [sweep.read_run(SWEEP_CASES / name / str(utilisation), OURS) for utilisation in utilisations]
+
+
+def result(name, side="ours", **options):
+    return sweep.Result(side, f"python -m eftrack.sweep --side {side}", "commit 0000000", rows(name, **options))
+
+
+# densest setting
+
+def test_densest_below_a_failure():
+    swept = rows("alternating")
+    assert [row.clean for row in swept] == [True, False, True, False]
+    assert sweep.densest(swept) == 54
+    assert sweep.failed_below(swept) == [52]
+
+
+def test_densest_at_the_top():
+    swept = rows("reverse")
+    assert [row.clean for row in swept] == [False, True, False, True]
+    assert sweep.densest(swept) == 56
+    assert sweep.failed_below(swept) == [50, 54]
+
+
+def test_densest_does_not_follow_the_order_read():
+    swept = rows("alternating")
+    assert sweep.densest(list(reversed(swept))) == 54
+    assert sweep.failed_below(list(reversed(swept))) == [52]
+
+
+def test_no_clean_setting_fails():
+    swept = rows("no_clean", utilisations=(50, 52))
+    assert not any(row.clean for row in swept)
+    with pytest.raises(SweepError, match="no setting"):
+        sweep.densest(swept)
+    with pytest.raises(SweepError, match="no setting"):
+        sweep.report([sweep.Result("ours", "sweep", "commit 0000000", swept)], "write")
+
+
+# one run
+
+def test_clean_run_figures():
+    row = sweep.read_run(SWEEP_CASES / "alternating" / "50", OURS)
+    assert row.clean and row.error is None
+    assert row.core_area == pytest.approx(1383.78)
+    assert row.placed_area == pytest.approx(1135.41, abs=0.01)
+    assert row.drc == 0
+    assert row.seconds == pytest.approx(61.2)
+
+
+def test_one_route_violation_is_not_clean():
+    row = sweep.read_run(SWEEP_CASES / "drc_one", OURS)
+    assert not row.clean
+    assert row.drc == 1
+    assert row.step == "5_2_route"
+    assert row.error == "Short, ( 20.4, 11.76 ) - ( 20.6, 11.96 ) on Layer Metal2"
+
+
+def test_one_placement_violation_is_not_clean():
+    row = sweep.read_run(SWEEP_CASES / "placement_one", OURS)
+    assert not row.clean
+    assert row.step == "3_5_place_dp"
+
+
+def test_failed_step_is_recorded():
+    row = sweep.read_run(SWEEP_CASES / "alternating" / "52", OURS)
+    assert row.step == "3_5_place_dp"
+    assert row.error == "[ERROR DPL-0036] Detailed placement failed."
+    assert row.core_area == pytest.approx(1329.41)
+    assert row.placed_area is None and row.drc is None
+
+    row = sweep.read_run(SWEEP_CASES / "alternating" / "56", OURS)
+    assert row.step == "5_1_grt"
+    assert row.error.startswith("[ERROR GRT-0116] Global routing finished with congestion.")
+
+
+# inputs that stop the sweep
+
+def test_missing_report_after_a_finished_flow_fails():
+    with pytest.raises(SweepError, match="6_report.json is missing"):
+        sweep.read_run(SWEEP_CASES / "report_missing", OURS)
+
+
+def test_garbled_report_fails():
+    with pytest.raises(SweepError, match="6_report.json cannot be read"):
+        sweep.read_run(SWEEP_CASES / "report_garbled", OURS)
+
+
+def test_route_violations_without_a_list_fail():
+    with pytest.raises(SweepError, match="5_route_drc.rpt"):
+        sweep.read_run(SWEEP_CASES / "drc_unlisted", OURS)
+
+
+def test_fill_in_the_instance_area_fails():
+    with pytest.raises(SweepError, match="other than fill"):
+        sweep.read_run(SWEEP_CASES / "area_with_fill", OURS)
+
+
+def test_utilisation_not_taken_by_the_floorplan_fails():
+    with pytest.raises(SweepError, match="asked for 54% but the floorplan used 50%"):
+        sweep.read_run(SWEEP_CASES / "utilisation_ignored", OURS)
+
+
+def test_failure_without_a_step_fails():
+    with pytest.raises(SweepError, match="without naming a step"):
+        sweep.read_run(SWEEP_CASES / "no_step", OURS)
+
+
+def test_missing_run_record_fails(tmp_path):
+    with pytest.raises(SweepError, match="flow.json is missing"):
+        sweep.read_run(tmp_path, OURS)
+
+
+def test_conflicting_metric_fails(tmp_path):
+    path = tmp_path / "5_2_route.json"
+    path.write_text('{"detailedroute__route__drc_errors": 0, "detailedroute__route__drc_errors": 1}')
+    with pytest.raises(SweepError, match="twice"):
+        sweep.number(sweep.metrics(path), "detailedroute__route__drc_errors", whole=True)
+
+
+# flow command
+
+def test_flow_command_overrides_the_utilisation(tmp_path):
+    command = sweep.flow_command(OURS, 54, tmp_path / "54", 2, "/opt/orfs/flow")
+    assert "CORE_UTILIZATION=54" in command
+    assert "NUM_CORES=2" in command
+    assert f"DESIGN_CONFIG={sweep.ROOT / 'block/busmux/config.mk'}" in command
+
+
+def test_flow_environment_drops_make_variables(monkeypatch):
+    monkeypatch.setenv("MAKEFLAGS", " -- NUM_CORES=8")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    environment = sweep.flow_environment()
+    assert "MAKEFLAGS" not in environment and "MAKELEVEL" not in environment
+    assert environment["PDK"] == "ihp-sg13g2"
+
+
+# written files
+
+def test_table_marks_failures_below_the_densest():
+    lines = sweep.table(rows("reverse"))
+    assert len(lines) == 6
+    assert "| 50 | failed in 5_1_grt, below the densest |" in lines[2]
+    assert "| 54 | failed in 5_2_route, below the densest |" in lines[4]
+    assert lines[5].startswith("| 56 | clean | 1234.7 |")
+
+
+def test_include_and_report():
+    ours = result("alternating")
+    kit = result("reverse", side="kit")
+    text = sweep.include(ours, "python -m eftrack.sweep --write")
+    assert text.splitlines()[0].startswith("# Generated by python -m eftrack.sweep --write")
+    assert text.splitlines()[-1] == "export CORE_UTILIZATION = 54"
+    assert sweep.include(kit, "write").splitlines()[-1] == "export CORE_UTILIZATION = 56"
+
+    report = sweep.report([ours, kit], "python -m eftrack.sweep --write")
+    assert report.splitlines()[0] == ("<!-- Generated by python -m eftrack.sweep --write from the sweeps named below; "
+                                      "do not edit. -->")
+    assert "The densest clean setting is 54%. The sweep is not monotonic, because 52% failed below it." in report
+    assert "50%, 54% failed below it" in report
+    assert report.count("commit 0000000") == 2
+
+
+def test_summary_round_trip(tmp_path):
+    ours = result("alternating")
+    path = tmp_path / "summary.json"
+    path.write_text(sweep.summary(ours))
+    assert sweep.read_summary(path) == ours
+
+
+def test_garbled_summary_fails(tmp_path):
+    path = tmp_path / "summary.json"
+    path.write_text(json.dumps({"side": "ours", "command": "sweep", "commit": "commit 0000000",
+                                "rows": [{"utilisation": "54"}]}))
+    with pytest.raises(SweepError, match="not a sweep summary"):
+        sweep.read_summary(path)
