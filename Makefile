@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all char views test pytest signoff clean platform block block-kit decks kit-study
+.PHONY: all char views test pytest signoff clean platform block block-kit decks kit-study density-sweep
 
 all: $(VENV)/.installed
 	$(PYTHON) -m eftrack.build
@@ -89,3 +89,17 @@ block-kit: $(VENV)/.installed
 	rm -rf $(KIT_RUN)
 	$(PYTHON) -m eftrack.block --release 0.1 --kit -o $(KIT_RUN)/busmux.v
 	$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/busmux/kit.mk WORK_HOME=$(CURDIR)/$(KIT_RUN) NUM_CORES=$(NUM_CORES) 2_1_floorplan
+
+# densest clean CORE_UTILIZATION of each side, one flow run per setting under build/sweep/ (not in CI)
+SWEEP_RANGE ?= --start 40 --stop 80 --step 2
+SWEEP_WORKERS ?= 4
+SWEEP_CORES ?= 2
+SWEEP = $(PYTHON) -m eftrack.sweep $(SWEEP_RANGE) --workers $(SWEEP_WORKERS) --cores $(SWEEP_CORES) \
+	--flow-home $(FLOW_HOME)
+
+density-sweep: char platform
+	$(PYTHON) -m eftrack.block --release 0.1 -o $(BLOCK_RUN)/busmux.v
+	$(PYTHON) -m eftrack.block --release 0.1 --kit -o $(KIT_RUN)/busmux.v
+	$(SWEEP) --side ours
+	$(SWEEP) --side kit
+	$(PYTHON) -m eftrack.sweep --write

@@ -243,6 +243,44 @@ The generator checks that each kit cell has the same pins, from the kit's Libert
 ``dont_touch`` on the bus nets, and core margins on the kit's grid (3.78 um rows, 0.48 um sites) so that the
 core is not snapped smaller. It is not part of CI.
 
+The densest setting
+-------------------
+
+The two platforms are compared at the densest core utilisation (``CORE_UTILIZATION``) that each places and
+routes clean, rather than at one shared setting. ``make density-sweep`` finds it. It builds the cells and both
+netlists, and then runs ``python -m eftrack.sweep`` once per side:
+
+.. code-block:: sh
+
+   python -m eftrack.sweep --side ours --start 40 --stop 80 --step 2 --workers 4 --cores 2
+   python -m eftrack.sweep --side kit --start 40 --stop 80 --step 2 --workers 4 --cores 2
+   python -m eftrack.sweep --write
+
+Each setting gets a whole flow run of its own in ``build/sweep/<side>/<utilisation>/``, with the setting
+given on the flow's command line (``CORE_UTILIZATION=54``), where it overrides the value in ``config.mk`` and
+``kit.mk``. The sweep checks this in every run from the utilisation that the floorplan prints. The router's
+seed is the one in the configuration. Up to ``--workers`` runs go at a time, each with ``NUM_CORES`` set to
+``--cores``. A setting is clean when all of these hold:
+
+* the flow exited 0 and wrote ``6_report.json``,
+* detailed placement reported no violation (``3_5_place_dp.json``),
+* detailed routing ended with no violation (``detailedroute__route__drc_errors`` in ``5_2_route.json``).
+
+A run that stops in a step, such as a failed detailed placement or global routing that overflows, is recorded
+with the step and the first error line it printed. A detailed route that leaves violations is recorded under
+``5_2_route`` with the first violation in ``5_route_drc.rpt``. The densest setting is the greatest clean one.
+A failed setting below it is marked in the table, because it shows that a clean result is not monotonic in
+the utilisation. A sweep with no clean setting fails. So does a
+run whose flow finished but whose metrics cannot be read, and such a run is never counted either way.
+
+The table of each side gives the core area and the placed cell area from ``6_report.json``, the route's
+violation count and the wall time of the flow command. The placed cell area is the flow's
+``finish__design__instance__area``, which already leaves out the fill. The sweep checks that it equals the sum
+of the classes other than ``fill_cell``, so a flow that began to count the fill would stop the sweep instead
+of skewing the comparison. ``--write`` puts both tables in ``doc/reports/density_sweep.md`` with the commit
+each side ran on, and writes the chosen settings as ``export CORE_UTILIZATION = N`` in
+``block/busmux/density.mk`` and ``block/busmux/kit_density.mk``. The sweep is not part of ``make test``.
+
 Results
 -------
 

@@ -11,6 +11,8 @@ with gdstk from our own device primitives, whose sizes come from the kit's rule 
 make         # build every drawn cell and its LEF under build/
 make char    # signoff extract, then characterise at tt and ss and write Liberty and Verilog under build/
 make block   # make char, then place and route the bus-multiplexer block in build/block/busmux/
+make density-sweep  # the block at each CORE_UTILIZATION from 40 to 80% on both platforms, and the densest
+                    # clean setting of each (not part of make test)
 make decks   # our decks over every built cell under build/gds; any finding fails
 make kit-study  # the kit's row template from its LEF and GDS, and the kit's cells through the template deck
 make test    # make char, block, decks and kit-study, pytest, signoff run on every configuration, then print
@@ -21,7 +23,10 @@ make test    # make char, block, decks and kit-study, pytest, signoff run on eve
 `make views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and
 `verilog/` after a change, writes the block's netlist again into `block/busmux/`, and copies the kit's
 generated row template into `template/`. The kit study's report is refreshed by copying
-`build/reports/kit_template.md` into `doc/reports/`.
+`build/reports/kit_template.md` into `doc/reports/`. `make density-sweep` writes its report,
+`doc/reports/density_sweep.md`, and the two make includes with the chosen settings, `block/busmux/density.mk`
+and `block/busmux/kit_density.mk`, in place. `SWEEP_WORKERS` (4) flow runs of `SWEEP_CORES` (2) cores each run
+at a time, so give smaller counts on a shared machine.
 
 ## Tools
 
