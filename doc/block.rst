@@ -269,16 +269,18 @@ seed is the one in the configuration. Up to ``--workers`` runs go at a time, eac
 A run that stops in a step, such as a failed detailed placement or global routing that overflows, is recorded
 with the step and the first error line it printed. A detailed route that leaves violations is recorded under
 ``5_2_route`` with the first violation in ``5_route_drc.rpt``. The densest setting is the greatest clean one.
-A failed setting below it is marked in the table, because it shows that a clean result is not monotonic in
-the utilisation. A sweep with no clean setting fails. So does a
-run whose flow finished but whose metrics cannot be read, and such a run is never counted either way.
+A failed setting below it is marked in the table, because it shows that a clean result is not monotonic in the
+utilisation. A sweep with no clean setting fails. So does a run whose flow finished but whose metrics cannot
+be read, and such a run is never counted either way.
 
 The table of each side gives the core area and the placed cell area from ``6_report.json``, the route's
-violation count and the wall time of the flow command. The placed cell area is the flow's
-``finish__design__instance__area``, which already leaves out the fill. The sweep checks that it equals the sum
-of the classes other than ``fill_cell``, so a flow that began to count the fill would stop the sweep instead
-of skewing the comparison. ``--write`` puts both tables in ``doc/reports/density_sweep.md`` with the commit
-each side ran on, and writes the chosen settings as ``export CORE_UTILIZATION = N`` in
+violation count and the wall time of the flow command. The placed cell area is
+``finish__design__instance__area`` less ``finish__design__instance__area__class:fill_cell``. Note that the
+report gives ``finish__design__instance__area`` twice, first from the cell usage with the fill and then from
+the design area without it. The sweep takes the value that equals the sum of the cell classes, and checks the
+difference against ``finish__design__instance__area__stdcell``, so a change in either figure stops the sweep
+instead of skewing the comparison. ``--write`` puts both tables in ``doc/reports/density_sweep.md`` with the
+commit each side ran on, and writes the chosen settings as ``export CORE_UTILIZATION = N`` in
 ``block/busmux/density.mk`` and ``block/busmux/kit_density.mk``. The sweep is not part of ``make test``.
 
 Results

@@ -124,18 +124,7 @@ def run(side, utilisation, folder, cores, flow_home=FLOW_HOME):
 
 # reading a run folder
 
-def read_json(path):
-    """An object from a JSON file; a key given twice with two values is kept as a conflict."""
-    conflicts = set()
-
-    def pairs(items):
-        data = {}
-        for key, value in items:
-            if key in data and data[key] != value:
-                conflicts.add(key)
-            data[key] = value
-        return data
-
+def read_json(path, pairs=None):
     path = Path(path)
     try:
         data = json.loads(path.read_text(), object_pairs_hook=pairs)
@@ -145,37 +134,67 @@ def read_json(path):
         raise SweepError(f"{path} cannot be read: {error}") from None
     if not isinstance(data, dict):
         raise SweepError(f"{path} does not hold a JSON object")
-    return data, conflicts
+    return data
 
 
-def number(source, key, whole=False):
-    data, conflicts, path = source
-    if key in conflicts:
-        raise SweepError(f"{path} gives {key} twice with different values")
-    value = data.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SweepError(f"{path} has no number {key}")
-    if whole:
-        if value != int(value):
-            raise SweepError(f"{path} gives {key} = {value}, not a whole number")
-        return int(value)
-    return float(value)
+class Metrics:
+    """A flat JSON object of figures, keeping every value of a key that the flow writes more than once."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.values = {}
+
+        def pairs(items):
+            for key, value in items:
+                self.values.setdefault(key, []).append(value)
+            return dict(items)
+
+        read_json(self.path, pairs)
+
+    def all(self, key):
+        values = self.values.get(key, [])
+        if not values or any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in values):
+            raise SweepError(f"{self.path} has no number {key}")
+        return [float(value) for value in values]
+
+    def number(self, key, whole=False):
+        values = set(self.all(key))
+        if len(values) > 1:
+            raise SweepError(f"{self.path} gives {key} more than once with different values")
+        value = values.pop()
+        if whole:
+            if value != int(value):
+                raise SweepError(f"{self.path} gives {key} = {value:g}, not a whole number")
+            return int(value)
+        return value
 
 
-def metrics(path):
-    data, conflicts = read_json(path)
-    return data, conflicts, path
+def _close(first, second):
+    return abs(first - second) <= 1e-4 * max(abs(first), abs(second)) + 0.01
 
 
 def placed_area(path):
-    """The finish's instance area, checked against its classes: the flow leaves fill out of it."""
-    report = metrics(path)
-    total = number(report, "finish__design__instance__area")
-    cells = sum(number(report, key) for key in report[0] if key.startswith(CLASS_AREA) and key != FILL_AREA)
-    if abs(cells - total) > 1e-4 * total + 0.01:
-        raise SweepError(f"{path}: the cell classes other than fill add up to {cells:.2f} um2, "
-                         f"the instance area is {total:.2f} um2")
-    return total
+    """Instance area at the finish less the fill, checked against the design area's own figure.
+
+    The report gives finish__design__instance__area twice, first from the cell usage with the fill and
+    then from the design area without it, so the total is taken as the value that equals the sum of the
+    cell classes.
+    """
+    report = Metrics(path)
+    classes = {key: report.number(key) for key in report.values if key.startswith(CLASS_AREA)}
+    if FILL_AREA not in classes:
+        raise SweepError(f"{path} has no number {FILL_AREA}")
+    total = sum(classes.values())
+    usage = [value for value in report.all("finish__design__instance__area") if _close(value, total)]
+    if not usage:
+        raise SweepError(f"{path}: no finish__design__instance__area equals the sum of the cell classes, "
+                         f"{total:.2f} um2")
+    placed = usage[0] - classes[FILL_AREA]
+    design = report.number("finish__design__instance__area__stdcell")
+    if not _close(placed, design):
+        raise SweepError(f"{path}: the cells less the fill take {placed:.2f} um2, the design area gives "
+                         f"{design:.2f} um2")
+    return placed
 
 
 def failed_step(output):
@@ -218,10 +237,10 @@ def used_utilisation(output, asked):
 
 def read_run(folder, side):
     folder = Path(folder)
-    flow = metrics(folder / FLOW)
-    utilisation = number(flow, "utilisation", whole=True)
-    status = number(flow, "exit", whole=True)
-    seconds = number(flow, "seconds")
+    flow = Metrics(folder / FLOW)
+    utilisation = flow.number("utilisation", whole=True)
+    status = flow.number("exit", whole=True)
+    seconds = flow.number("seconds")
     try:
         output = (folder / OUTPUT).read_text(errors="replace")
     except OSError as error:
@@ -235,19 +254,19 @@ def read_run(folder, side):
         step, error = failed_step(output)
         core_area = drc = None
         if step != "2_1_floorplan" and (logs / "2_1_floorplan.json").exists():
-            core_area = number(metrics(logs / "2_1_floorplan.json"), "floorplan__design__core__area")
+            core_area = Metrics(logs / "2_1_floorplan.json").number("floorplan__design__core__area")
         if step != "5_2_route" and (logs / "5_2_route.json").exists():
-            drc = number(metrics(logs / "5_2_route.json"), "detailedroute__route__drc_errors", whole=True)
+            drc = Metrics(logs / "5_2_route.json").number("detailedroute__route__drc_errors", whole=True)
         return Row(utilisation, step, error, core_area, None, drc, seconds)
 
     # finished
     if not floorplanned:
         raise SweepError(f"{folder}: the flow finished but its output names no floorplan utilisation")
     report = logs / "6_report.json"
-    core_area = number(metrics(report), "finish__design__core__area")
+    core_area = Metrics(report).number("finish__design__core__area")
     placed = placed_area(report)
-    placement = number(metrics(logs / "3_5_place_dp.json"), "detailedplace__design__violations", whole=True)
-    drc = number(metrics(logs / "5_2_route.json"), "detailedroute__route__drc_errors", whole=True)
+    placement = Metrics(logs / "3_5_place_dp.json").number("detailedplace__design__violations", whole=True)
+    drc = Metrics(logs / "5_2_route.json").number("detailedroute__route__drc_errors", whole=True)
     step = error = None
     if placement:
         step, error = "3_5_place_dp", f"{placement} placement violations"
@@ -328,8 +347,8 @@ def report(results, command):
              "densest clean setting is the greatest clean one. A failed setting below it is marked, since "
              "it shows that the result is not monotonic in the utilisation.", "",
              "The core area is the flow's at the finish, or at the floorplan for a run that stopped later "
-             "than that. The placed cell area is the flow's instance area at the finish, which leaves out "
-             "the fill cells, so it holds the netlist's cells, the taps and the cells that the flow added. "
+             "than that. The placed cell area is the instance area at the finish less the fill cells, so it "
+             "holds the netlist's cells, the taps and the cells that the flow added. "
              "The wall time is that of the whole flow command."]
     for result in results:
         side = SIDES[result.side]
@@ -347,7 +366,7 @@ def summary(result):
 
 
 def read_summary(path):
-    data, _ = read_json(path)
+    data = read_json(path)
     try:
         rows = [Row(**row) for row in data["rows"]]
         result = Result(data["side"], data["command"], data["commit"], rows)

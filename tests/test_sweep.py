@@ -103,9 +103,14 @@ def test_route_violations_without_a_list_fail():
         sweep.read_run(SWEEP_CASES / "drc_unlisted", OURS)
 
 
-def test_fill_in_the_instance_area_fails():
-    with pytest.raises(SweepError, match="other than fill"):
+def test_fill_in_the_design_area_fails():
+    with pytest.raises(SweepError, match="the design area gives 1277.35 um2"):
         sweep.read_run(SWEEP_CASES / "area_with_fill", OURS)
+
+
+def test_report_without_the_cell_usage_total_fails():
+    with pytest.raises(SweepError, match="no finish__design__instance__area equals the sum"):
+        sweep.read_run(SWEEP_CASES / "area_without_usage", OURS)
 
 
 def test_utilisation_not_taken_by_the_floorplan_fails():
@@ -126,8 +131,15 @@ def test_missing_run_record_fails(tmp_path):
 def test_conflicting_metric_fails(tmp_path):
     path = tmp_path / "5_2_route.json"
     path.write_text('{"detailedroute__route__drc_errors": 0, "detailedroute__route__drc_errors": 1}')
-    with pytest.raises(SweepError, match="twice"):
-        sweep.number(sweep.metrics(path), "detailedroute__route__drc_errors", whole=True)
+    with pytest.raises(SweepError, match="more than once with different values"):
+        sweep.Metrics(path).number("detailedroute__route__drc_errors", whole=True)
+
+
+def test_fraction_where_a_count_belongs_fails(tmp_path):
+    path = tmp_path / "5_2_route.json"
+    path.write_text('{"detailedroute__route__drc_errors": 0.5}')
+    with pytest.raises(SweepError, match="not a whole number"):
+        sweep.Metrics(path).number("detailedroute__route__drc_errors", whole=True)
 
 
 # flow command
