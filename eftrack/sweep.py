@@ -352,8 +352,8 @@ def report(results, command):
              "The wall time is that of the whole flow command."]
     for result in results:
         side = SIDES[result.side]
-        lines += ["", f"## {side.title[0].upper()}{side.title[1:]}", "",
-                  f"Made by `{result.command}` on {result.commit}, with the netlist of "
+        lines += ["", f"## The {side.title}", "",
+                  f"Run with `{result.command}` on {result.commit}, with the netlist of "
                   f"`python -m eftrack.block {side.block_options}`.", ""]
         lines += table(result.rows)
         lines += ["", verdict(result) + f" It is written to `{side.include}`."]
