@@ -247,11 +247,14 @@ def read_run(folder, side):
         raise SweepError(f"the flow's output cannot be read: {error}") from None
     logs = folder / "logs" / side.platform / side.nickname / "base"
     reports = folder / "reports" / side.platform / side.nickname / "base"
-    floorplanned = used_utilisation(output, utilisation)
+    try:
+        floorplanned = used_utilisation(output, utilisation)
+        step, error = failed_step(output) if status != 0 else (None, None)
+    except SweepError as problem:
+        raise SweepError(f"{folder}: {problem}") from None
 
     # stopped in a step: the figures of the steps before it, where the flow got that far
     if status != 0:
-        step, error = failed_step(output)
         core_area = drc = None
         if step != "2_1_floorplan" and (logs / "2_1_floorplan.json").exists():
             core_area = Metrics(logs / "2_1_floorplan.json").number("floorplan__design__core__area")
@@ -267,7 +270,6 @@ def read_run(folder, side):
     placed = placed_area(report)
     placement = Metrics(logs / "3_5_place_dp.json").number("detailedplace__design__violations", whole=True)
     drc = Metrics(logs / "5_2_route.json").number("detailedroute__route__drc_errors", whole=True)
-    step = error = None
     if placement:
         step, error = "3_5_place_dp", f"{placement} placement violations"
     elif drc:
