@@ -75,6 +75,19 @@ endmodule
 `endcelldefine
 
 `celldefine
+module eftrack_buf_1 (X, A);
+  output X;
+  input A;
+
+  assign X = A;
+
+  specify
+    (A +=> X) = (0.1417, 0.1343);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module eftrack_tiehi (L_HI);
   output L_HI;
 
