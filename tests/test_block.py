@@ -123,6 +123,7 @@ def test_yosys_reads_every_release_cell(tmp_path, netlist):
     used = {cell["type"] for cell in module["cells"].values()}
     assert set(block.row_cells(library.load(), "0.1")) == used
     assert {"eftrack_buf_2", "eftrack_tiehi", "eftrack_tielo"} <= used
+    assert "eftrack_buf_1" not in used
 
 
 def test_bus_selects_each_source_and_clear_forces_zero(tmp_path, netlist):

@@ -11,10 +11,10 @@ from eftrack.netlist import NetlistError
 from eftrack.views import lef
 
 KIT = Path("/opt/pdk") / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-CENTRAL = ["eftrack_inv_1", "eftrack_mux2_1", "eftrack_ebufn_2", "eftrack_buf_2", "eftrack_tiehi", "eftrack_tielo",
-           "eftrack_tap_1", "eftrack_fill_1"]
+CENTRAL = ["eftrack_inv_1", "eftrack_mux2_1", "eftrack_ebufn_2", "eftrack_buf_2", "eftrack_buf_1", "eftrack_tiehi",
+           "eftrack_tielo", "eftrack_tap_1", "eftrack_fill_1"]
 NEAREST = {"eftrack_inv_1": "sg13g2_inv_1", "eftrack_mux2_1": "sg13g2_mux2_1", "eftrack_ebufn_2": "sg13g2_ebufn_2",
-           "eftrack_buf_2": "sg13g2_buf_2"}
+           "eftrack_buf_2": "sg13g2_buf_2", "eftrack_buf_1": "sg13g2_buf_1"}
 # tie cells hold their output with two devices where the kit's use four, so only their area is compared
 TIES = {"eftrack_tiehi": "sg13g2_tiehi", "eftrack_tielo": "sg13g2_tielo"}
 

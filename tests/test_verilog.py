@@ -41,8 +41,11 @@ def entry(timing, table):
     return f"{float(rows[1].split(',')[1]):.4f}"
 
 
-def delays(text, line):
-    match = re.search(rf"^ {{4}}{re.escape(line)} = \(([^)]*)\);$", text, re.M)
+def delays(text, cell, line):
+    # buf_1 and buf_2 share the path (A +=> X), so the search stays inside the cell's module
+    module = re.search(rf"^module {cell} \(.*?^endmodule$", text, re.M | re.S)
+    assert module, f"no module {cell}"
+    match = re.search(rf"^ {{4}}{re.escape(line)} = \(([^)]*)\);$", module.group(0), re.M)
     assert match, f"no path {line}"
     return [item.strip() for item in match.group(1).split(",")]
 
@@ -97,10 +100,11 @@ def test_modules_follow_liberty_and_schematic_ports(generated):
     ("eftrack_inv_1", "Y", "A", None, "(A -=> Y)"),
     ("eftrack_mux2_1", "X", "A0", "!S", "if (!S) (A0 +=> X)"),
     ("eftrack_ebufn_2", "Z", "A", None, "(A +=> Z)"),
+    ("eftrack_buf_1", "X", "A", None, "(A +=> X)"),
 ])
 def test_delay_is_the_named_entry(generated, cell, pin, related, when, path):
     timing = arc(LIBERTY.read_text(), cell, pin, related, when=when)
-    assert delays(generated.read_text(), path) == [entry(timing, "cell_rise"), entry(timing, "cell_fall")]
+    assert delays(generated.read_text(), cell, path) == [entry(timing, "cell_rise"), entry(timing, "cell_fall")]
 
 
 def test_three_state_path(generated):
@@ -109,7 +113,7 @@ def test_three_state_path(generated):
     disable = arc(text, "eftrack_ebufn_2", "Z", "TE_B", "three_state_disable")
     tz1, tz0 = entry(enable, "cell_rise"), entry(enable, "cell_fall")
     t0z, t1z = entry(disable, "cell_rise"), entry(disable, "cell_fall")
-    assert delays(generated.read_text(), "(TE_B => Z)") == [tz1, tz0, t0z, tz1, t1z, tz0]
+    assert delays(generated.read_text(), "eftrack_ebufn_2", "(TE_B => Z)") == [tz1, tz0, t0z, tz1, t1z, tz0]
     assert "assign Z = (TE_B) ? 1'bz : (A);" in generated.read_text()
 
 
@@ -131,7 +135,7 @@ def test_conditions_keep_their_own_values(tmp_path, swapped):
     status, out = write(tmp_path, text)
     assert status == 0
     for when, path in conditions.items():
-        assert delays(out.read_text(), path) == expected[when]
+        assert delays(out.read_text(), "eftrack_mux2_1", path) == expected[when]
 
 
 # Garbled Liberty
