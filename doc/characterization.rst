@@ -186,10 +186,17 @@ interpolation where 23.4 fF is not one of its loads.
      - sg13g2_buf_2
      - 128.3
      - 182.0
+   * - eftrack_buf_1
+     - A to X, rising
+     - 141.7
+     - 205.4
+     - sg13g2_buf_1
+     - 149.2
+     - 217.9
 
-The buf_2 row comes from the Liberty of the commit that added the cell, by the same command. The tie cells
-have no arcs. Their Liberty holds the function and one leakage figure (30.1 and 30.9 pW at tt), and their
-power-up is described in ``doc/cells.rst``.
+The buf_2 row comes from the Liberty of the commit that added the cell, and the buf_1 row from the Liberty
+of commit 2578f47, both by the same command. The tie cells have no arcs. Their Liberty holds the function
+and one leakage figure (30.1 and 30.9 pW at tt), and their power-up is described in ``doc/cells.rst``.
 
 The kit's ebufn_2 tables have loads of their own (0.0055, 0.0513 pF and so on), so its figures above are
 interpolated. Its entries at [1][1], 258.0 and 424.8 ps, are at 54.2 fF. The kit's figures come from its
@@ -203,7 +210,9 @@ Runs and time
 The characteriser prints its run count and wall time at the end of ``make char``, and ``.ci/run`` prints its
 share of the CI wall time. In the CI run on a clean clone of commit b3ee4c3 (8 workers on the machine's 8
 cores) it made 938 ngspice runs in 90 s, 56% of the 159 s that the whole CI run took. With buf_2 and the
-tie cells, ``make char`` makes 1046 runs (113 s in the run that added them, on the same machine).
+tie cells, ``make char`` makes 1046 runs (113 s in the run that added them, on the same machine). buf_1 adds
+104, for 1150 runs, which took 540 s with ``--workers 3`` on the same machine in the run behind commit
+2578f47, while other jobs shared it.
 
 .. list-table::
    :header-rows: 1
@@ -213,11 +222,13 @@ tie cells, ``make char`` makes 1046 runs (113 s in the run that added them, on t
      - eftrack_mux2_1
      - eftrack_ebufn_2
      - eftrack_buf_2
+     - eftrack_buf_1
      - each tie cell
    * - side states at one point
      - 1
      - 6
      - 5
+     - 1
      - 1
      - 0
    * - sweeps of the slowest states
@@ -225,11 +236,13 @@ tie cells, ``make char`` makes 1046 runs (113 s in the run that added them, on t
      - 196
      - 161
      - 49
+     - 49
      - 0
    * - leakage states
      - 2
      - 8
      - 4
+     - 2
      - 2
      - 1
    * - input toggles with no output moving
@@ -238,10 +251,12 @@ tie cells, ``make char`` makes 1046 runs (113 s in the run that added them, on t
      - 1 + 7
      - 0
      - 0
+     - 0
    * - output capacitance with the driver off
      - 0
      - 0
      - 2
+     - 0
      - 0
      - 0
 
