@@ -56,13 +56,13 @@ here, so no substitute is used.
 
 ## Status
 
-`signoff run signoff/central.toml` ends SIGNOFF PASS for the cells of release 0.1 and their block, before
-eftrack_buf_1 was added. eftrack_inv_1, eftrack_mux2_1, eftrack_ebufn_2, eftrack_buf_2, eftrack_buf_1,
-eftrack_tiehi, eftrack_tielo, eftrack_tap_1 and eftrack_fill_1 are drawn, all but the inverter, tap and fill
-wired by the channel router. They pass the kit's DRC, abutment, LVS, extraction, LEF and originality checks,
-and their Liberty at tt and ss and their Verilog pass the logic, liberty and arcs checks. The
-bus-multiplexer block built from the others passes the routed check. eftrack_buf_1 is placed by the flow,
-for input buffering and repair, and the routed check waits for the block's platform to name it. Their areas beside the kit's are in `doc/cells.rst`, their delays in
+eftrack_inv_1, eftrack_mux2_1, eftrack_ebufn_2, eftrack_buf_2, eftrack_buf_1, eftrack_tiehi, eftrack_tielo,
+eftrack_tap_1 and eftrack_fill_1 are drawn, all but the inverter, tap and fill wired by the channel router.
+They pass the kit's DRC, abutment, LVS, extraction, LEF and originality checks, and their Liberty at tt and
+ss and their Verilog pass the logic, liberty and arcs checks. The bus-multiplexer block built from all but
+buf_1 passed the routed check, and `signoff run signoff/central.toml` ended SIGNOFF PASS before buf_1 was
+added. buf_1 is placed by the flow, for input buffering and repair, so the routed check waits for the block's
+platform to name it. The cells' areas beside the kit's are in `doc/cells.rst`, their delays in
 `doc/characterization.rst` and the block in `doc/block.rst`. The router is described in `doc/router.rst`.
 The template deck (`decks/template.drc`, described in `doc/template.rst`) is clean on every eftrack cell,
 and its ten past-limit cells are faults that `signoff run signoff/central.toml` must see caught. The kit's
