@@ -98,7 +98,7 @@ block-figures: $(VENV)/.installed
 	$(PYTHON) -m eftrack.blockfigures $(BLOCK_RUN) $(KIT_RUN)
 
 # densest clean CORE_UTILIZATION of each side, one flow run per setting under build/sweep/ (not in CI)
-SWEEP_RANGE ?= --start 40 --stop 80 --step 2
+SWEEP_RANGE ?= --start 40 --stop 80 --step 1
 SWEEP_WORKERS ?= 4
 SWEEP_CORES ?= 2
 SWEEP = $(PYTHON) -m eftrack.sweep $(SWEEP_RANGE) --workers $(SWEEP_WORKERS) --cores $(SWEEP_CORES) \

@@ -177,7 +177,7 @@ figures below count them with the placed cells.
    * - tie cells for repair
      - ``eftrack_tiehi L_HI``, ``eftrack_tielo L_LO``
    * - buffer for repair and port buffers
-     - ``eftrack_buf_2 A X``
+     - ``eftrack_buf_1 A X``
    * - kept from synthesis and resizing
      - ``eftrack_tap_1``, ``eftrack_fill_1``
    * - fill
@@ -225,16 +225,24 @@ The flow's repair steps put cells into the netlist as well:
      -
    * - eftrack_buf_2
      - the 8 output buffers
-     - one buffer on each of the 35 inputs (``buffer_ports``)
+     -
+   * - eftrack_buf_1
+     -
+     - one buffer on each of the 35 inputs (``buffer_ports``), and the buffers that ``repair_design`` adds
    * - eftrack_tiehi, eftrack_tielo
      - one per constant input
      - ``repair_tie_fanout`` replaces each with a new one beside its load
    * - eftrack_tap_1
      -
-     - ``tapcell``, as tap and end cap
+     - ``place_tapcells`` along the shared wells
    * - eftrack_fill_1
      -
-     - filler placement after routing
+     - ``place_endcaps`` at both ends of every row, and filler placement after routing
+
+Our Liberty gives every output pin a ``max_transition`` of 2.5074 ns, the last slew of its tables, and the
+library a ``default_max_fanout`` of 8, the kit's own limit. ``repair_design`` therefore splits ``sel[0]`` and
+``sel[1]``, which have 10 loads each, with one buffer each, as it does on the kit's cells. Before these
+limits, nothing in our Liberty asked for that, and ``sel[1]`` drove 10 loads through its input buffer.
 
 The layout is signed off by ``signoff run signoff/central.toml --only routed`` with
 
@@ -317,8 +325,8 @@ netlists, and then runs ``python -m eftrack.sweep`` once per side:
 
 .. code-block:: sh
 
-   python -m eftrack.sweep --side ours --start 40 --stop 80 --step 2 --workers 4 --cores 2
-   python -m eftrack.sweep --side kit --start 40 --stop 80 --step 2 --workers 4 --cores 2
+   python -m eftrack.sweep --side ours --start 40 --stop 80 --step 1 --workers 4 --cores 2
+   python -m eftrack.sweep --side kit --start 40 --stop 80 --step 1 --workers 4 --cores 2
    python -m eftrack.sweep --write
 
 Each setting gets a whole flow run of its own in ``build/sweep/<side>/<utilisation>/``, with the setting
