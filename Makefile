@@ -40,7 +40,7 @@ kit-study: $(VENV)/.installed
 	$(PYTHON) -m eftrack.kit_template -o build/template/sg13g2_stdcell.yaml
 	$(PYTHON) -m eftrack.decks.study -o build/reports/kit_template.md
 
-test: char block decks kit-study pytest signoff
+test: char block block-kit decks kit-study pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

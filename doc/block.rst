@@ -264,7 +264,7 @@ The kit comparison
 the kit's own ORFS platform (``$FLOW_HOME/platforms/ihp-sg13g2``) in ``build/block/busmux_kit/``. The
 generator checks that each kit cell has the same pins, from the kit's Liberty. Like ``make block``, it runs
 the whole flow, records the flow's wall time in ``flow_seconds`` and copies ``6_final.odb`` and
-``6_final.gds`` into that folder. The design settings are in ``block/busmux/kit.mk``. It is not part of CI.
+``6_final.gds`` into that folder. The design settings are in ``block/busmux/kit.mk``. ``make test`` runs it, so CI builds both blocks.
 
 The settings that are ours by choice and not by platform are the same on both sides:
 

@@ -4,7 +4,8 @@ Design review
 Before design work the architecture went to reviewers who had only the specification and the architecture
 document, and who reported the faults they could show with a concrete case (rows R1 to R11). A second set of
 cases came later from a reading of the same two documents (row S1), one from drawing the first routed
-cells (row S2), and two from routing fresh draws of generated channels (rows S3 and S4). Each row gives a failing case, its severity, the fix (or the reason for none) and what covers
+cells (row S2), two from routing fresh draws of generated channels (rows S3 and S4), and two from running
+the block against the kit's to the densest routing each reaches (rows S5 and S6). Each row gives a failing case, its severity, the fix (or the reason for none) and what covers
 it now, or the part it comes with.
 
 .. list-table::
@@ -51,10 +52,13 @@ it now, or the part it comes with.
      - tapcell with the full spacing starts one distance in and alternates rows, so a cell at a row start
        lies about 38 um from its tie.
      - high
-     - tapcell gets half the in-row spacing and eftrack_tap_1 as end cap.
-     - ``block/platform/tapcell.tcl``; the block's 11 rows hold 22 end caps and 6 row taps, and routed
-       passes the kit's DRC in ``signoff run signoff/central.toml``, where LU.a ran with no error. The
-       kit's deck has no LU.b rule, so the substrate ties' spacing rests on the tap placement alone
+     - The taps get half the in-row spacing, or the core's width less a tap where the core is narrower,
+       so every well that two flipped rows share has a tie at most that far from any point of it. The
+       first fix also put eftrack_tap_1 at both ends of every row, which took 22 of the block's 28 taps,
+       and rows of up to about 40 um need no more than one tap in each even row (row S5).
+     - ``block/platform/tapcell.tcl``; the block's 11 rows hold 6 taps, and routed passes the kit's DRC in
+       ``signoff run signoff/central.toml``, where LU.a ran with no error. The kit's deck has no LU.b
+       rule, so the substrate ties' spacing rests on the tap placement alone
    * - R6
      - Views written straight into the committed folders let ``rebuilt`` compare each file with itself.
      - medium
@@ -132,3 +136,24 @@ it now, or the part it comes with.
      - The drawing check measures each net's merged Metal1 and Metal2 against M1.a and M2.a (Euclidean).
      - ``tests/test_router.py``: ``test_a_notch_fill_that_leaves_metal2_narrow_is_refused`` and
        ``test_the_final_check_refuses_metal2_one_grid_step_under_its_width``
+   * - S5
+     - The block was compared with the kit's at one target utilisation (50%) and at the floorplan, before
+       the flow adds port buffers and taps: 1383.8 against 1776.3 um2, a core 0.78 of the kit's. Run to the
+       densest clean routing of each (52% and 62%), our core was 0.95 of the kit's (1366.0 against 1433.4
+       um2). Taps and end caps (28 cells, 135.5 um2) and a five-site port buffer took it back, and the
+       kit's side had never been routed.
+     - high
+     - Both sides are placed and routed, each at the densest setting that ``make density-sweep`` finds,
+       and compared on the routed figures. Taps stand only where the shared wells need them, one-site fill
+       cells end the rows, and the port buffer is eftrack_buf_1.
+     - ``make test`` builds both blocks and CI prints both sets of figures with the ratios
+       (``make block-figures``); the sweep is in ``doc/reports/density_sweep.md`` and the side-by-side
+       figures in ``doc/block.rst``
+   * - S6
+     - The block without end caps: a row cell keeps its Activ 0.105 um from its sides, so at the core's
+       edge a P+ Activ has 0.105 um of NWell and pSD around it. routed failed NW.c (0.31 um) and pSD.c
+       (0.18 um) at six row ends, such as (3.41, 19.33).
+     - high
+     - ``place_endcaps`` puts a one-site eftrack_fill_1 at both ends of every row, which carries NWell and
+       pSD on past the cell.
+     - ``signoff run signoff/central.toml``: routed on the block

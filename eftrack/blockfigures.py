@@ -10,6 +10,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy
+
 from eftrack import ROOT
 
 PROG = "python -m eftrack.blockfigures"
@@ -365,6 +367,38 @@ def rail_drop(current, length, sheet_resistance, width, ends=1, feed_resistance=
         raise ValueError("current, length, resistances and width must not be negative, nor the width zero")
     rail = sheet_resistance * length / width
     return current * (feed_resistance / ends + rail / (2 * ends * ends))
+
+
+def rail_worst_drop(loads, left, right, sheet_resistance, width, feed_resistance=0.0):
+    """Worst static drop in V along a rail fed at both ends, with point loads of (position um, current A).
+
+    The rail is cut at every load into pieces of sheet_resistance x length / width, each end is tied to the
+    supply through feed_resistance, and the node equations are solved. A load beyond an end sits at that end.
+    """
+    if not left < right:
+        raise ValueError(f"a rail from {left} to {right} um has no length")
+    if min(sheet_resistance, feed_resistance) < 0 or width <= 0:
+        raise ValueError("resistances must not be negative and the width must be positive")
+    if any(current < 0 for _, current in loads):
+        raise ValueError("a load draws no negative current")
+    positions = sorted({left, right} | {min(max(x, left), right) for x, _ in loads})
+    index = {x: number for number, x in enumerate(positions)}
+    size = len(positions)
+    conductance = numpy.zeros((size, size))
+    for number in range(size - 1):
+        piece = sheet_resistance * (positions[number + 1] - positions[number]) / width
+        # a rail without resistance is one node, held together by a large conductance
+        link = 1.0 / piece if piece > 0 else 1e12
+        conductance[number, number] += link
+        conductance[number + 1, number + 1] += link
+        conductance[number, number + 1] -= link
+        conductance[number + 1, number] -= link
+    for end in (0, size - 1):
+        conductance[end, end] += 1.0 / feed_resistance if feed_resistance > 0 else 1e12
+    currents = numpy.zeros(size)
+    for x, current in loads:
+        currents[index[min(max(x, left), right)]] += current
+    return float(numpy.linalg.solve(conductance, currents).max())
 
 
 def width_for_drop(limit, power_density, row_height, sheet_resistance, rail_width, supply, ends=1,

@@ -19,7 +19,7 @@ INPUT_SLEW = 0.1             # ns, set_input_transition of the block's constrain
 
 # (cell, input, output, output edge) of each stage, and the side inputs that let the edge through
 EXPECTED = [
-    ("eftrack_buf_2", "A", "X", "^", {}),
+    ("eftrack_buf_1", "A", "X", "^", {}),
     ("eftrack_mux2_1", "S", "X", "v", {"A0": 1, "A1": 0}),
     ("eftrack_ebufn_2", "TE_B", "Z", "v", {"A": 0}),
     ("eftrack_mux2_1", "A0", "X", "v", {"S": 0, "A1": 0}),

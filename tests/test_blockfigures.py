@@ -337,6 +337,46 @@ def test_width_for_drop_out_of_range_fails():
 
 # the block as built: needs make block and openroad
 
+def test_rail_model_with_even_loads_is_the_closed_form():
+    loads = [((index + 0.5) * 0.04, 1e-6 / 1000) for index in range(1000)]
+    model = blockfigures.rail_worst_drop(loads, 0.0, 40.0, 1.367, 0.26)
+    assert model == pytest.approx(blockfigures.rail_drop(1e-6, 40.0, 1.367, 0.26, ends=2), rel=1e-3)
+
+
+@pytest.mark.parametrize("position, fraction", [(20.0, 1 / 4), (10.0, 3 / 16), (30.0, 3 / 16)])
+def test_rail_model_with_one_load(position, fraction):
+    rail = 1.367 * 40.0 / 0.26
+    model = blockfigures.rail_worst_drop([(position, 1e-6)], 0.0, 40.0, 1.367, 0.26)
+    assert model == pytest.approx(1e-6 * rail * fraction)
+
+
+def test_rail_model_feeds_and_loads_past_an_end():
+    rail = 1.367 * 40.0 / 0.26
+    model = blockfigures.rail_worst_drop([(-3.0, 1e-6)], 0.0, 40.0, 1.367, 0.26, feed_resistance=5.0)
+    assert model == pytest.approx(1e-6 / (1 / 5.0 + 1 / (rail + 5.0)))
+
+
+@pytest.mark.parametrize("loads", [[(5.0, 1e-6), (30.0, 3e-6)], [(35.0, 1e-6), (10.0, 3e-6)]])
+def test_rail_model_takes_the_worst_point_in_either_order(loads):
+    mirrored = [(40.0 - x, current) for x, current in loads]
+    assert blockfigures.rail_worst_drop(loads, 0.0, 40.0, 1.367, 0.26) == pytest.approx(
+        blockfigures.rail_worst_drop(mirrored, 0.0, 40.0, 1.367, 0.26))
+    heavier = max(loads, key=lambda load: load[1])
+    alone = blockfigures.rail_worst_drop([heavier], 0.0, 40.0, 1.367, 0.26)
+    assert alone < blockfigures.rail_worst_drop(loads, 0.0, 40.0, 1.367, 0.26)
+
+
+@pytest.mark.parametrize("arguments", [
+    ([(1.0, 1e-6)], 5.0, 5.0, 1.367, 0.26, 0.0),
+    ([(1.0, -1e-6)], 0.0, 5.0, 1.367, 0.26, 0.0),
+    ([(1.0, 1e-6)], 0.0, 5.0, 1.367, 0.0, 0.0),
+    ([(1.0, 1e-6)], 0.0, 5.0, -1.367, 0.26, 0.0),
+])
+def test_a_rail_model_out_of_range_fails(arguments):
+    with pytest.raises(ValueError):
+        blockfigures.rail_worst_drop(*arguments)
+
+
 @pytest.fixture(scope="session")
 def built_run():
     if not (RUN / "results").is_dir():
@@ -419,7 +459,7 @@ def test_switching_power_of_one_net_by_hand(built_run, tmp_path):
         "BLOCK_CHECK_JSON": str(tmp_path / "buffer.json"),
     })
     output = blockfigures.run_openroad(CASES / "net_power.tcl", environment)
-    assert re.search(r"^check buffer \S+ eftrack_buf_2 net \S+$", output, re.MULTILINE)
+    assert re.search(r"^check buffer \S+ eftrack_buf_1 net \S+$", output, re.MULTILINE)
     # OpenSTA loads a driver with the larger of its rise and fall capacitance.
     capacitance = float(re.search(r"Total capacitance: [\d.]+-([\d.]+)", output).group(1)) * 1e-12
     switching = json.loads((tmp_path / "buffer.json").read_text())[0]["switching"]
@@ -445,20 +485,68 @@ def feed_resistance():
     return float(re.search(r"set_layer_rc -via Via1 -resistance (\S+)", rc).group(1)) * 1e3
 
 
-def test_ir_drop_by_hand(built_run, built_figures):
-    """analyze_power_grid's worst drop against a two-row rail fed from both ends, power spread evenly.
+def rail_loads(run, tmp_path):
+    """Supply current of every instance by net and rail, and each net's two feeds, from OpenSTA at typ."""
+    environment, _ = blockfigures.sta_inputs(run, blockfigures.views(run, "eftrack")["typ"])
+    environment.update({
+        "BLOCK_TCL_DIR": str(ROOT / "block"),
+        "BLOCK_POWER_JSON": str(tmp_path / "power.json"),
+        "BLOCK_SUPPLIES": "VDD 1.2 VSS 0.0",
+        "BLOCK_LOADS_JSON": str(tmp_path / "loads.json"),
+    })
+    output = blockfigures.run_openroad(CASES / "rail_loads.tcl", environment)
+    power = {item["name"]: item["total"] for item in json.loads((tmp_path / "loads.json").read_text())}
+    rails = {"VDD": {}, "VSS": {}}
+    placed = re.findall(r"^load (\S+) (\S+) VDD (\S+) VSS (\S+)$", output, re.MULTILINE)
+    assert len(placed) == len(re.findall(r"^load ", output, re.MULTILINE)) > 0
+    for name, x, vdd, vss in placed:
+        for net, y in (("VDD", vdd), ("VSS", vss)):
+            rails[net].setdefault(round(float(y), 3), []).append((float(x), power.get(name, 0.0) / SUPPLY))
+    feeds = {net: sorted(float(x) for x in re.findall(rf"^feed {net} (\S+)$", output, re.MULTILINE))
+             for net in rails}
+    assert all(len(feeds[net]) == 2 for net in feeds), feeds
+    return rails, feeds
 
-    The core ring feeds every rail at both ends, and each rail inside the block feeds two rows. The rail
-    runs on past the core to the outer ring, 2.4 um on each side. The factor of 1.5 allows for rails whose
-    current is above the mean and for placement along the rail, and is still tight enough to catch a
-    factor of 2, the one-end formula (4) or the LEF's Metal1 (10).
-    """
-    report = json.loads((built_run / REPORT).read_text())
-    rows = report["finish__design__rows"]
-    height = template.load().height
+
+def rail_model(run, tmp_path):
+    """Worst drop of each net when every rail is solved alone with its own loads and feeds."""
+    rails, feeds = rail_loads(run, tmp_path)
     width = template.load().rail_width
-    length = built_figures["core_area"] / (rows * height) + 2 * 2.4
-    current = built_figures["power_total"] / SUPPLY * 2 / rows
-    hand = blockfigures.rail_drop(current, length, metal1_sheet_resistance(), width, ends=2,
-                                  feed_resistance=feed_resistance())
-    assert 1 / 1.5 < built_figures["ir_drop"] / hand < 1.5
+    return {net: max(blockfigures.rail_worst_drop(loads, *feeds[net], metal1_sheet_resistance(), width,
+                                                  feed_resistance())
+                     for loads in rails[net].values())
+            for net in rails}
+
+
+@pytest.fixture(scope="session")
+def modelled_drops(built_run, tmp_path_factory):
+    return rail_model(built_run, tmp_path_factory.mktemp("rails"))
+
+
+def test_worst_ir_drop_against_a_model_of_each_rail(built_figures, modelled_drops):
+    """analyze_power_grid's worst drop of the block against every rail solved alone with its own loads.
+
+    Each instance draws its power at typ over VDD from the rails it stands on, at its centre, and each
+    rail is fed from the two sides of its net's ring through one Via1. 25% still catches a factor of 2, a
+    rail fed from one end (4) or the LEF's Metal1 (10).
+    """
+    assert built_figures["ir_drop"] == pytest.approx(max(modelled_drops.values()), rel=0.25)
+
+
+@pytest.mark.xfail(reason="listed miss: analyze_power_grid's VSS drops are a third to a half of the rail "
+                          "model's (rail at y = 16.8 um: 0.086 against 0.290 mV), and its VDD profile has steps "
+                          "that the rail alone does not give; not explained", strict=True)
+def test_ir_drop_of_each_net_against_the_rail_model(built_figures, modelled_drops):
+    for net in ("VDD", "VSS"):
+        assert built_figures[f"ir_drop_{net}"] == pytest.approx(modelled_drops[net], rel=0.25), net
+
+
+def test_both_blocks_side_by_side(built_figures):
+    kit_run = RUN.parent / "busmux_kit"
+    if not (kit_run / "results").is_dir():
+        pytest.fail(f"{kit_run} has no results: run make block-kit first")
+    kit = blockfigures.figures(kit_run)
+    assert kit["platform"] == "ihp-sg13g2" and kit["tap_cells"] == 0 and kit["row_ends"] == 0
+    assert kit["route_drc_errors"] == 0 and kit["power_total"] > 0
+    ratio = built_figures["core_area"] / kit["core_area"]
+    assert re.search(rf"core area, ratio\s+{ratio:.3f}$", blockfigures.table([built_figures, kit]), re.MULTILINE)

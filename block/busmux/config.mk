@@ -10,7 +10,8 @@ export PLATFORM_DIR = $(EFTRACK_ROOT)/block/platform
 export SYNTH_NETLIST_FILES = $(EFTRACK_ROOT)/build/block/busmux/busmux.v
 export SDC_FILE = $(EFTRACK_ROOT)/block/busmux/constraint.sdc
 
-export CORE_UTILIZATION = 50
+# the densest setting that make density-sweep found
+include $(EFTRACK_ROOT)/block/busmux/density.mk
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.85
 

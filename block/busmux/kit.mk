@@ -9,8 +9,10 @@ export PLATFORM = ihp-sg13g2
 export SYNTH_NETLIST_FILES = $(EFTRACK_ROOT)/build/block/busmux_kit/busmux.v
 export SDC_FILE = $(EFTRACK_ROOT)/block/busmux/constraint.sdc
 
+# the densest setting that make density-sweep found
+include $(EFTRACK_ROOT)/block/busmux/kit_density.mk
+
 # as on our platform
-export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.85
 export CORNERS = slow typ

@@ -11,11 +11,13 @@ with gdstk from our own device primitives, whose sizes come from the kit's rule 
 make         # build every drawn cell and its LEF under build/
 make char    # signoff extract, then characterise at tt and ss and write Liberty and Verilog under build/
 make block   # make char, then place and route the bus-multiplexer block in build/block/busmux/
+make block-kit  # the same netlist on the kit's cells and platform in build/block/busmux_kit/
+make block-figures  # both blocks' figures side by side, with power and IR drop at tt from OpenSTA
 make density-sweep  # the block at each CORE_UTILIZATION from 40 to 80% on both platforms, and the densest
                     # clean setting of each (not part of make test)
 make decks   # our decks over every built cell under build/gds; any finding fails
 make kit-study  # the kit's row template from its LEF and GDS, and the kit's cells through the template deck
-make test    # make char, block, decks and kit-study, pytest, signoff run on every configuration, then print
+make test    # make char, block, block-kit, decks and kit-study, pytest, signoff run on every configuration, then print
              # signoff/pending
 ```
 
