@@ -36,7 +36,7 @@ Ports
    * - ``VDD``, ``VSS``
      - supply
      -
-     - one TopMetal1 strap each
+     - a Metal2 and Metal3 ring each
 
 The block is combinational. ``out`` follows ``src[sel]`` and is 0 while ``clear`` is high, whatever ``sel``
 is.
@@ -264,7 +264,8 @@ The kit comparison
 the kit's own ORFS platform (``$FLOW_HOME/platforms/ihp-sg13g2``) in ``build/block/busmux_kit/``. The
 generator checks that each kit cell has the same pins, from the kit's Liberty. Like ``make block``, it runs
 the whole flow, records the flow's wall time in ``flow_seconds`` and copies ``6_final.odb`` and
-``6_final.gds`` into that folder. The design settings are in ``block/busmux/kit.mk``. ``make test`` runs it, so CI builds both blocks.
+``6_final.gds`` into that folder. The design settings are in ``block/busmux/kit.mk``. ``make test`` runs
+it, so CI builds both blocks.
 
 The settings that are ours by choice and not by platform are the same on both sides:
 
@@ -274,7 +275,9 @@ The settings that are ours by choice and not by platform are the same on both si
    * - setting
      - value
    * - ``CORE_UTILIZATION``
-     - 50, and the command line can override it on both sides (``make block-kit CORE_UTILIZATION=60``)
+     - each side's own densest clean setting, from ``block/busmux/density.mk`` and
+       ``block/busmux/kit_density.mk``, which ``make density-sweep`` writes; the command line can override
+       it on both sides (``make block-kit CORE_UTILIZATION=60``)
    * - ``CORE_ASPECT_RATIO``
      - 1
    * - ``PLACE_DENSITY``
@@ -360,19 +363,19 @@ Results
 -------
 
 ``make block-figures`` prints the figures of both runs side by side, with the ratios of ours to the kit's
-for the core area and the placed cell area. It runs ``python -m eftrack.blockfigures build/block/busmux
-build/block/busmux_kit``, which takes the platform and design from each run's ``results/`` folder, reads the
-flow's ``6_report.json``, ``5_2_route.json`` and ``flow_seconds``, and runs OpenSTA itself for the slack,
-power and IR drop (see the next section). A figure that is missing or cannot be read stops it with an
-error, and ``--json OUT`` writes the figures of a single run. The placed cell area is the flow's
-``finish__design__instance__area``, which already leaves the fill out. The script checks this against the
-per-class areas, and takes a class that the report does not list as empty only when the listed ones add up
-to the totals.
+for the core area and the placed cell area, and CI runs it after ``make test``. It runs ``python -m
+eftrack.blockfigures build/block/busmux build/block/busmux_kit``, which takes the platform and design from
+each run's ``results/`` folder, reads the flow's ``6_report.json``, ``5_2_route.json`` and ``flow_seconds``,
+and runs OpenSTA itself for the slack, power and IR drop (see the next section). A figure that is missing
+or cannot be read stops it with an error. The placed cell area is the flow's
+``finish__design__instance__area``, which leaves the fill out, checked against the per-class areas, plus
+the fill cells that stand at our row ends, which the flow counts as fill.
 
-Our column comes from ``make block NUM_CORES=2`` on commit c0e60f4, pinned to two cores of a loaded
-machine. Another run of the same inputs wrote the same ``6_report.json``. The kit's core area comes from
-``make block-kit NUM_CORES=2`` on commit 0a9a095, which stopped after the floorplan, and the rest of the kit
-column needs a kit run through routing.
+Both blocks are built at the densest clean setting that ``make density-sweep`` found, on commit 5de35f0
+(``doc/reports/density_sweep.md``). Its uncommitted changes were to the tests, the documents, ``.ci/run``
+and the Makefile's ``test`` target, none of which the flow reads. The figures below come from ``make
+block NUM_CORES=4`` and ``make block-kit NUM_CORES=4`` on commit 02e5402, and the CI run on a clean clone
+of that commit printed the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -380,51 +383,76 @@ column needs a kit run through routing.
    * - figure
      - eftrack platform
      - kit platform
+     - ours / kit
+   * - densest clean ``CORE_UTILIZATION``
+     - 63%
+     - 64%
+     -
+   * - core (um)
+     - 33.6 x 33.6 (10 rows of 70 sites)
+     - 37.44 x 34.02 (9 rows of 78 sites)
+     -
    * - core area (um2)
-     - 1383.8
-     - 1776.3
+     - 1129.0
+     - 1273.7
+     - 0.886
    * - placed cell area without fill (um2)
-     - 1135.4
-     - not routed
-   * - taps and end caps
-     - 28 (135.5 um2)
-     - not routed
+     - 1017.7
+     - 1181.2
+     - 0.862
+   * - the netlist's cells after tie repair (um2)
+     - 717.7
+     - 912.6
+     - 0.786
    * - buffers added by the flow
-     - 35 (282.2 um2), one on each input
-     - not routed
-   * - buffers from the netlist
-     - 8 (64.5 um2), on the outputs
-     - not routed
+     - 37 eftrack_buf_1, 238.7 um2
+     - 37 sg13g2_buf_1, 268.5 um2
+     - 0.889
+   * - taps
+     - 6, 29.0 um2
+     - none
+     -
+   * - fill cells at the row ends
+     - 20, 32.3 um2
+     - none
+     -
    * - routed wirelength (um)
-     - 1320
-     - not routed
+     - 1390
+     - 2254
+     - 0.617
    * - routing DRC errors
      - 0
-     - not routed
-   * - worst setup slack, slow corner, 4.0 ns period
-     - 1.062 ns
-     - not routed
+     - 0
+     -
+   * - worst setup slack, slow corner, 4.0 ns period (ns)
+     - 1.012
+     - 0.882
+     -
    * - power, typ corner (uW)
-     - 49.84 (28.38 internal, 21.44 switching, 0.017 leakage)
-     - not routed
-   * - worst IR drop at that power (mV)
-     - 0.839 on VDD, 0.528 on VSS
-     - not routed
+     - 47.75 (25.98 internal, 21.76 switching, 0.015 leakage)
+     - 58.14 (29.68 internal, 28.45 switching, 0.016 leakage)
+     - 0.821
+   * - worst IR drop at that power, VDD and VSS (mV)
+     - 0.308 and 0.166
+     - 0.143 and 0.172
+     -
    * - flow wall time (s)
-     - 79
-     - not routed
+     - 58
+     - 102
+     -
 
-The core of our block is 37.44 x 36.96 um (11 rows of 78 sites) in a die of 44.61 x 44.61 um, and the
-kit's is 42.72 x 41.58 um (11 rows of 89 sites). They are at 51.9% and 51.4% utilisation after the
-floorplan (50% asked), and taps and port buffers bring ours to 82.1% after routing. The routed check of the CI run on
-commit 0a9a095 (``signoff run signoff/central.toml``) matched 784 devices and found no DRC violation.
+Our core is 0.886 of the kit's and our placed cells 0.862, against an aim of 0.85 for both, so both stand
+in ``signoff/pending``. The netlist's own cells are 0.786 of the kit's, mostly from ebufn_2 (0.711 of
+sg13g2_ebufn_2). The overheads take part of that back: our taps and row ends (61.3 um2) have no
+counterpart in the kit's block, whose cells hold their own ties, and mux2_1 and buf_1 are 0.889 of the
+kit's cells. The core moves in whole rows, so the densest setting of each side depends on where its rows
+fall. Ours has 10 rows at 63% and would need 9 rows of about 93% to go further, and the kit's block went
+from 10 to 9 rows between 63% and 64%.
 
-``make block`` records the flow's whole wall time in ``build/block/busmux/flow_seconds``, which CI prints.
-It was 56 s in the CI run on a clean clone of commit 54478a7, 13 s of them in the flow's steps and the
-rest in starting its tools, and the whole CI run took 272 s.
-
-Our core is 0.78 of the kit's at the same utilisation, the same ratio as the cell areas of the two
-netlists (717.7 against 912.6 um2), since both cores are sized from the netlist's cell area.
+An earlier version of this page gave our core as 0.78 of the kit's. That compared the two floorplans at 50%,
+before the flow added port buffers and taps, which were 58% of the netlist's area on our side and 29% on
+the kit's. At the densest routing each side then reached, our core was 0.95 of the kit's (1366.0 against
+1433.4 um2). Design review row S5 keeps that case.
 
 .. list-table::
    :header-rows: 1
@@ -436,7 +464,9 @@ netlists (717.7 against 912.6 um2), since both cores are sized from the netlist'
    * - eftrack_ebufn_2
      - 24
    * - eftrack_buf_2
-     - 43 (8 output buffers, 35 input buffers)
+     - 8 output buffers
+   * - eftrack_buf_1
+     - 37 (35 input buffers, 2 from ``repair_design``)
    * - eftrack_inv_1
      - 1
    * - eftrack_tiehi
@@ -444,26 +474,26 @@ netlists (717.7 against 912.6 um2), since both cores are sized from the netlist'
    * - eftrack_tielo
      - 8
    * - eftrack_tap_1
-     - 28 (22 end caps, 6 row taps)
+     - 6
    * - eftrack_fill_1
-     - 154
+     - 20 at the row ends, and the filler
 
-The worst path runs from ``sel[1]`` through its input buffer, ``src2_enable_mux`` and a ``src2`` driver to
-``clear_mux_6`` and ``out_buffer_6``. It arrives at 2.14 ns, 1.34 ns after the 0.8 ns input delay, against
-3.2 ns required. The detailed router ended with no violation.
+The worst path runs from ``sel[1]`` through its input buffer (``input13``, an eftrack_buf_1 with seven
+loads), ``src2_enable_mux`` and a ``src2`` driver to ``clear_mux_1`` and ``out_buffer_1``. It arrives at
+2.19 ns, 1.39 ns after the 0.8 ns input delay, against 3.2 ns required.
 
 Sign-off does not time the block, so ``tests/test_block_path.py`` simulates this path again. It reads the
 path from ``6_finish.rpt``, chains the extracted netlists of its five cells in ngspice at the slow corner,
 loads each net with the capacitance that OpenSTA printed (less the next cell's pin), and holds the side
 inputs at the levels that let the edges through. The bus node starts at the other rail, as an enable arc
-does in the tables. ngspice gave 1.283 ns against OpenSTA's 1.34 ns, and the test allows 10%. The test
+does in the tables. ngspice gave 1.334 ns against OpenSTA's 1.39 ns, and the test allows 10%. The test
 fails if the worst path is no longer this chain of cells and edges, so a new path needs a new bench.
 
 Power and IR drop
 -----------------
 
 The flow's own ``finish__power__total`` reads 0 on both platforms, because OpenROAD reports zero power for
-every corner after the first one in a process. ``6_finish.rpt`` of our run shows 40.0 uW at the slow corner
+every corner after the first one in a process. ``6_finish.rpt`` of our run shows 38.4 uW at the slow corner
 and 0 at typ. We therefore run OpenSTA ourselves, one corner per process.
 
 ``block/power.tcl`` reads the final database with the typ Liberty alone (ours from the ``build/lib`` beside
@@ -476,45 +506,39 @@ alone and reports the worst setup slack. A run without a SPEF is estimated from 
 platform's ``setRC.tcl``, and the figures then say so. Both scripts stop if an instance other than a tap,
 end cap or fill has no cell in the Liberty, since it would count as no power and no delay.
 
-Run with the slow Liberty instead, ``power.tcl`` gives 40.04 uW and worst drops of 0.676 mV on VDD and
-0.422 mV on VSS, which are the flow's own figures for its first corner, and ``slack.tcl`` gives the flow's
-1.062 ns. ``tests/test_blockfigures.py`` checks both against the flow's reports.
+Run with the slow Liberty instead, ``power.tcl`` gives 38.37 uW and worst drops of 0.246 mV on VDD and
+0.134 mV on VSS, which are the flow's own figures for its first corner, and ``slack.tcl`` gives the flow's
+slow path. ``tests/test_blockfigures.py`` checks both against the flow's reports.
 
-Two hand calculations check the figures at one point each. The input buffer on ``sel[1]`` (``input13`` in
-our run) drives ten loads, and OpenSTA gives its net 74.2 fF. That is the larger of its rise and fall
-capacitance, which is the one OpenSTA uses for power. 1/2 x 74.2 fF x (1.2 V)² x 0.1 x 250 MHz is
-1.336 uW, which is OpenSTA's switching power of the buffer to four digits. The test allows 2%.
+The switching power is checked by hand at one net. The input buffer on ``sel[1]`` (``input13``) drives seven
+loads, and OpenSTA gives its net 47.6 fF, the larger of its rise and fall capacitance, which is the one
+OpenSTA uses for power. 1/2 x 47.6 fF x (1.2 V)² x 0.1 x 250 MHz is 0.857 uW, which is OpenSTA's
+switching power of the buffer to four digits. The test allows 2%.
 
-For the IR drop, note that the grid feeds VDD only from the left strap and VSS only from the right, so every
-rail is fed from one end. A current I spread evenly along a rail of resistance R then drops I R / 2 at the
-far end, against I R / 8 for a rail fed from both ends. A rail inside the block serves the two rows that
-share it. The flow writes the resistances of the platform's ``setRC.tcl`` into the database, and
-``analyze_power_grid`` uses these, so the calculation does too: Metal1 at 1.367 ohm/sq (8.55e-3 kohm/um at
-the 0.16 um Metal1 width) and 2 ohm per via cut. The kit's technology LEF gives 0.135 ohm/sq for Metal1,
-ten times less, so if the LEF is right these drops overstate the rails by about ten.
+The ring feeds every rail from both ends. A current I spread evenly along a rail of resistance R then drops
+I R / 8 at its middle, against I R / 2 at the far end of a rail fed from one end, and a rail inside the
+block serves the two rows that share it. The flow writes the resistances of the platform's ``setRC.tcl``
+into the database, and ``analyze_power_grid`` uses these: Metal1 at 1.367 ohm/sq (8.55e-3 kohm/um at the
+0.16 um Metal1 width) and 2 ohm per via cut. The kit's technology LEF gives 0.135 ohm/sq for Metal1 and 20
+ohm per Via1 cut instead.
 
-.. list-table::
-   :header-rows: 1
+The IR figure is checked against a model of each rail by itself. ``tests/cases/block_figures/rail_loads.tcl``
+takes every instance's power at typ from OpenSTA, the rail of each net that the instance stands on and its
+centre along the rail, and the two Metal2 sides of each net's ring. ``eftrack.blockfigures.rail_worst_drop``
+then solves each rail as a chain of Metal1 pieces between its loads, fed at both ends through one Via1. For
+our block the model gives a worst drop of 0.281 mV on VDD and 0.290 mV on VSS, and ``analyze_power_grid``
+gives 0.308 mV, on the same VDD rail (y = 20.16 um). The test allows 25% between the two worst figures,
+which still catches a factor of 2, a rail fed from one end (4) or the LEF's Metal1 (10). Rail by rail the two
+do not agree so well. ``analyze_power_grid`` gives the VSS rails a third to a half of the model's drop (0.086
+against 0.290 mV on the rail at y = 16.8 um), and its VDD profile has steps that the rail alone cannot give,
+such as 0.093 mV across the first 0.48 um of that VDD rail, where the model has 0.02 mV. The per-net
+comparison is a listed miss in ``tests/test_blockfigures.py``. We take the model as the better guide to the
+rails and ``analyze_power_grid``'s worst figure as no more than indicative.
 
-   * - quantity
-     - value
-   * - current of one rail, 2/11 of 49.84 uW at 1.2 V
-     - 7.55 uA
-   * - rail, 37.44 um of 0.26 um Metal1
-     - 196.9 ohm
-   * - via stack at the strap, four cuts each of Via1 to Via4 and one of TopVia1
-     - 2.4 ohm
-   * - far-end drop, 7.55 uA x (2.4 + 196.9 / 2) ohm
-     - 0.761 mV
-   * - ``analyze_power_grid``, worst of VDD and VSS
-     - 0.839 mV
-
-The test allows a factor of 1.5 either way, for rails that carry more than the mean current and for where
-the cells sit along each rail. It would still catch a factor of 2, the both-ends formula (0.195 mV) or the
-LEF's Metal1 (0.092 mV). The formula is ``eftrack.blockfigures.rail_drop``, and ``width_for_drop`` turns it
-round to give the rail length at which the drop reaches a limit, from the power density, row height, sheet
-resistance, rail width and the number of fed ends.
-
-The power grid is the weak point for larger blocks. With straps only over the end caps, every rail is fed
-from one end along 0.26 um of Metal1, which is fine at 37 um but not across a wide core. Straps across the
-core need cells whose Metal2 stays at least 0.36 um from a rail centre, which mux2_1 and ebufn_2 do not.
+Rows fed only from their ends are the limit for larger blocks. Straps across the core need cells whose
+Metal2 stays at least 0.36 um from a rail centre, which mux2_1 and ebufn_2 do not. With
+``eftrack.blockfigures.width_for_drop`` at our block's power density (42.3 nW/um2 at the activity above),
+rails fed from both ends reach 1% of VDD (12 mV) at a block width of 277 um with the ``setRC.tcl`` values,
+and 810 um with the LEF's. Fed from one end, as the first grid fed each net, they would reach it at 138 um.
+Our blocks must therefore stay under about 270 um wide at this activity, or get straps across the core once
+the cells leave room for them.

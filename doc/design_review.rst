@@ -5,8 +5,8 @@ Before design work the architecture went to reviewers who had only the specifica
 document, and who reported the faults they could show with a concrete case (rows R1 to R11). A second set of
 cases came later from a reading of the same two documents (row S1), one from drawing the first routed
 cells (row S2), two from routing fresh draws of generated channels (rows S3 and S4), and two from running
-the block against the kit's to the densest routing each reaches (rows S5 and S6). Each row gives a failing case, its severity, the fix (or the reason for none) and what covers
-it now, or the part it comes with.
+the block against the kit's to the densest routing each reaches (rows S5 and S6). Each row gives a failing
+case, its severity, the fix (or the reason for none) and what covers it now, or the part it comes with.
 
 .. list-table::
    :header-rows: 1
