@@ -115,12 +115,12 @@ eftrack_buf_1
 
 buf_1 is there for the flow to place, on the block's inputs and in repair, so the block netlist does not name
 it. Its devices are the kit's sg13g2_buf_1 sizes: an A inverter of 0.55 um (N) and 0.84 um (P) and a
-one-finger output inverter of 0.74 um and 1.12 um. The column order is X, ab gate, the shared VSS and VDD column, A
-gate, ab. X sits at the left edge as a Metal1 bar on Metal2 column 0, and the router takes ab from its column
-at the right edge along track 4 to the ab contact. That contact stands over the rail column, 0.16 um right of
-its gate, to keep M1.b from the X bar. A's contact is on track 3, 0.1 um left of its gate, and A's pin lands
-on Metal2 columns 1 and 2. The A gate and the ab column are spread out as in buf_2, so that A's landing bar
-keeps M1.b from the ab route and Gat.b holds between the two contacts' poly.
+one-finger output inverter of 0.74 um and 1.12 um. The column order is X, ab gate, the shared VSS and VDD
+column, A gate, ab. X sits at the left edge as a Metal1 bar on Metal2 column 0, and the router takes ab from
+its column at the right edge along track 4 to the ab contact. That contact stands over the rail column, 0.16
+um right of its gate, to keep M1.b from the X bar. A's contact is on track 3, 0.1 um left of its gate, and A's
+pin lands on Metal2 columns 1 and 2. The A gate and the ab column are spread out as in buf_2, so that A's
+landing bar keeps M1.b from the ab route and Gat.b holds between the two contacts' poly.
 
 The cell is four sites wide. Three sites cannot hold it, because five contacted columns at the 0.255 um
 contact-to-gate pitch, with the Activ margin at both sides, take 1.53 um of the 1.44 um.

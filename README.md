@@ -17,8 +17,8 @@ make density-sweep  # the block at each CORE_UTILIZATION from 40 to 80% on both 
                     # clean setting of each (not part of make test)
 make decks   # our decks over every built cell under build/gds; any finding fails
 make kit-study  # the kit's row template from its LEF and GDS, and the kit's cells through the template deck
-make test    # make char, block, block-kit, decks and kit-study, pytest, signoff run on every configuration, then print
-             # signoff/pending
+make test    # make char, block, block-kit, decks and kit-study, pytest, signoff run on every configuration,
+             # then print signoff/pending
 ```
 
 `make` creates a virtual environment in `.venv` with the Python packages of `pyproject.toml` on first use.
@@ -63,15 +63,17 @@ here, so no substitute is used.
 
 ## Status
 
+`signoff run signoff/central.toml` ends SIGNOFF PASS for the cells of release 0.1 and their block.
 eftrack_inv_1, eftrack_mux2_1, eftrack_ebufn_2, eftrack_buf_2, eftrack_buf_1, eftrack_tiehi, eftrack_tielo,
 eftrack_tap_1 and eftrack_fill_1 are drawn, all but the inverter, tap and fill wired by the channel router.
 They pass the kit's DRC, abutment, LVS, extraction, LEF and originality checks, and their Liberty at tt and
-ss and their Verilog pass the logic, liberty and arcs checks. The bus-multiplexer block built from all but
-buf_1 passed the routed check, and `signoff run signoff/central.toml` ended SIGNOFF PASS before buf_1 was
-added. buf_1 is placed by the flow, for input buffering and repair, so the routed check waits for the block's
-platform to name it. The cells' areas beside the kit's are in `doc/cells.rst`, their delays in
-`doc/characterization.rst` and the block in `doc/block.rst`. The router is described in `doc/router.rst`.
+ss and their Verilog pass the logic, liberty and arcs checks. The bus-multiplexer block passes the routed
+check, with buf_1 placed by the flow for input buffering and repair. CI also builds the same netlist on the
+kit's cells and platform and prints both blocks' figures side by side. The cells' areas beside the kit's
+are in `doc/cells.rst`, their delays in `doc/characterization.rst` and the block in `doc/block.rst`. The
+router is described in `doc/router.rst`.
 The template deck (`decks/template.drc`, described in `doc/template.rst`) is clean on every eftrack cell,
 and its ten past-limit cells are faults that `signoff run signoff/central.toml` must see caught. The kit's
 library through the same deck is reported in `doc/reports/kit_template.md`. The datasheets, the rest of the
-mux2_1 area aim and everything of releases 0.2 and 0.3 are listed in `signoff/pending`.
+mux2_1 area aim, the block's density aims against the kit's block and everything of releases 0.2 and 0.3
+are listed in `signoff/pending`.
