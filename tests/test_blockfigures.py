@@ -448,16 +448,21 @@ def test_a_liberty_without_the_blocks_cells_fails(built_run):
         blockfigures.power_and_ir_drop(built_run, kit)
 
 
-def test_switching_power_of_one_net_by_hand(built_run, tmp_path):
-    """OpenSTA's switching power of the sel[1] input buffer against C V^2 a f / 2 with its own net C."""
-    environment, _ = blockfigures.sta_inputs(built_run, blockfigures.views(built_run, "eftrack")["typ"])
+def typ_environment(run, tmp_path):
+    """What block/power.tcl needs to run on our block at typ from a script under tests/cases/."""
+    environment, _ = blockfigures.sta_inputs(run, blockfigures.views(run, "eftrack")["typ"])
     environment.update({
         "BLOCK_TCL_DIR": str(ROOT / "block"),
         "BLOCK_POWER_JSON": str(tmp_path / "power.json"),
         "BLOCK_SUPPLIES": "VDD 1.2 VSS 0.0",
-        "BLOCK_CHECK_PORT": "sel[1]",
-        "BLOCK_CHECK_JSON": str(tmp_path / "buffer.json"),
     })
+    return environment
+
+
+def test_switching_power_of_one_net_by_hand(built_run, tmp_path):
+    """OpenSTA's switching power of the sel[1] input buffer against C V^2 a f / 2 with its own net C."""
+    environment = typ_environment(built_run, tmp_path)
+    environment.update({"BLOCK_CHECK_PORT": "sel[1]", "BLOCK_CHECK_JSON": str(tmp_path / "buffer.json")})
     output = blockfigures.run_openroad(CASES / "net_power.tcl", environment)
     assert re.search(r"^check buffer \S+ eftrack_buf_1 net \S+$", output, re.MULTILINE)
     # OpenSTA loads a driver with the larger of its rise and fall capacitance.
@@ -487,13 +492,8 @@ def feed_resistance():
 
 def rail_loads(run, tmp_path):
     """Supply current of every instance by net and rail, and each net's two feeds, from OpenSTA at typ."""
-    environment, _ = blockfigures.sta_inputs(run, blockfigures.views(run, "eftrack")["typ"])
-    environment.update({
-        "BLOCK_TCL_DIR": str(ROOT / "block"),
-        "BLOCK_POWER_JSON": str(tmp_path / "power.json"),
-        "BLOCK_SUPPLIES": "VDD 1.2 VSS 0.0",
-        "BLOCK_LOADS_JSON": str(tmp_path / "loads.json"),
-    })
+    environment = typ_environment(run, tmp_path)
+    environment["BLOCK_LOADS_JSON"] = str(tmp_path / "loads.json")
     output = blockfigures.run_openroad(CASES / "rail_loads.tcl", environment)
     power = {item["name"]: item["total"] for item in json.loads((tmp_path / "loads.json").read_text())}
     rails = {"VDD": {}, "VSS": {}}

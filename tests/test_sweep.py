@@ -88,39 +88,18 @@ def test_failed_step_is_recorded():
 
 # inputs that stop the sweep
 
-def test_missing_report_after_a_finished_flow_fails():
-    with pytest.raises(SweepError, match="6_report.json is missing"):
-        sweep.read_run(SWEEP_CASES / "report_missing", OURS)
-
-
-def test_garbled_report_fails():
-    with pytest.raises(SweepError, match="6_report.json cannot be read"):
-        sweep.read_run(SWEEP_CASES / "report_garbled", OURS)
-
-
-def test_route_violations_without_a_list_fail():
-    with pytest.raises(SweepError, match="5_route_drc.rpt"):
-        sweep.read_run(SWEEP_CASES / "drc_unlisted", OURS)
-
-
-def test_fill_in_the_design_area_fails():
-    with pytest.raises(SweepError, match="the design area gives 1277.35 um2"):
-        sweep.read_run(SWEEP_CASES / "area_with_fill", OURS)
-
-
-def test_report_without_the_cell_usage_total_fails():
-    with pytest.raises(SweepError, match="no finish__design__instance__area equals the sum"):
-        sweep.read_run(SWEEP_CASES / "area_without_usage", OURS)
-
-
-def test_utilisation_not_taken_by_the_floorplan_fails():
-    with pytest.raises(SweepError, match="asked for 54% but the floorplan used 50%"):
-        sweep.read_run(SWEEP_CASES / "utilisation_ignored", OURS)
-
-
-def test_failure_without_a_step_fails():
-    with pytest.raises(SweepError, match="without naming a step"):
-        sweep.read_run(SWEEP_CASES / "no_step", OURS)
+@pytest.mark.parametrize("case, message", [
+    ("report_missing", "6_report.json is missing"),
+    ("report_garbled", "6_report.json cannot be read"),
+    ("drc_unlisted", "5_route_drc.rpt"),
+    ("area_with_fill", "the design area gives 1277.35 um2"),
+    ("area_without_usage", "no finish__design__instance__area equals the sum"),
+    ("utilisation_ignored", "asked for 54% but the floorplan used 50%"),
+    ("no_step", "without naming a step"),
+])
+def test_a_run_that_cannot_be_judged_stops_the_sweep(case, message):
+    with pytest.raises(SweepError, match=message):
+        sweep.read_run(SWEEP_CASES / case, OURS)
 
 
 def test_missing_run_record_fails(tmp_path):
