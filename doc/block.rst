@@ -303,8 +303,8 @@ its tapcell step only cuts the rows. Its Liberty limits fanout to 8, so the flow
 
 The kit platform's power grid is a TopMetal1/TopMetal2 ring (two 5 um rings 2 um apart, 4.5 um from the
 core), Metal1 rails on every row, and TopMetal1 and TopMetal2 straps 2.2 um wide at a 75.6 um pitch and a
-13.6 um offset. A VDD and VSS pair of those straps needs a core at least 53.6 um across, and ours is about
-42 um at 50%. The block therefore uses ``block/busmux/kit_pdn.tcl``, the kit's script with the strap pitch
+13.6 um offset. A VDD and VSS pair of those straps needs a core at least 53.6 um across, and the kit's
+block is 37.44 x 34.02 um at its densest clean setting. The block therefore uses ``block/busmux/kit_pdn.tcl``, the kit's script with the strap pitch
 and offset halved (37.8 and 6.8 um). One VSS and one VDD strap then cross the core in each direction, 18.9
 um apart, in any core at least 28 um wide and high. Layers, widths and the ring are the kit's.
 
@@ -373,9 +373,10 @@ the fill cells that stand at our row ends, which the flow counts as fill.
 
 Both blocks are built at the densest clean setting that ``make density-sweep`` found, on commit 5de35f0
 (``doc/reports/density_sweep.md``). Its uncommitted changes were to the tests, the documents, ``.ci/run``
-and the Makefile's ``test`` target, none of which the flow reads. The figures below come from ``make
-block NUM_CORES=4`` and ``make block-kit NUM_CORES=4`` on commit 02e5402, and the CI run on a clean clone
-of that commit printed the same figures.
+and the Makefile's ``test`` target, none of which the flow reads. The figures below are what the CI run on a
+clean clone of commit 02e5402 printed (``make test`` with 8 cores, then ``make block-figures``). The whole
+CI run took 549 s. ``make block NUM_CORES=4`` and ``make block-kit NUM_CORES=4`` on the same commit gave the
+same figures but for the wall times (58 and 102 s).
 
 .. list-table::
    :header-rows: 1
@@ -437,8 +438,8 @@ of that commit printed the same figures.
      - 0.143 and 0.172
      -
    * - flow wall time (s)
-     - 58
-     - 102
+     - 56
+     - 71
      -
 
 Our core is 0.886 of the kit's and our placed cells 0.862, against an aim of 0.85 for both, so both stand
