@@ -159,9 +159,12 @@ which puts its first tap one distance into the even rows and two distances into 
 two distances. Along each shared well that gives a tie every distance. The distance is half the template's
 spacing (19.28 um), so that the ends of a row are within LU.a (20 um) of a tie, or the core's width less a
 tap where the core is narrower, so that a narrow core still gets a tap in each even row. A core up to about
-40 um wide therefore has one tap in each even row and none in the odd ones (6 taps in 11 rows). The first
+40 um wide therefore has one tap in each even row and none in the odd ones, except that place_tapcells also
+gives an odd top row a tap, since the substrate above it is its own (6 taps in the block's 10 rows). The first
 block used the tap cell as an end cap as well, which put 22 taps at the row ends on top of 6 in the rows
-(design review R5).
+(design review R5). A narrower tap does not fit the template. Drawn two sites wide, eftrack_tap_1 leaves
+0.30 um of pSD either side of the hole around its ntap, under pSD.a (0.31 um), and ``signoff run
+signoff/central.toml --only drc,abutment`` failed it, so the tap stays three sites wide.
 
 A row cell keeps its Activ only half of Act.b (0.105 um) from its sides. At the core's edge that leaves
 too little NWell and pSD around a P+ Activ (NW.c 0.31 um, pSD.c 0.18 um), and a block without end caps
