@@ -304,12 +304,13 @@ and repair buffer (``sg13g2_buf_1``), routing layers and parasitics. The kit has
 its tapcell step only cuts the rows. Its Liberty limits fanout to 8, so the flow buffers ``sel[0]`` and
 ``sel[1]``, which have 10 loads each.
 
-The kit platform's power grid is a TopMetal1/TopMetal2 ring (two 5 um rings 2 um apart, 4.5 um from the
-core), Metal1 rails on every row, and TopMetal1 and TopMetal2 straps 2.2 um wide at a 75.6 um pitch and a
-13.6 um offset. A VDD and VSS pair of those straps needs a core at least 53.6 um across, and the kit's
-block is 37.44 x 34.02 um at its densest clean setting. The block therefore uses ``block/busmux/kit_pdn.tcl``, the kit's script with the strap pitch
-and offset halved (37.8 and 6.8 um). One VSS and one VDD strap then cross the core in each direction, 18.9
-um apart, in any core at least 28 um wide and high. Layers, widths and the ring are the kit's.
+The kit platform's power grid is a TopMetal1/TopMetal2 ring (two 5 um rings 2 um apart, 4.5 um from the core),
+Metal1 rails on every row, and TopMetal1 and TopMetal2 straps 2.2 um wide at a 75.6 um pitch and a 13.6 um
+offset. A VDD and VSS pair of those straps needs a core at least 53.6 um across, and the kit's block is 37.44
+x 34.02 um at its densest clean setting. The block therefore uses ``block/busmux/kit_pdn.tcl``, the kit's
+script with the strap pitch and offset halved (37.8 and 6.8 um). One VSS and one VDD strap then cross the core
+in each direction, 18.9 um apart, in any core at least 28 um wide and high. Layers, widths and the ring are
+the kit's.
 
 The ring reaches 16.5 um past the core, so the core margins are 18.9 um (5 rows) at the bottom and top and
 18.72 um (39 sites) at the sides. They are whole rows and sites of the kit's grid (3.78 um rows, 0.48 um
@@ -354,7 +355,8 @@ be read, and such a run is never counted either way.
 
 The table of each side gives the core area and the placed cell area from ``6_report.json``, the route's
 violation count and the wall time of the flow command. The placed cell area is
-``finish__design__instance__area`` less ``finish__design__instance__area__class:fill_cell``. Note that the
+``finish__design__instance__area`` less ``finish__design__instance__area__class:fill_cell``, so unlike the
+figures under Results it leaves out the fill cells at our row ends. Note that the
 report gives ``finish__design__instance__area`` twice, first from the cell usage with the fill and then from
 the design area without it. The sweep takes the value that equals the sum of the cell classes, and checks the
 difference against ``finish__design__instance__area__stdcell``, so a change in either figure stops the sweep

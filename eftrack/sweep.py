@@ -350,7 +350,9 @@ def report(results, command):
              "it shows that the result is not monotonic in the utilisation.", "",
              "The core area is the flow's at the finish, or at the floorplan for a run that stopped later "
              "than that. The placed cell area is the instance area at the finish less the fill cells, so it "
-             "holds the netlist's cells, the taps and the cells that the flow added. "
+             "holds the netlist's cells, the taps and the buffers and tie cells that the flow added. It leaves "
+             "out the fill cells at the eftrack platform's row ends, which the flow counts as fill and "
+             "`make block-figures` counts with the placed cells. "
              "The wall time is that of the whole flow command."]
     for result in results:
         side = SIDES[result.side]
@@ -415,7 +417,7 @@ def main(argv=None):
     parser.add_argument("--side", choices=sorted(SIDES), help="sweep this side")
     parser.add_argument("--start", type=int, default=40, help="first utilisation (%%)")
     parser.add_argument("--stop", type=int, default=80, help="last utilisation (%%), included")
-    parser.add_argument("--step", type=int, default=2)
+    parser.add_argument("--step", type=int, default=1)
     parser.add_argument("--workers", type=int, default=1, help="flow runs at a time")
     parser.add_argument("--cores", type=int, default=1, help="NUM_CORES of each flow run")
     parser.add_argument("--flow-home", default=FLOW_HOME)

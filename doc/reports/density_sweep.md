@@ -3,7 +3,7 @@
 
 The block is built on each platform at its own densest core utilisation (`CORE_UTILIZATION`) that places and routes clean. The sweep runs the whole flow once per setting, with the detailed router's seed fixed by the block's configuration. A setting is clean when the flow finished, detailed placement had no violation and detailed routing ended with none. The densest clean setting is the greatest clean one. A failed setting below it is marked, since it shows that the result is not monotonic in the utilisation.
 
-The core area is the flow's at the finish, or at the floorplan for a run that stopped later than that. The placed cell area is the instance area at the finish less the fill cells, so it holds the netlist's cells, the taps and the cells that the flow added. The wall time is that of the whole flow command.
+The core area is the flow's at the finish, or at the floorplan for a run that stopped later than that. The placed cell area is the instance area at the finish less the fill cells, so it holds the netlist's cells, the taps and the buffers and tie cells that the flow added. It leaves out the fill cells at the eftrack platform's row ends, which the flow counts as fill and `make block-figures` counts with the placed cells. The wall time is that of the whole flow command.
 
 ## The eftrack platform
 
