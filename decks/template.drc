@@ -6,16 +6,21 @@ module TemplateDeck
   extend self
 
   PER_CELL = "per_cell"
-  KINDS = %w[name length track]
-  LAYERS = %w[prBoundary.boundary Metal1.drawing Metal1.pin Metal2.pin NWell.drawing pSD.drawing]
+  KINDS = %w[name length track shapes]
+  LAYERS = %w[prBoundary.boundary Metal1.drawing Metal1.pin Metal1.text Via1.drawing Metal2.drawing Metal2.pin
+              NWell.drawing pSD.drawing Activ.drawing]
+  INNER_SHAPE = /\A(NWell|pSD) (hole|island) around (ntap|ptap)\z/
 
   CATEGORIES = [
     ["boundary", "one prBoundary box with its lower left corner at the origin"],
     ["height", "cell height equal to the template's"],
     ["width", "cell width a whole number of sites"],
     ["rails", "a Metal1 rail of the template's width across the full width, centred on each horizontal edge"],
+    ["past_rails", "no Metal1 past the outer edge of either rail"],
     ["well_edges", "NWell and pSD meet both sides at the template's edges"],
+    ["inner_edges", "no NWell or pSD edge inside the cell but those of the inner shapes the template allows"],
     ["pins", "signal pins on Metal1, their vertices on the pin grid, every pin with a bar, every bar centred on a track"],
+    ["labels", "every Metal1 label on a pin shape that lies on Metal1, and one label name to a net"],
     ["edges_per_cell", "NWell and pSD at the sides where the template leaves the edges to each cell (information)"],
   ]
 
@@ -48,10 +53,18 @@ module TemplateDeck
       key_node.is_a?(Psych::Nodes::Scalar) or stop("#{path}: a key is not a plain name (line #{key_node.start_line + 1})")
       key = key_node.value
       values.key?(key) and stop("#{path}: key '#{key}' appears twice (line #{key_node.start_line + 1})")
-      value_node.is_a?(Psych::Nodes::Scalar) or stop("#{path}: '#{key}' is not a single value")
-      values[key] = value_node.to_ruby
+      values[key] = read_value(path, key, value_node)
     end
     values
+  end
+
+  # a plain value, or a list of plain values
+  def read_value(path, key, node)
+    return node.to_ruby if node.is_a?(Psych::Nodes::Scalar)
+    unless node.is_a?(Psych::Nodes::Sequence) && node.children.all? { |child| child.is_a?(Psych::Nodes::Scalar) }
+      stop("#{path}: '#{key}' is neither a single value nor a list of values")
+    end
+    node.children.map(&:to_ruby)
   end
 
   def read_kinds(path)
@@ -88,10 +101,14 @@ module TemplateDeck
       ok = case kind
            when "name" then value.is_a?(String) && !value.empty? && value != PER_CELL
            when "length" then number?(value) && value >= 0
+           when "shapes" then value.is_a?(Array) && value.all? { |entry| entry.is_a?(String) && entry =~ INNER_SHAPE }
            else value.is_a?(Integer) && value >= 0
            end
       allowed = per_cell ? "#{kind} or #{PER_CELL}" : kind
       ok or stop("#{path}: '#{key}' must be a #{allowed}, not #{value.inspect}")
+    end
+    if (values["tap_cell"] == PER_CELL) != (values["tap_inner_shapes"] == PER_CELL)
+      stop("#{path}: tap_cell and tap_inner_shapes must both be values or both be #{PER_CELL}")
     end
     values
   end
@@ -224,9 +241,15 @@ module TemplateDeck
       @width, @height = box.width, box.height
       frame
       rails
+      past_rails
       edges("NWell", "NWell.drawing", "nwell_bottom", "nwell_top")
       edges("pSD", "pSD.drawing", "psd_bottom", "psd_top")
       pins
+      labels
+    end
+
+    def where(box)
+      "x = #{um(box.left, @dbu)} to #{um(box.right, @dbu)}, y = #{um(box.bottom, @dbu)} to #{um(box.top, @dbu)} um"
     end
 
     def frame
@@ -261,6 +284,23 @@ module TemplateDeck
         next if problems.empty?
         report("rails", "the #{side} rail (y = #{um(low, @dbu)} to #{um(high, @dbu)} um) #{problems.join(' and ')}",
                RBA::Box.new(0, low, @width, high))
+      end
+    end
+
+    # In a flipped row the metal past a rail's outer edge lies inside the next row, so none is allowed there,
+    # over any part of the width.
+    def past_rails
+      metal = region(@layout, @cell, @layers["Metal1.drawing"]) + region(@layout, @cell, @layers["Metal1.pin"])
+      return if metal.is_empty?
+      half = value("rail_width") / 2
+      reach = [metal.bbox.width, metal.bbox.height, @width, @height].max * 2
+      [["bottom", RBA::Box.new(-reach, -reach, @width + reach, -half)],
+       ["top", RBA::Box.new(-reach, @height + half, @width + reach, @height + reach)]].each do |side, outside|
+        edge = side == "bottom" ? -half : @height + half
+        (metal & RBA::Region.new(outside)).merged.each do |piece|
+          report("past_rails", "Metal1 at #{where(piece.bbox)} lies past the #{side} rail's outer edge " \
+                               "(y = #{um(edge, @dbu)} um)", piece)
+        end
       end
     end
 
@@ -300,6 +340,48 @@ module TemplateDeck
       (band - drawn).interacting(sides).each do |piece|
         report("well_edges", "#{name} missing from #{band_text} at a side, y = #{um(piece.bbox.bottom, @dbu)} to " \
                              "#{um(piece.bbox.top, @dbu)} um", piece)
+      end
+      inner_edges(name, (band - drawn).not_interacting(sides), (drawn - band).not_interacting(sides))
+    end
+
+    # inner shapes
+
+    def tap_cell?
+      @template["tap_cell"] != PER_CELL && @cell.name == @template["tap_cell"]
+    end
+
+    def allowed_shapes
+      tap_cell? ? @template["tap_inner_shapes"].map { |entry| entry.match(INNER_SHAPE).captures } : []
+    end
+
+    # the tie whose Activ a shape holds whole, as the only Activ it touches: an ntap in NWell, a ptap outside it
+    def held_tie(piece)
+      @activ ||= region(@layout, @cell, @layers["Activ.drawing"])
+      @nwell ||= region(@layout, @cell, @layers["NWell.drawing"])
+      shape = RBA::Region.new(piece)
+      touched = @activ.interacting(shape)
+      return nil if touched.count != 1 || !(touched - shape).is_empty?
+      return "ntap" if (touched - @nwell).is_empty?
+      return "ptap" if (touched & @nwell).is_empty?
+      nil
+    end
+
+    # Every piece of the layer that differs from the band and meets no side is an edge inside the cell. Each
+    # must be one of the template's inner shapes for this cell, and each allowed shape is used once.
+    def inner_edges(name, holes, islands)
+      allowed = allowed_shapes
+      listed = tap_cell? && !allowed.empty? ? @template["tap_inner_shapes"].join(", ") : "none"
+      pieces = holes.each.map { |piece| [piece, "hole"] } + islands.each.map { |piece| [piece, "island"] }
+      pieces.sort_by { |piece, _| [piece.bbox.bottom, piece.bbox.left] }.each do |piece, kind|
+        tie = held_tie(piece)
+        match = tie && allowed.index([name, kind, tie])
+        if match
+          allowed.delete_at(match)
+          next
+        end
+        held = { "ntap" => "around an ntap", "ptap" => "around a ptap" }.fetch(tie, "around no tie")
+        report("inner_edges", "#{name} #{kind} #{held} at #{where(piece.bbox)} meets no side, and the template " \
+                              "allows no such shape here (inner shapes of this cell: #{listed})", piece)
       end
     end
 
@@ -343,6 +425,62 @@ module TemplateDeck
                          "#{format('%.4f', (centre - track).abs * @dbu)} um off the nearest #{kind} " \
                          "(#{format('%.3f', track * @dbu)} um)", bar)
         end
+      end
+    end
+
+    # labels
+
+    # Metal1 pieces joined through Via1 and Metal2, as an index of a net for each Metal1 piece
+    def metal1_nets(metal1)
+      pieces = metal1.each.to_a
+      upper = region(@layout, @cell, @layers["Metal2.drawing"]).each.to_a
+      parent = (0...(pieces.size + upper.size)).to_a
+      find = lambda do |index|
+        index = parent[index] = parent[parent[index]] while parent[index] != index
+        index
+      end
+      region(@layout, @cell, @layers["Via1.drawing"]).each do |via|
+        cut = RBA::Region.new(via)
+        joined = pieces.each_index.select { |index| !(RBA::Region.new(pieces[index]) & cut).is_empty? }
+        joined += upper.each_index.select { |index| !(RBA::Region.new(upper[index]) & cut).is_empty? }
+                       .map { |index| pieces.size + index }
+        joined.each_cons(2) { |first, second| parent[find.call(first)] = find.call(second) }
+      end
+      [pieces, pieces.each_index.map { |index| find.call(index) }]
+    end
+
+    def labels
+      index = @layout.find_layer(*@layers["Metal1.text"])
+      return unless index
+      texts = RBA::Texts.new(@cell.begin_shapes_rec(index)).each.to_a
+      return if texts.empty?
+      metal = region(@layout, @cell, @layers["Metal1.drawing"])
+      pins = region(@layout, @cell, @layers["Metal1.pin"]).each.to_a
+      pieces, nets = metal1_nets(metal)
+
+      named = {}
+      texts.sort_by { |text| [text.string, text.x, text.y] }.each do |text|
+        point = RBA::Point.new(text.x, text.y)
+        at = "label #{text.string} at (#{um(point.x, @dbu)}, #{um(point.y, @dbu)}) um"
+        pin = pins.find { |shape| shape.inside?(point) }
+        unless pin
+          report("labels", "#{at} lies on no Metal1 pin shape", RBA::Box.new(point, point))
+          next
+        end
+        bare = RBA::Region.new(pin) - metal
+        unless bare.is_empty?
+          report("labels", "#{at} lies on a pin shape that is not all on Metal1 drawing (bare at #{where(bare.bbox)})", pin)
+          next
+        end
+        piece = pieces.index { |shape| shape.inside?(point) }
+        (named[nets[piece]] ||= []) << [text.string, at, pin]
+      end
+
+      named.each_value do |found|
+        names = found.map(&:first).uniq
+        next if names.size == 1
+        report("labels", "labels #{names.join(' and ')} lie on pins of one net (#{found.map { |entry| entry[1] }.join(', ')})",
+               found[0][2])
       end
     end
   end

@@ -21,7 +21,8 @@ PER_CELL = row_template.PER_CELL
 PROGRAM = "python -m eftrack.kit_template"
 
 # keys the kit leaves to each cell, because its cells place their own contacts and carry their own ties
-LEFT_TO_CELLS = ("n_contact_track", "p_contact_track", "gate_track", "tap_cell", "tap_spacing_max")
+LEFT_TO_CELLS = ("n_contact_track", "p_contact_track", "gate_track", "tap_cell", "tap_spacing_max",
+                 "tap_inner_shapes")
 EDGE_LAYERS = (("NWell", "nwell_bottom", "nwell_top"), ("pSD", "psd_bottom", "psd_top"))
 
 

@@ -1,8 +1,9 @@
 """Deliberate test faults: copies of real cells drawn one grid step past a limit of the row template.
 
 Each case reads a cell as it was built and redraws one feature one manufacturing grid step (5 nm) past the
-template's value, on one side or the other. The template deck must report each case under the check it names,
-and under no other. None of these cells is ever part of the library.
+template's value, on one side or the other, or adds one shape that the template does not allow. The template
+deck must report each case under the check it names, and under no other. A case that names no check is the
+same feature just inside the limit, and must come out clean. None of these cells is ever part of the library.
 
     python tests/past_limit.py CASE [--gds build/gds] [--out FILE]
 
@@ -10,6 +11,7 @@ Without --out the case is written over the cell's own GDS, as the sign-off fault
 """
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -45,13 +47,31 @@ CASES = {
     "pin_without_bar": ("eftrack_inv_1", "pins", "pin_square", 0),
     "boundary_missing": ("eftrack_fill_1", "boundary", "boundary_missing", 0),
     "boundary_shifted": ("eftrack_fill_1", "boundary", "boundary_shift", 1),
+    # Metal1 past a rail's outer edge over one site, and the same strip ending at the edge
+    "rail_strip_top": ("eftrack_mux2_1", "past_rails", "rail_strip_top", 1),
+    "rail_strip_bottom": ("eftrack_buf_2", "past_rails", "rail_strip_bottom", 1),
+    "rail_strip_at_edge": ("eftrack_mux2_1", None, "rail_strip_top", 0),
+    # the least holes and islands that the kit's width, space and area rules allow
+    "nwell_hole": ("eftrack_buf_2", "inner_edges", "nwell_hole", 0),
+    "psd_hole": ("eftrack_mux2_1", "inner_edges", "psd_hole", 0),
+    "psd_island": ("eftrack_ebufn_2", "inner_edges", "psd_island", 0),
+    "tap_as_drawn": ("eftrack_tap_1", None, "unchanged", 0),
+    "tap_nwell_hole": ("eftrack_tap_1", "inner_edges", "nwell_hole_above", 0),
+    "tap_second_psd_hole": ("eftrack_tap_1", "inner_edges", "psd_hole_above", 0),
+    # labels and their pin shapes
+    "label_without_pin": ("eftrack_ebufn_2", "labels", "pin_removed", 0),
+    "label_on_other_net": ("eftrack_mux2_1", "labels", "label_moved", 0),
 }
-# the cases that are sign-off faults: one step past each of the five checks, on each side
+# the cases that are sign-off faults: one step past each of the five checks, on each side, and one case of
+# each kind that the later checks catch
 FAULTS = ("height_tall", "height_short", "width_over", "width_under", "rail_wide", "rail_narrow", "nwell_low",
-          "nwell_high", "pin_up", "pin_down")
+          "nwell_high", "pin_up", "pin_down", "rail_strip_top", "nwell_hole", "label_without_pin")
 
 # the pin that each pin case moves, by its label
-PIN = {"pin_y": "A", "pin_x": "Y", "pin_nudge": "L_HI", "pin_square": "A"}
+PIN = {"pin_y": "A", "pin_x": "Y", "pin_nudge": "L_HI", "pin_square": "A", "pin_removed": "A",
+       "label_moved": "A0"}
+# label_moved puts its label where this one is
+OTHER_LABEL = "S"
 BIG = 10 ** 7
 
 
@@ -95,7 +115,17 @@ class Drawing:
 
     def labels(self, text):
         layer = self.index("Metal1", "text")
-        return [shape for shape in self.cell.shapes(layer).each() if shape.is_text() and shape.text.string == text]
+        found = [shape for shape in self.cell.shapes(layer).each() if shape.is_text() and shape.text.string == text]
+        if not found:
+            raise SystemExit(f"{self.cell.name} has no label '{text}'")
+        return found
+
+    def add(self, box, layers):
+        for name, purpose in layers:
+            self.replace(self.region(name, purpose) + db.Region(box), name, purpose)
+
+    def cut(self, box, name):
+        self.replace(self.region(name) - db.Region(box), name)
 
     def write(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -116,11 +146,21 @@ def shift_edge(region, y, step, body, width):
     return region - (strip - keep)
 
 
+def least_opening(drawing, grid, width, area):
+    """The side of the least square that a width or space rule and an area rule allow, on the grid."""
+    side = max(drawing.units(width), math.ceil(math.sqrt(area) / drawing.dbu - 1e-6))
+    return -(-side // grid) * grid
+
+
+def centred_square(x, y, side, grid):
+    left = (x - side // 2) // grid * grid
+    bottom = (y - side // 2) // grid * grid
+    return db.Box(left, bottom, left + side, bottom + side)
+
+
 def move_polygon(drawing, label, dx, dy, layers):
     """Move the polygons under a pin's label on each of the layers."""
     found = drawing.labels(label)
-    if not found:
-        raise SystemExit(f"{drawing.cell.name} has no label '{label}'")
     point = found[0].text.position()
     for name, purpose in layers:
         region = drawing.region(name, purpose)
@@ -200,6 +240,52 @@ def apply(case, source, out, template=None, rules=None, rename=None):
         drawing.set_boundary(None)
     elif feature == "boundary_shift":
         drawing.set_boundary(box.moved(step, 0))
+    elif feature in ("rail_strip_top", "rail_strip_bottom"):
+        # a strip one grid step high over the first site, ending step past the outer edge
+        grid = drawing.units(rules.grid)
+        site = drawing.units(template.site_width)
+        if feature == "rail_strip_top":
+            edge = height + half_rail
+            strip = db.Box(0, edge + step - grid, site, edge + step)
+        else:
+            edge = -half_rail
+            strip = db.Box(0, edge - step, site, edge - step + grid)
+        drawing.add(strip, metal)
+    elif feature in ("nwell_hole", "nwell_hole_above", "psd_hole", "psd_hole_above", "psd_island"):
+        grid = drawing.units(rules.grid)
+        if feature.startswith("nwell"):
+            layer, side = "NWell", least_opening(drawing, grid, rules.NW_b, 0.0)
+            y = drawing.units((template.nwell_bottom + template.nwell_top) / 2)
+        elif feature == "psd_island":
+            layer, side = "pSD", least_opening(drawing, grid, rules.pSD_a, rules.pSD_k)
+            y = drawing.units(template.psd_bottom - rules.pSD_b) - side // 2
+        else:
+            layer, side = "pSD", least_opening(drawing, grid, rules.pSD_b, rules.pSD_l)
+            y = drawing.units((template.psd_bottom + template.psd_top) / 2)
+        if feature.endswith("above"):
+            # The tap has no room for a further hole that keeps the width rules, so this one sits midway
+            # between the tap's own pSD hole and the band's top edge, clear of the ntap.
+            hole = drawing.region("pSD").holes().bbox()
+            top = drawing.units(template.nwell_top if layer == "NWell" else template.psd_top)
+            y = (hole.top + top) // 2
+        square = centred_square(width // 2, y, side, grid)
+        if feature == "psd_island":
+            drawing.add(square, [(layer, "drawing")])
+        else:
+            drawing.cut(square, layer)
+    elif feature == "unchanged":
+        pass
+    elif feature == "pin_removed":
+        point = drawing.labels(PIN[feature])[0].text.position()
+        pins = drawing.region("Metal1", "pin")
+        hit = db.Region([polygon for polygon in pins.each() if polygon.inside(point)])
+        if hit.is_empty():
+            raise SystemExit(f"{drawing.cell.name}: label '{PIN[feature]}' is on no pin shape")
+        drawing.replace(pins - hit, "Metal1", "pin")
+    elif feature == "label_moved":
+        target = drawing.labels(OTHER_LABEL)[0].text.position()
+        for text in drawing.labels(PIN[feature]):
+            text.text = text.text.moved(target - text.text.position())
     else:
         raise SystemExit(f"unknown feature '{feature}'")
     if rename:

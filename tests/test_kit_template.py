@@ -294,8 +294,8 @@ def test_edge_band_in_both_orders():
 # study
 
 def _study_gds(path, layers):
-    """Cell 'good' meets the row template exactly; 'bad' is too wide, has a wide VSS rail, NWell starting high and a
-    pin with no bar."""
+    """Cell 'good' meets the row template exactly; 'bad' is too wide, has a wide VSS rail that also reaches past
+    the rail's outer edge, NWell starting high and a pin with no bar."""
     layout = db.Layout()
     layout.dbu = 0.001
     index = {name: layout.layer(*layers(*name.split("."))) for name in
@@ -326,6 +326,8 @@ def test_study_counts_findings_per_check(tmp_path, layers):
     assert "reported, not required to be zero" in text
     for row in ("| boundary | error | 0 | 0 |", "| height | error | 0 | 0 |", "| width | error | 1 | 1 |",
                 "| rails | error | 1 | 1 |", "| well_edges | error | 1 | 1 |", "| pins | error | 1 | 1 |",
+                "| past_rails | error | 1 | 1 |", "| inner_edges | error | 0 | 0 |", "| labels | error | 0 | 0 |",
+                "| past the bottom rail | 1 | 1 |",
                 "| edges_per_cell | information | 2 | 2 |",
                 "| pSD | 1.320 to 3.400 | 1.320 to 3.400 | 2 | bad |",
                 "| bad | cell is 1.000 um wide, 2.0833 sites of 0.480 um |",
@@ -351,9 +353,9 @@ def test_study_names_its_own_run():
     assert re.fullmatch(r"python -m eftrack\.decks\.study on commit [0-9a-f]{4,}, [1-9][0-9]* cores", study.default_run())
 
 
-def _finding(message, cell="c"):
+def _finding(message, cell="c", category="pins"):
     from eftrack.decks import Finding
-    return Finding("pins", cell, message, True)
+    return Finding(category, cell, message, True)
 
 
 def test_pin_findings_by_kind():
@@ -367,13 +369,38 @@ def test_pin_findings_by_kind():
                 ("b", "horizontal bar at x = 0.095 to 0.865, y = 1.150 to 1.360 um is centred at 1.2550 um, "
                       "0.0050 um off the nearest Metal1 track (1.260 um)")]
     report = Report("template", ["a", "b"], [_finding(message, cell) for cell, message in messages])
-    assert study.pin_kinds(report) == [("no bar", 1, 1), ("bar off a Metal1 track", 1, 1),
-                                       ("bar off a Metal2 column", 2, 2), ("vertices off the pin grid", 0, 0),
-                                       ("pin on Metal2", 0, 0)]
+    assert study.finding_kinds(report, "pins") == [("no bar", 1, 1), ("bar off a Metal1 track", 1, 1),
+                                                   ("bar off a Metal2 column", 2, 2),
+                                                   ("vertices off the pin grid", 0, 0), ("pin on Metal2", 0, 0)]
 
 
-def test_pin_finding_of_no_known_kind_stops_the_study():
+def test_later_findings_by_kind():
     from eftrack.decks import Report
-    report = Report("template", ["a"], [_finding("pin shape is purple")])
-    with pytest.raises(study.StudyError, match="cannot tell the kind"):
-        study.pin_kinds(report)
+    findings = [
+        _finding("NWell island around no tie at x = 0.740 to 4.560, y = 1.615 to 1.750 um meets no side, and the "
+                 "template allows no such shape here (inner shapes of this cell: none)", "a", "inner_edges"),
+        _finding("NWell hole around no tie at x = 0.935 to 5.220, y = 1.750 to 2.215 um meets no side, and the "
+                 "template allows no such shape here (inner shapes of this cell: none)", "b", "inner_edges"),
+        _finding("NWell island around no tie at x = 5.220 to 7.315, y = 1.740 to 1.750 um meets no side, and the "
+                 "template allows no such shape here (inner shapes of this cell: none)", "b", "inner_edges"),
+        _finding("Metal1 at x = 0.000 to 0.480, y = 3.490 to 3.495 um lies past the top rail's outer edge "
+                 "(y = 3.490 um)", "a", "past_rails"),
+        _finding("label A at (0.720, 1.260) um lies on no Metal1 pin shape", "a", "labels"),
+        _finding("labels A0 and S lie on pins of one net (label A0 at (2.160, 1.680) um, label S at (2.160, 1.680) um)",
+                 "b", "labels"),
+    ]
+    report = Report("template", ["a", "b"], findings)
+    assert study.finding_kinds(report, "inner_edges") == [("NWell hole", 1, 1), ("NWell island", 2, 2),
+                                                          ("pSD hole", 0, 0), ("pSD island", 0, 0)]
+    assert study.finding_kinds(report, "past_rails") == [("past the bottom rail", 0, 0), ("past the top rail", 1, 1)]
+    assert study.finding_kinds(report, "labels") == [("label on no pin shape", 1, 1),
+                                                     ("pin shape not all on Metal1", 0, 0),
+                                                     ("two names on one net", 1, 1)]
+
+
+@pytest.mark.parametrize("category", sorted(study.KINDS))
+def test_finding_of_no_known_kind_stops_the_study(category):
+    from eftrack.decks import Report
+    report = Report("template", ["a"], [_finding("pin shape is purple", category=category)])
+    with pytest.raises(study.StudyError, match=f"cannot tell the kind of the {category} finding"):
+        study.finding_kinds(report, category)

@@ -43,11 +43,13 @@ def test_missing_file_fails(tmp_path):
         row_template.load(tmp_path / "none.yaml")
 
 
-def _variant(tmp_path, key, value):
+def _variant(tmp_path, key, value, **more):
+    changes = {key: value, **more}
     lines = []
     for line in row_template.DEFAULT.read_text().splitlines():
-        if line.startswith(f"{key}:"):
-            line = f"{key}: {value}"
+        name = line.split(":")[0]
+        if name in changes:
+            line = f"{name}: {changes[name]}"
         lines.append(line)
     path = tmp_path / "variant.yaml"
     path.write_text("\n".join(lines) + "\n")
@@ -126,7 +128,8 @@ def test_platform_values_of_a_wrong_template_are_not_written(tmp_path):
 
 def test_keys_that_may_be_left_to_each_cell(tmp_path):
     assert _variant(tmp_path, "gate_track", "per_cell").gate_track == row_template.PER_CELL
-    assert _variant(tmp_path, "tap_cell", "per_cell").tap_cell == row_template.PER_CELL
+    template = _variant(tmp_path, "tap_cell", "per_cell", tap_inner_shapes="per_cell")
+    assert (template.tap_cell, template.tap_inner_shapes) == (row_template.PER_CELL, row_template.PER_CELL)
     with pytest.raises(TemplateError, match="'site' must be a name, not 'per_cell'"):
         _variant(tmp_path, "site", "per_cell")
     with pytest.raises(TemplateError, match="'pin_width' must be a length, not 'per_cell'"):
@@ -150,3 +153,37 @@ def test_pin_width_one_step_off_the_landing_fails(tmp_path, rules):
     for value in (0.205, 0.215):
         found = row_template.problems(_variant(tmp_path, "pin_width", value), rules, TAP_WIDTH)
         assert any("pin_width" in problem and "Via1 landing" in problem for problem in found), value
+
+
+def test_inner_shapes_of_the_tap():
+    assert row_template.load().tap_inner_shapes == ["pSD hole around ntap", "pSD island around ptap"]
+
+
+@pytest.mark.parametrize("value", ["[]", "[NWell island around ptap, pSD hole around ntap, pSD hole around ntap]"])
+def test_inner_shapes_that_read(tmp_path, value):
+    assert isinstance(_variant(tmp_path, "tap_inner_shapes", value).tap_inner_shapes, list)
+
+
+@pytest.mark.parametrize("value", ["pSD hole around ntap", "[pSD hole around gate]", "[Metal1 hole around ntap]",
+                                   "[pSD notch around ntap]", "[pSD hole]", "[[pSD hole around ntap]]", "[3]", "",
+                                   "{pSD: hole}"])
+def test_inner_shapes_that_do_not_read(tmp_path, value):
+    with pytest.raises(TemplateError, match="'tap_inner_shapes' must be a shapes or per_cell"):
+        _variant(tmp_path, "tap_inner_shapes", value)
+
+
+def test_tap_cell_and_its_inner_shapes_left_to_each_cell_together(tmp_path):
+    with pytest.raises(TemplateError, match="tap_cell and tap_inner_shapes must both be values or both be per_cell"):
+        _variant(tmp_path, "tap_cell", "per_cell")
+    with pytest.raises(TemplateError, match="tap_cell and tap_inner_shapes must both be values or both be per_cell"):
+        _variant(tmp_path, "tap_inner_shapes", "per_cell")
+
+
+def test_platform_reads_the_inner_shapes_as_a_list(tmp_path):
+    out = tmp_path / "template.tcl"
+    assert row_template.main(["--tcl", str(out)]) == 0
+    script = tmp_path / "read.tcl"
+    script.write_text(f"source {out}\nputs [lindex [dict get $template tap_inner_shapes] 1]\n")
+    run = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == "pSD island around ptap"

@@ -1,6 +1,7 @@
 import re
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -9,6 +10,7 @@ import pytest
 
 from conftest import CASES
 from eftrack import ROOT, decks, library
+from eftrack.decks import Finding
 from eftrack import rules as kit_rules
 from eftrack import template as row_template
 from eftrack.layout import cell
@@ -43,17 +45,36 @@ def test_deck_is_clean_on_every_cell(tmp_path, gds):
 
 @pytest.fixture(scope="module")
 def past_limit_report(tmp_path_factory, gds):
+    """Findings of every case by case name. The deck knows the tap cell by its name, so each tap case runs
+    on its own under that name, and every other case runs in one deck run under its own name."""
     folder = tmp_path_factory.mktemp("past_limit")
+    tap = row_template.load().tap_cell
+    shared = [case for case in past_limit.CASES if past_limit.CASES[case][0] != tap]
+    alone = [case for case in past_limit.CASES if past_limit.CASES[case][0] == tap]
     files = [past_limit.apply(case, gds / f"{past_limit.CASES[case][0]}.gds", folder / f"{case}.gds", rename=case)
-             for case in past_limit.CASES]
-    return decks.template(files, folder / "template.lyrdb")
+             for case in shared]
+
+    def one(case):
+        path = past_limit.apply(case, gds / f"{tap}.gds", folder / f"{case}.gds")
+        report = decks.template([path], folder / f"{case}.lyrdb")
+        return [Finding(finding.category, case, finding.message, finding.error) for finding in report.findings]
+
+    with ThreadPoolExecutor(4) as pool:
+        tap_findings = pool.map(one, alone)
+        report = decks.template(files, folder / "template.lyrdb")
+        report.findings += [finding for found in tap_findings for finding in found]
+    return report
 
 
 @pytest.mark.parametrize("case", sorted(past_limit.CASES))
 def test_case_past_the_limit_fails_its_own_check(past_limit_report, case):
     found = [finding for finding in past_limit_report.findings if finding.cell == case]
+    check = past_limit.CASES[case][1]
+    if check is None:
+        assert found == []
+        return
     assert found and all(finding.error for finding in found)
-    assert {finding.category for finding in found} == {past_limit.CASES[case][1]}
+    assert {finding.category for finding in found} == {check}
 
 
 def test_case_keeps_the_cell_name_for_sign_off(tmp_path, gds):
@@ -61,14 +82,16 @@ def test_case_keeps_the_cell_name_for_sign_off(tmp_path, gds):
     assert decks.top_cells([out]) == ["eftrack_inv_1"]
 
 
-def test_faults_are_the_ten_limit_cases():
-    checks = [past_limit.CASES[case][1] for case in past_limit.FAULTS]
+def test_faults_are_the_ten_limit_cases_and_one_of_each_later_kind():
+    limits = past_limit.FAULTS[:10]
+    checks = [past_limit.CASES[case][1] for case in limits]
     assert sorted(checks) == sorted(2 * ["height", "width", "rails", "well_edges", "pins"])
     steps = {}
-    for case in past_limit.FAULTS:
+    for case in limits:
         _, check, _, step = past_limit.CASES[case]
         steps.setdefault(check, set()).add(step)
     assert all(found == {-1, 1} for found in steps.values())
+    assert [past_limit.CASES[case][1] for case in past_limit.FAULTS[10:]] == ["past_rails", "inner_edges", "labels"]
 
 
 def test_measured_values_in_the_messages(past_limit_report):
@@ -80,19 +103,36 @@ def test_measured_values_in_the_messages(past_limit_report):
     assert "centred at 1.2550 um, 0.0050 um off the nearest Metal1 track (1.260 um)" in messages["pin_down"]
     assert "NWell outside the template's band (1.320 to 3.400 um) at a side, y = 1.315 to 1.320 um" \
         in messages["nwell_low"]
+    assert messages["rail_strip_top"] == ("Metal1 at x = 0.000 to 0.480, y = 3.490 to 3.495 um lies past the top "
+                                          "rail's outer edge (y = 3.490 um)")
+    assert "y = -0.135 to -0.130 um lies past the bottom rail's outer edge (y = -0.130 um)" \
+        in messages["rail_strip_bottom"]
+    # NW.b is 0.62 um; pSD.b (0.31 um) with pSD.l (0.25 um2) gives 0.50 um
+    assert messages["nwell_hole"].startswith("NWell hole around no tie at x = 0.890 to 1.510, y = 2.050 to 2.670 um")
+    assert messages["psd_hole"].startswith("pSD hole around no tie at x = 2.150 to 2.650, y = 2.110 to 2.610 um")
+    assert messages["tap_second_psd_hole"].endswith(
+        "(inner shapes of this cell: pSD hole around ntap, pSD island around ptap)")
+    assert messages["label_without_pin"] == "label A at (0.720, 1.260) um lies on no Metal1 pin shape"
+    assert messages["label_on_other_net"].startswith("labels A0 and S lie on pins of one net")
 
 
 WELLS = {(31, 0): (0, 1320, 1440, 3400), (14, 0): (0, 1320, 1440, 3400)}
+TEXT, VIA1, METAL2, ACTIV = (8, 25), (19, 0), (10, 0), (1, 0)
 
 
-def synthetic_cell(path, pins, name="bare", metal=(), wells=None, metal2_pins=()):
-    """A bare three-site cell on the template, with the given pin boxes and further Metal1 (dbu)."""
+def synthetic_cell(path, pins, name="bare", metal=(), wells=None, metal2_pins=(), labels=(), pin_only=(),
+                   more=None):
+    """A bare three-site cell on the template, with the given pin boxes and further Metal1 (dbu).
+
+    labels are (text, x, y), pin_only boxes go on Metal1's pin layer alone, and more maps further layers
+    to their boxes."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
     top.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, 1440, 3360))
     for layer, box in (WELLS if wells is None else wells).items():
-        top.shapes(layout.layer(*layer)).insert(db.Box(*box))
+        for one in (box if isinstance(box, list) else [box]):
+            top.shapes(layout.layer(*layer)).insert(db.Box(*one))
     for layer in ((8, 0), (8, 2)):
         for y in (0, 3360):
             top.shapes(layout.layer(*layer)).insert(db.Box(0, y - 130, 1440, y + 130))
@@ -100,31 +140,77 @@ def synthetic_cell(path, pins, name="bare", metal=(), wells=None, metal2_pins=()
             top.shapes(layout.layer(*layer)).insert(db.Box(*box))
     for box in metal:
         top.shapes(layout.layer(8, 0)).insert(db.Box(*box))
+    for box in pin_only:
+        top.shapes(layout.layer(8, 2)).insert(db.Box(*box))
     for box in metal2_pins:
         for layer in ((10, 0), (10, 2)):
             top.shapes(layout.layer(*layer)).insert(db.Box(*box))
+    for layer, boxes in (more or {}).items():
+        for box in boxes:
+            top.shapes(layout.layer(*layer)).insert(db.Box(*box))
+    for text, x, y in labels:
+        top.shapes(layout.layer(*TEXT)).insert(db.Text(text, x, y))
     layout.write(str(path))
     return path
 
 
-# Bare cells: an NWell that runs on past both sides, a cell with no pSD, a pin on Metal2, pins just off a column or track on each side, bars just too short or narrow, and full-width
-# Metal1 strips beside both rails, a nearer and a farther one on each side of each edge, which must not be
-# taken for the rail.
+# Bare cells: an NWell that runs on past both sides, a cell with no pSD, a pin on Metal2, pins just off a column
+# or track on each side, bars just too short or narrow, and full-width Metal1 strips beside both rails, a nearer
+# and a farther one on each side of each edge. The strips must not be taken for the rail, and those outside
+# the cell lie past the rails' outer edges.
 STRIPS = [(0, y, 1440, y + 50) for y in (200, 330, -300, -450, 3110, 2980, 3540, 3690)]
+OUTER = [("past_rails", f"Metal1 at x = 0.000 to 1.440, y = {low} to {high} um lies past the {side} rail's outer edge")
+         for low, high, side in (("-0.300", "-0.250", "bottom"), ("-0.450", "-0.400", "bottom"),
+                                 ("3.540", "3.590", "top"), ("3.690", "3.740", "top"))]
+BAR = (1095, 340, 1305, 3020)
+SECOND = (95, 1575, 865, 1785)
+# two pins joined through Metal2 and a Via1 on each
+JOINED = {VIA1: [(1105, 1585, 1295, 1775), (385, 1585, 575, 1775)], METAL2: [(375, 1575, 1305, 1785)]}
 BARE = {
-    "clean": ([(1095, 340, 1305, 3020), (95, 1575, 865, 1785), (270, 1155, 690, 1365)], (), None),
-    "overhang": ([], (), None),
-    "no_psd": ([], (), "pSD missing from the template's band (1.320 to 3.400 um) at a side, y = 1.320 to 3.400 um"),
-    "right": ([(1100, 340, 1310, 3020)], (), "0.0050 um off the nearest Metal2 column (1.200 um)"),
-    "left": ([(1090, 340, 1300, 3020)], (), "0.0050 um off the nearest Metal2 column (1.200 um)"),
-    "above": ([(95, 1580, 865, 1790)], (), "0.0050 um off the nearest Metal1 track (1.680 um)"),
-    "below": ([(95, 1570, 865, 1780)], (), "0.0050 um off the nearest Metal1 track (1.680 um)"),
-    "short": ([(270, 1155, 685, 1365)], (), "has no bar at least 0.210 um across and twice as long"),
-    "narrow": ([(270, 1155, 690, 1360)], (), "has no bar at least 0.210 um across and twice as long"),
-    "strips": ([], STRIPS, None),
-    "metal2_pin": ([], (), "pin shape at x = 1.095 to 1.305, y = 0.340 to 3.020 um is on Metal2"),
-    "touching": ([], [(0, 130, 1440, 180)], "the bottom rail (y = -0.130 to 0.180 um) is 0.310 um wide"),
-    "top_touching": ([], [(0, 3180, 1440, 3230)], "the top rail (y = 3.180 to 3.490 um) is 0.310 um wide"),
+    "clean": ([BAR, SECOND, (270, 1155, 690, 1365)], {}, None),
+    "overhang": ([], {}, None),
+    "no_psd": ([], {}, "pSD missing from the template's band (1.320 to 3.400 um) at a side, y = 1.320 to 3.400 um"),
+    "right": ([(1100, 340, 1310, 3020)], {}, "0.0050 um off the nearest Metal2 column (1.200 um)"),
+    "left": ([(1090, 340, 1300, 3020)], {}, "0.0050 um off the nearest Metal2 column (1.200 um)"),
+    "above": ([(95, 1580, 865, 1790)], {}, "0.0050 um off the nearest Metal1 track (1.680 um)"),
+    "below": ([(95, 1570, 865, 1780)], {}, "0.0050 um off the nearest Metal1 track (1.680 um)"),
+    "short": ([(270, 1155, 685, 1365)], {}, "has no bar at least 0.210 um across and twice as long"),
+    "narrow": ([(270, 1155, 690, 1360)], {}, "has no bar at least 0.210 um across and twice as long"),
+    "strips": ([], {"metal": STRIPS}, OUTER),
+    "metal2_pin": ([], {"metal2_pins": [BAR]}, "pin shape at x = 1.095 to 1.305, y = 0.340 to 3.020 um is on Metal2"),
+    "touching": ([], {"metal": [(0, 130, 1440, 180)]}, "the bottom rail (y = -0.130 to 0.180 um) is 0.310 um wide"),
+    "top_touching": ([], {"metal": [(0, 3180, 1440, 3230)]}, "the top rail (y = 3.180 to 3.490 um) is 0.310 um wide"),
+    # Metal1 past the outer edges over part of the width, one grid step and at the edge
+    "strip_past_top": ([], {"metal": [(480, 3490, 960, 3495)]}, [("past_rails", "y = 3.490 to 3.495 um lies past")]),
+    "strip_past_bottom": ([], {"metal": [(0, -135, 480, -130)]}, [("past_rails", "y = -0.135 to -0.130 um lies")]),
+    "pin_past_top": ([], {"pin_only": [(960, 3490, 1440, 3495)]}, [("past_rails", "y = 3.490 to 3.495 um lies")]),
+    "strip_at_edges": ([], {"metal": [(480, 3485, 960, 3490), (0, -130, 480, -125)]}, None),
+    # labels on their pins, on the pin's edge and one database unit off it, with no pin, on a pin with no
+    # Metal1 under part of it, and two names on one net, through Metal1 alone or through Metal2
+    "label_on_pin": ([BAR], {"labels": [("A", 1200, 1680)]}, None),
+    "label_on_pin_edge": ([BAR], {"labels": [("A", 1305, 1680)]}, None),
+    "label_off_pin_edge": ([BAR], {"labels": [("A", 1306, 1680)]},
+                           [("labels", "label A at (1.306, 1.680) um lies on no Metal1 pin shape")]),
+    "label_without_pin": ([], {"metal": [BAR], "labels": [("A", 1200, 1680)]},
+                          [("labels", "label A at (1.200, 1.680) um lies on no Metal1 pin shape")]),
+    "label_pin_off_metal": ([], {"metal": [(1095, 340, 1305, 2000)], "pin_only": [BAR], "labels": [("A", 1200, 1680)]},
+                            [("labels", "lies on a pin shape that is not all on Metal1 drawing (bare at x = 1.095 "
+                                        "to 1.305, y = 2.000 to 3.020 um)")]),
+    "labels_on_one_pin": ([BAR], {"labels": [("A", 1200, 1680), ("B", 1200, 900)]},
+                          [("labels", "labels A and B lie on pins of one net")]),
+    "labels_through_metal2": ([BAR, SECOND], {"labels": [("A", 1200, 900), ("B", 200, 1680)], "more": JOINED},
+                              [("labels", "labels A and B lie on pins of one net")]),
+    "labels_one_via_short": ([BAR, SECOND], {"labels": [("A", 1200, 900), ("B", 200, 1680)],
+                                             "more": {VIA1: JOINED[VIA1][:1], METAL2: JOINED[METAL2]}}, None),
+    "rail_labels": ([], {"labels": [("VSS", 720, 0), ("VDD", 720, 3360)]}, None),
+    # NWell and pSD shapes that meet no side: none is allowed outside the tap cell
+    "nwell_hole": ([], {"wells": {(31, 0): [(0, 1320, 410, 3400), (1030, 1320, 1440, 3400), (410, 1320, 1030, 2050),
+                                             (410, 2670, 1030, 3400)], (14, 0): WELLS[(14, 0)]}},
+                   [("inner_edges", "NWell hole around no tie at x = 0.410 to 1.030, y = 2.050 to 2.670 um")]),
+    "nwell_notch": ([], {"wells": {(31, 0): [(0, 1320, 1440, 3400), (410, 1200, 1030, 1320)], (14, 0): WELLS[(14, 0)]}},
+                    [("inner_edges", "NWell island around no tie at x = 0.410 to 1.030, y = 1.200 to 1.320 um")]),
+    "psd_island": ([], {"wells": {**WELLS, (14, 0): [WELLS[(14, 0)], (470, 170, 970, 1010)]}},
+                   [("inner_edges", "pSD island around no tie at x = 0.470 to 0.970, y = 0.170 to 1.010 um")]),
 }
 
 
@@ -133,17 +219,144 @@ def bare_report(tmp_path_factory):
     folder = tmp_path_factory.mktemp("bare")
     wells = {"overhang": {(31, 0): (-240, 1320, 1680, 3400), (14, 0): WELLS[(14, 0)]},
              "no_psd": {(31, 0): WELLS[(31, 0)]}}
-    files = [synthetic_cell(folder / f"{name}.gds", pins, name, metal, wells.get(name),
-                            [(1095, 340, 1305, 3020)] if name == "metal2_pin" else ())
-             for name, (pins, metal, _) in BARE.items()]
+    files = []
+    for name, (pins, options, _) in BARE.items():
+        options = {"wells": wells.get(name), **options}
+        files.append(synthetic_cell(folder / f"{name}.gds", pins, name, **options))
     return decks.template(files, folder / "template.lyrdb")
 
 
 @pytest.mark.parametrize("name", sorted(BARE))
 def test_bare_cells(bare_report, name):
-    found = [finding.message for finding in bare_report.findings if finding.cell == name]
+    found = [finding for finding in bare_report.findings if finding.cell == name]
     expected = BARE[name][2]
-    assert found == [] if expected is None else (len(found) == 1 and expected in found[0]), found
+    if expected is None:
+        assert found == []
+    elif isinstance(expected, str):
+        assert len(found) == 1 and expected in found[0].message, found
+    else:
+        assert len(found) == len(expected), found
+        for (category, text), finding in zip(expected, sorted(found, key=lambda finding: finding.message)):
+            assert finding.category == category and text in finding.message, found
+
+
+# The tap cell's inner shapes, on bare taps named as the template's tap cell: a pSD hole around an ntap and
+# a pSD island around a ptap pass, and each further or different shape fails.
+NTAP, PTAP = (570, 1950, 870, 2670), (570, 270, 870, 910)
+HOLE, ISLAND = (540, 1920, 900, 2700), (470, 170, 970, 1010)
+BAND_AROUND_HOLE = [(0, 1320, 540, 3400), (900, 1320, 1440, 3400), (540, 1320, 900, 1920), (540, 2700, 900, 3400)]
+TAPS = {
+    "as_drawn": ({ACTIV: [NTAP, PTAP]}, BAND_AROUND_HOLE + [ISLAND], []),
+    "no_hole_no_island": ({ACTIV: []}, [WELLS[(14, 0)]], []),
+    "two_ntaps_in_its_hole": ({ACTIV: [(570, 1950, 870, 2250), (570, 2370, 870, 2670), PTAP]},
+                              BAND_AROUND_HOLE + [ISLAND], ["pSD hole around no tie at x = 0.540 to 0.900"]),
+    "island_without_ptap": ({ACTIV: [NTAP]}, BAND_AROUND_HOLE + [ISLAND], ["pSD island around no tie"]),
+    "two_islands": ({ACTIV: [NTAP, PTAP, (1170, 270, 1270, 910)]}, BAND_AROUND_HOLE + [ISLAND, (1070, 170, 1370, 1010)],
+                    ["pSD island around a ptap at x = 1.070 to 1.370"]),
+    # NWell under the island makes its tie an ntap, and NWell may have no inner shape at all
+    "island_around_an_ntap": ({ACTIV: [NTAP, PTAP], (31, 0): [ISLAND]}, BAND_AROUND_HOLE + [ISLAND],
+                              ["NWell island around an ntap", "pSD island around an ntap"]),
+}
+
+
+@pytest.fixture(scope="module")
+def tap_reports(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("taps")
+    template = template_variant(folder, "tap_cell", "bare_tap")
+
+    def one(name):
+        more, psd, _ = TAPS[name]
+        path = synthetic_cell(folder / f"{name}.gds", [], "bare_tap", wells={(31, 0): WELLS[(31, 0)], (14, 0): psd},
+                              more=more)
+        return decks.template([path], folder / f"{name}.lyrdb", template)
+
+    with ThreadPoolExecutor(4) as pool:
+        return dict(zip(TAPS, pool.map(one, TAPS)))
+
+
+@pytest.mark.parametrize("name", sorted(TAPS))
+def test_inner_shapes_of_a_tap(tap_reports, name):
+    found = sorted(finding.message for finding in tap_reports[name].findings)
+    assert {finding.category for finding in tap_reports[name].findings} <= {"inner_edges"}
+    expected = TAPS[name][2]
+    assert len(found) == len(expected), found
+    for text, message in zip(expected, found):
+        assert text in message, found
+
+
+# The three kinds that the deck once let through, drawn again on every cell they were seen in: a Metal1 box
+# 0.05 um high over one or two sites on the VDD rail's outer edge, a 0.62 um square hole in NWell or (in the
+# logic cells) pSD at the middle of the cell and band, and a signal label whose pin shape is removed.
+SEEN = ("eftrack_mux2_1", "eftrack_buf_2", "eftrack_ebufn_2", "eftrack_tap_1")
+
+
+def seen_variants(source, cell_name, template):
+    drawing = past_limit.Drawing(source, cell_name)
+    signals = sorted({shape.text.string for shape in drawing.cell.shapes(drawing.index("Metal1", "text")).each()
+                      if shape.is_text()} - {"VDD", "VSS"})
+    variants = [("strip_1", "past_rails"), ("strip_2", "past_rails"), ("nwell_hole", "inner_edges")]
+    if cell_name != template.tap_cell:
+        variants.append(("psd_hole", "inner_edges"))
+    return variants + [(f"label_{name}", "labels") for name in signals]
+
+
+def draw_seen(source, cell_name, variant, out, template, rename=None):
+    drawing = past_limit.Drawing(source, cell_name)
+    box = drawing.boundary()
+    outer = box.height() + drawing.units(template.rail_width) // 2
+    site = drawing.units(template.site_width)
+    middle_x = box.width() // 2 // 5 * 5
+    if variant.startswith("strip"):
+        drawing.add(db.Box(0, outer, site * int(variant[-1]), outer + 50), [("Metal1", "drawing")])
+    elif variant.endswith("hole"):
+        layer = "NWell" if variant.startswith("nwell") else "pSD"
+        middle_y = drawing.units((template.nwell_bottom + template.nwell_top) / 2)
+        drawing.cut(db.Box(middle_x - 310, middle_y - 310, middle_x + 310, middle_y + 310), layer)
+    else:
+        point = drawing.labels(variant[len("label_"):])[0].text.position()
+        pins = drawing.region("Metal1", "pin")
+        drawing.replace(pins - db.Region([polygon for polygon in pins.each() if polygon.inside(point)]),
+                        "Metal1", "pin")
+    if rename:
+        drawing.cell.name = rename
+    drawing.write(out)
+    return out
+
+
+@pytest.fixture(scope="module")
+def seen_report(tmp_path_factory, gds):
+    folder = tmp_path_factory.mktemp("seen")
+    template = row_template.load()
+    expected, shared, alone = {}, [], []
+    for cell_name in SEEN:
+        for variant, check in seen_variants(gds / f"{cell_name}.gds", cell_name, template):
+            name = f"{cell_name}_{variant}"
+            expected[name] = check
+            (alone if cell_name == template.tap_cell else shared).append((cell_name, variant, name))
+    files = [draw_seen(gds / f"{cell_name}.gds", cell_name, variant, folder / f"{name}.gds", template, rename=name)
+             for cell_name, variant, name in shared]
+
+    def one(entry):
+        cell_name, variant, name = entry
+        path = draw_seen(gds / f"{cell_name}.gds", cell_name, variant, folder / f"{name}.gds", template)
+        return [(name, finding.category) for finding in decks.template([path], folder / f"{name}.lyrdb").findings]
+
+    found = {name: [] for name in expected}
+    with ThreadPoolExecutor(4) as pool:
+        alone_found = pool.map(one, alone)
+        for finding in decks.template(files, folder / "seen.lyrdb").findings:
+            found[finding.cell].append(finding.category)
+        for results in alone_found:
+            for name, category in results:
+                found[name].append(category)
+    return expected, found
+
+
+def test_every_kind_once_let_through_is_caught_on_every_cell_it_was_seen_in(seen_report):
+    expected, found = seen_report
+    assert len(expected) == 24
+    wrong = {name: categories for name, categories in found.items() if not categories or set(categories) != {expected[name]}}
+    assert wrong == {}
 
 
 # the template as the deck reads it
@@ -179,6 +392,11 @@ def test_deck_stops_on_a_wrong_template(tmp_path, gds, template, message):
     ("height", "-3.36", "'height' must be a length"),
     ("nwell_bottom", "per_cell", "nwell_bottom and nwell_top must both be values or both be per_cell"),
     ("height", "3.3605", "off the 0.001 um database grid"),
+    ("tap_inner_shapes", "[pSD hole around gate]", "'tap_inner_shapes' must be a shapes or per_cell"),
+    ("tap_inner_shapes", "pSD hole around ntap", "'tap_inner_shapes' must be a shapes or per_cell"),
+    ("tap_inner_shapes", "{pSD: hole}", "'tap_inner_shapes' is neither a single value nor a list of values"),
+    ("tap_inner_shapes", "per_cell", "tap_cell and tap_inner_shapes must both be values or both be per_cell"),
+    ("rail_width", "[0.26]", "'rail_width' must be a length"),
 ])
 def test_deck_stops_on_a_wrong_value(tmp_path, gds, key, value, message):
     with pytest.raises(decks.DeckError) as error:

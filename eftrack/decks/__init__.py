@@ -23,15 +23,19 @@ CATEGORIES = {
         "height": "error",
         "width": "error",
         "rails": "error",
+        "past_rails": "error",
         "well_edges": "error",
+        "inner_edges": "error",
         "pins": "error",
+        "labels": "error",
         "edges_per_cell": "information",
     },
 }
 FILES = {"template": "template.drc"}
 LAYERS = {
-    "template": [("prBoundary", "boundary"), ("Metal1", "drawing"), ("Metal1", "pin"), ("Metal2", "pin"),
-                 ("NWell", "drawing"), ("pSD", "drawing")],
+    "template": [("prBoundary", "boundary"), ("Metal1", "drawing"), ("Metal1", "pin"), ("Metal1", "text"),
+                 ("Via1", "drawing"), ("Metal2", "drawing"), ("Metal2", "pin"), ("NWell", "drawing"),
+                 ("pSD", "drawing"), ("Activ", "drawing")],
 }
 
 # A deck run that takes longer than this has hung; the kit's library takes seconds.

@@ -20,11 +20,21 @@ OUTPUT = ROOT / "build" / "reports" / "kit_template.md"
 EXAMPLES = 3
 EDGE_LAYERS = (("NWell", "nwell_bottom", "nwell_top"), ("pSD", "psd_bottom", "psd_top"))
 EDGES = re.compile(r"(\w+) at the left side from (.+) um, at the right side from (.+) um")
-PIN_KINDS = (("no bar", re.compile(r"pin shape .* has no bar ")),
+# the kinds of finding in the checks that have more than one
+KINDS = {
+    "pins": (("no bar", re.compile(r"pin shape .* has no bar ")),
              ("bar off a Metal1 track", re.compile(r"horizontal bar .* off the nearest Metal1 track ")),
              ("bar off a Metal2 column", re.compile(r"vertical bar .* off the nearest Metal2 column ")),
              ("vertices off the pin grid", re.compile(r"pin shape .* vertices off the .* pin grid")),
-             ("pin on Metal2", re.compile(r"pin shape .* is on Metal2, ")))
+             ("pin on Metal2", re.compile(r"pin shape .* is on Metal2, "))),
+    "past_rails": (("past the bottom rail", re.compile(r"Metal1 at .* past the bottom rail's outer edge ")),
+                   ("past the top rail", re.compile(r"Metal1 at .* past the top rail's outer edge "))),
+    "inner_edges": tuple((f"{layer} {kind}", re.compile(rf"{layer} {kind} around .* meets no side"))
+                         for layer in ("NWell", "pSD") for kind in ("hole", "island")),
+    "labels": (("label on no pin shape", re.compile(r"label .* lies on no Metal1 pin shape")),
+               ("pin shape not all on Metal1", re.compile(r"label .* lies on a pin shape that is not all on Metal1 ")),
+               ("two names on one net", re.compile(r"labels .* lie on pins of one net "))),
+}
 
 
 class StudyError(Exception):
@@ -83,19 +93,20 @@ def edge_summary(report, template):
     return per_cell, rows
 
 
-def pin_kinds(report):
-    """Pin findings counted by kind; a message of no known kind stops the study."""
-    counts = Counter({kind: 0 for kind, _ in PIN_KINDS})
-    cells = {kind: set() for kind, _ in PIN_KINDS}
+def finding_kinds(report, category):
+    """A check's findings counted by kind; a message of no known kind stops the study."""
+    known = KINDS[category]
+    counts = Counter({kind: 0 for kind, _ in known})
+    cells = {kind: set() for kind, _ in known}
     for finding in report.findings:
-        if finding.category != "pins":
+        if finding.category != category:
             continue
-        kinds = [kind for kind, pattern in PIN_KINDS if pattern.match(finding.message)]
+        kinds = [kind for kind, pattern in known if pattern.match(finding.message)]
         if len(kinds) != 1:
-            raise StudyError(f"cannot tell the kind of the pins finding of {finding.cell}: {finding.message!r}")
+            raise StudyError(f"cannot tell the kind of the {category} finding of {finding.cell}: {finding.message!r}")
         counts[kinds[0]] += 1
         cells[kinds[0]].add(finding.cell)
-    return [(kind, len(cells[kind]), counts[kind]) for kind, _ in PIN_KINDS]
+    return [(kind, len(cells[kind]), counts[kind]) for kind, _ in known]
 
 
 def write(report, template, gds, run, kit=True):
@@ -127,9 +138,10 @@ def write(report, template, gds, run, kit=True):
     lines += ["", f"The checks of the error kind found {len(report.errors)} findings in all, and the information "
                   f"check found {len(report.findings) - len(report.errors)}."]
 
-    if by_category["pins"]:
-        lines += ["", "The pins findings fall into these kinds.", ""]
-        lines += _table(("Kind", "Cells", "Findings"), pin_kinds(report))
+    for category in KINDS:
+        if by_category[category]:
+            lines += ["", f"The {category} findings fall into these kinds.", ""]
+            lines += _table(("Kind", "Cells", "Findings"), finding_kinds(report, category))
 
     shown = [category for category in kinds if by_category[category]]
     if shown:

@@ -29,3 +29,4 @@ gate_track: 3
 # 2 x LU.a (20 um) less the tap cell's width (1.44 um), between the left edges of two taps in a row
 tap_cell: eftrack_tap_1
 tap_spacing_max: 38.56
+tap_inner_shapes: [pSD hole around ntap, pSD island around ptap]
