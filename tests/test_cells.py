@@ -5,12 +5,13 @@ import pytest
 
 from conftest import CASES
 from eftrack import ROOT, library, netlist
+from eftrack import rules as kit_rules
 from eftrack.layout import cell
 from eftrack.layout.cell import CellError
 from eftrack.netlist import NetlistError
 from eftrack.views import lef
 
-KIT = Path("/opt/pdk") / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+KIT = kit_rules.pdk_root() / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 CENTRAL = ["eftrack_inv_1", "eftrack_mux2_1", "eftrack_ebufn_2", "eftrack_buf_2", "eftrack_buf_1", "eftrack_tiehi",
            "eftrack_tielo", "eftrack_tap_1", "eftrack_fill_1"]
 NEAREST = {"eftrack_inv_1": "sg13g2_inv_1", "eftrack_mux2_1": "sg13g2_mux2_1", "eftrack_ebufn_2": "sg13g2_ebufn_2",
@@ -25,10 +26,10 @@ def kit_size(name):
     return float(macro.group(1)), float(macro.group(2))
 
 
-def kit_devices(name):
+def kit_devices(name, folder):
     text = (KIT / "cdl" / "sg13g2_stdcell.cdl").read_text()
     body = re.search(rf"\.SUBCKT {name} .*?\.ENDS", text, re.S).group(0)
-    path = Path("/tmp") / f"kit_{name}.cdl"
+    path = Path(folder) / f"kit_{name}.cdl"
     path.write_text(body + "\n")
     return netlist.read(path).devices
 
@@ -50,7 +51,7 @@ def test_logic_cells_are_no_larger_than_the_nearest_kit_cell(name, context):
 
 
 @pytest.mark.parametrize("name", sorted(NEAREST))
-def test_logic_cells_have_the_device_width_of_the_nearest_kit_cell(name):
+def test_logic_cells_have_the_device_width_of_the_nearest_kit_cell(name, tmp_path):
     def totals(devices):
         found = {}
         for device in devices:
@@ -58,7 +59,7 @@ def test_logic_cells_have_the_device_width_of_the_nearest_kit_cell(name):
         return found
 
     ours = totals(netlist.read(ROOT / f"cells/{name}.cdl").devices)
-    kit = totals(kit_devices(NEAREST[name]))
+    kit = totals(kit_devices(NEAREST[name], tmp_path))
     assert ours.keys() == kit.keys()
     for model in kit:
         assert ours[model] == pytest.approx(kit[model], rel=1e-6)
