@@ -404,3 +404,16 @@ def test_finding_of_no_known_kind_stops_the_study(category):
     report = Report("template", ["a"], [_finding("pin shape is purple", category=category)])
     with pytest.raises(study.StudyError, match=f"cannot tell the kind of the {category} finding"):
         study.finding_kinds(report, category)
+
+
+def test_examples_give_the_first_finding_of_each_kind_in_either_order():
+    findings = [
+        _finding("NWell island around no tie at x = 0.740 to 4.560, y = 1.615 to 1.750 um meets no side", "mux", "inner_edges"),
+        _finding("NWell hole around no tie at x = 0.935 to 5.220, y = 1.750 to 2.215 um meets no side", "dff", "inner_edges"),
+        _finding("NWell island around no tie at x = 5.220 to 7.315, y = 1.740 to 1.750 um meets no side", "dff", "inner_edges"),
+    ]
+    expected = [("NWell hole", "dff", findings[1].message), ("NWell island", "dff", findings[2].message)]
+    assert study.examples(findings) == expected
+    assert study.examples(findings[::-1]) == expected
+    widths = [_finding(f"cell is {width} um wide", cell, "width") for cell, width in (("d", 1), ("a", 2), ("c", 3), ("b", 4))]
+    assert [row[0] for row in study.examples(widths)] == ["a", "b", "c"]

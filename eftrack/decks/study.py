@@ -93,6 +93,14 @@ def edge_summary(report, template):
     return per_cell, rows
 
 
+def kind_of(finding):
+    kinds = [kind for kind, pattern in KINDS[finding.category] if pattern.match(finding.message)]
+    if len(kinds) != 1:
+        raise StudyError(f"cannot tell the kind of the {finding.category} finding of {finding.cell}: "
+                         f"{finding.message!r}")
+    return kinds[0]
+
+
 def finding_kinds(report, category):
     """A check's findings counted by kind; a message of no known kind stops the study."""
     known = KINDS[category]
@@ -101,12 +109,29 @@ def finding_kinds(report, category):
     for finding in report.findings:
         if finding.category != category:
             continue
-        kinds = [kind for kind, pattern in known if pattern.match(finding.message)]
-        if len(kinds) != 1:
-            raise StudyError(f"cannot tell the kind of the {category} finding of {finding.cell}: {finding.message!r}")
-        counts[kinds[0]] += 1
-        cells[kinds[0]].add(finding.cell)
+        kind = kind_of(finding)
+        counts[kind] += 1
+        cells[kind].add(finding.cell)
     return [(kind, len(cells[kind]), counts[kind]) for kind, _ in known]
+
+
+def examples(findings):
+    """Up to EXAMPLES findings from different cells, or for a check with kinds the first of each kind."""
+    picked, seen = [], set()
+    for finding in sorted(findings, key=lambda finding: (finding.cell, finding.message)):
+        if finding.category in KINDS:
+            key = kind_of(finding)
+            if key not in seen:
+                picked.append((key, finding.cell, finding.message))
+        else:
+            key = finding.cell
+            if key not in seen and len(picked) < EXAMPLES:
+                picked.append((finding.cell, finding.message))
+        seen.add(key)
+    if findings and findings[0].category in KINDS:
+        order = [kind for kind, _ in KINDS[findings[0].category]]
+        picked.sort(key=lambda row: order.index(row[0]))
+    return picked
 
 
 def write(report, template, gds, run, kit=True):
@@ -146,27 +171,24 @@ def write(report, template, gds, run, kit=True):
     shown = [category for category in kinds if by_category[category]]
     if shown:
         lines += ["", "## Examples", "",
-                  f"Up to {EXAMPLES} findings of each check are shown, each from a different cell."]
+                  f"A check with kinds shows the first finding of each kind, and any other check up to {EXAMPLES} "
+                  f"findings, each from a different cell."]
         for category in shown:
-            picked, cells = [], set()
-            for finding in sorted(by_category[category], key=lambda finding: (finding.cell, finding.message)):
-                if finding.cell not in cells:
-                    picked.append((finding.cell, finding.message))
-                    cells.add(finding.cell)
-                if len(picked) == EXAMPLES:
-                    break
             lines += ["", f"### {category}", ""]
-            lines += _table(("Cell", "Message"), picked)
+            header = ("Kind", "Cell", "Message") if category in KINDS else ("Cell", "Message")
+            lines += _table(header, examples(by_category[category]))
 
     lines += ["", "## NWell and pSD edges", ""]
     for layer, bottom, top in EDGE_LAYERS:
         if layer not in per_cell:
             lines.append(f"The template places {layer} from {template.values[bottom]} to {template.values[top]} um "
-                         f"at both sides, so the deck checks it under well_edges.")
+                         f"at both sides, so the deck checks it at the sides under well_edges and inside the "
+                         f"cell under inner_edges.")
     if per_cell:
         lines.append("")
-        lines.append(f"The template leaves {' and '.join(per_cell)} to each cell. The deck reports where each "
-                     f"cell meets its sides, and the cells fall into these groups.")
+        lines.append(f"The template leaves {' and '.join(per_cell)} to each cell, so no edge of it inside a cell "
+                     f"is judged. The deck reports where each cell meets its sides, and the cells fall into these "
+                     f"groups.")
         lines += [""] + _table(("Layer", "Left side (um)", "Right side (um)", "Cells", "For example"), edge_rows)
 
     lines += ["", "## Wall time", "",
