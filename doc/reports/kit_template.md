@@ -11,11 +11,14 @@ The template deck (`decks/template.drc`) was run over the kit's standard-cell li
 | height | error | 0 | 0 |
 | width | error | 0 | 0 |
 | rails | error | 0 | 0 |
+| past_rails | error | 0 | 0 |
 | well_edges | error | 0 | 0 |
+| inner_edges | error | 14 | 31 |
 | pins | error | 76 | 267 |
+| labels | error | 0 | 0 |
 | edges_per_cell | information | 84 | 84 |
 
-The checks of the error kind found 267 findings in all, and the information check found 84.
+The checks of the error kind found 298 findings in all, and the information check found 84.
 
 The pins findings fall into these kinds.
 
@@ -27,17 +30,34 @@ The pins findings fall into these kinds.
 | vertices off the pin grid | 0 | 0 |
 | pin on Metal2 | 1 | 1 |
 
+The inner_edges findings fall into these kinds.
+
+| Kind | Cells | Findings |
+| --- | --- | --- |
+| NWell hole | 10 | 16 |
+| NWell island | 12 | 15 |
+| pSD hole | 0 | 0 |
+| pSD island | 0 | 0 |
+
 ## Examples
 
-Up to 3 findings of each check are shown, each from a different cell.
+A check with kinds shows the first finding of each kind, and any other check up to 3 findings, each from a different cell.
+
+### inner_edges
+
+| Kind | Cell | Message |
+| --- | --- | --- |
+| NWell hole | sg13g2_dfrbp_1 | NWell hole around no tie at x = 0.935 to 5.220, y = 1.750 to 2.215 um meets no side, and the template allows no such shape here (inner shapes of this cell: none) |
+| NWell island | sg13g2_dfrbp_1 | NWell island around no tie at x = 5.220 to 7.315, y = 1.740 to 1.750 um meets no side, and the template allows no such shape here (inner shapes of this cell: none) |
 
 ### pins
 
-| Cell | Message |
-| --- | --- |
-| sg13g2_a21o_1 | pin shape at x = 1.755 to 2.050, y = 1.525 to 2.000 um has no bar at least 0.210 um across and twice as long |
-| sg13g2_a21o_2 | pin shape at x = 2.230 to 2.480, y = 1.560 to 2.000 um has no bar at least 0.210 um across and twice as long |
-| sg13g2_a21oi_1 | pin shape at x = 0.325 to 0.600, y = 1.345 to 1.880 um has no bar at least 0.210 um across and twice as long |
+| Kind | Cell | Message |
+| --- | --- | --- |
+| no bar | sg13g2_a21o_1 | pin shape at x = 1.755 to 2.050, y = 1.525 to 2.000 um has no bar at least 0.210 um across and twice as long |
+| bar off a Metal1 track | sg13g2_a221oi_1 | horizontal bar at x = 2.760 to 3.320, y = 1.570 to 1.800 um is centred at 1.6850 um, 0.0050 um off the nearest Metal1 track (1.680 um) |
+| bar off a Metal2 column | sg13g2_a21o_1 | vertical bar at x = 0.285 to 0.560, y = 2.095 to 3.160 um is centred at 0.4225 um, 0.0575 um off the nearest Metal2 column (0.480 um) |
+| pin on Metal2 | sg13g2_sdfbbp_1 | pin shape at x = 1.645 to 2.205, y = 1.580 to 1.860 um is on Metal2, where the template's pins are Metal1 |
 
 ### edges_per_cell
 
@@ -49,9 +69,9 @@ Up to 3 findings of each check are shown, each from a different cell.
 
 ## NWell and pSD edges
 
-The template places NWell from 1.75 to 4.17 um at both sides, so the deck checks it under well_edges.
+The template places NWell from 1.75 to 4.17 um at both sides, so the deck checks it at the sides under well_edges and inside the cell under inner_edges.
 
-The template leaves pSD to each cell. The deck reports where each cell meets its sides, and the cells fall into these groups.
+The template leaves pSD to each cell, so no edge of it inside a cell is judged. The deck reports where each cell meets its sides, and the cells fall into these groups.
 
 | Layer | Left side (um) | Right side (um) | Cells | For example |
 | --- | --- | --- | --- | --- |
@@ -59,8 +79,8 @@ The template leaves pSD to each cell. The deck reports where each cell meets its
 
 ## Wall time
 
-The deck took 3.7 s of wall time over the 84 cells, from the start of KLayout to its exit.
+The deck took 4.1 s of wall time over the 84 cells, from the start of KLayout to its exit.
 
 | Run | Cells | Wall time (s) |
 | --- | --- | --- |
-| python -m eftrack.decks.study on commit 62a2966, 8 cores | 84 | 3.7 |
+| python -m eftrack.decks.study on commit 6d19b68, 8 cores | 84 | 4.1 |
