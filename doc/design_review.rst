@@ -4,9 +4,11 @@ Design review
 Before design work the architecture went to reviewers who had only the specification and the architecture
 document, and who reported the faults they could show with a concrete case (rows R1 to R11). A second set of
 cases came later from a reading of the same two documents (row S1), one from drawing the first routed
-cells (row S2), two from routing fresh draws of generated channels (rows S3 and S4), and two from running
-the block against the kit's to the densest routing each reaches (rows S5 and S6). Each row gives a failing
-case, its severity, the fix (or the reason for none) and what covers it now, or the part it comes with.
+cells (row S2), two from routing fresh draws of generated channels (rows S3 and S4), two from running
+the block against the kit's to the densest routing each reaches (rows S5 and S6), and three from running
+the template deck on 115 copies of built cells, each changed in one feature (rows S7 to S9). Row U3 came
+from the review of the template deck's repair before the work began. Each row gives a failing case, its
+severity, the fix (or the reason for none) and what covers it now, or the part it comes with.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +159,47 @@ case, its severity, the fix (or the reason for none) and what covers it now, or 
      - ``place_endcaps`` puts a one-site eftrack_fill_1 at both ends of every row, which carries NWell and
        pSD on past the cell.
      - ``signoff run signoff/central.toml``: routed on the block
+   * - S7
+     - A Metal1 box 0.05 um high and one or two sites long on the VDD rail's outer edge (3.490 to 3.540 um)
+       passed the template deck in eftrack_mux2_1, eftrack_buf_2, eftrack_ebufn_2 and eftrack_tap_1. The
+       rails check measures only the band in which Metal1 covers the whole width. In a flipped row the box
+       lies 0.13 to 0.18 um inside the next row, 0.135 um from its track-1 metal (M1.b 0.18 um).
+     - medium
+     - ``past_rails`` reports any Metal1 past either rail's outer edge, over any part of the width.
+     - ``tests/test_template_deck.py``: ``rail_strip_top`` and ``rail_strip_bottom`` (5 nm past) fail and
+       ``rail_strip_at_edge`` passes, bare cells with a strip and a pin shape 5 nm past and at each edge,
+       and the seen kinds on all four cells; fault ``template_rail_strip`` in ``signoff/central.toml``
+   * - S8
+     - A 0.62 um square hole in NWell (all four cells) or in pSD (the three logic cells), with the outer
+       edges at the template's values, passed. The well_edges check judges only what meets a side.
+     - medium
+     - ``inner_edges`` compares NWell and pSD with the template's band, and every hole or island that
+       meets no side must be one of the inner shapes that the template names for that cell. Only the tap
+       cell has any (row U3).
+     - ``tests/test_template_deck.py``: ``nwell_hole`` (0.62 um, NW.b), ``psd_hole`` (0.50 um, pSD.b and
+       pSD.l) and ``psd_island`` fail, bare cells with a hole, a notch and an island fail, and the seen
+       kinds on all four cells; fault ``template_nwell_hole``
+   * - S9
+     - A signal label with its Metal1 drawing but without its pin shape passed in eftrack_mux2_1,
+       eftrack_buf_2 and eftrack_ebufn_2, because the pins check looks only at pin shapes. LVS passes it
+       too, because it reads the label.
+     - medium
+     - ``labels`` requires every label to lie on a pin shape that lies wholly on Metal1, and the labels of
+       one net (Metal1 joined through Via1 and Metal2) to carry one name.
+     - ``tests/test_template_deck.py``: ``label_without_pin`` and ``label_on_other_net`` fail, bare cells
+       with a label on a pin's edge (passes), one database unit off it, without a pin, on a pin partly off
+       Metal1, and two names on one net through Metal1 or through Metal2 (fail), and every signal label of
+       the three cells with its pin removed; fault ``template_label_without_pin``
+   * - U3
+     - eftrack_tap_1 has pSD as a band with a hole around the ntap and an island around the ptap. A deck
+       that allows only the hole flags the island's four edges, and one that exempts the whole tap cell
+       lets an NWell hole or a second pSD hole through.
+     - medium
+     - The template lists the tap cell's inner shapes by layer, kind and tie (``tap_inner_shapes: [pSD hole
+       around ntap, pSD island around ptap]``), and both template readers read the list strictly. A shape
+       matches an entry only when it holds that tie's Activ whole, and each entry is used once. NWell has
+       no inner shape in any cell.
+     - ``tests/test_template_deck.py``: ``tap_as_drawn`` passes, ``tap_nwell_hole`` and
+       ``tap_second_psd_hole`` fail, and bare taps with a hole holding two ntaps, an island with no ptap,
+       a second island and an island over NWell fail; the readers in ``tests/test_template.py`` and the
+       deck's reader cases

@@ -50,6 +50,13 @@ ptap with its own pSD in the N band and an ntap in the P band, where the pSD ban
 sites the pSD left beside the hole would be 0.30 um wide, under pSD.a. The ties stay off the rails, because a
 ptap's pSD under VSS would come within 0.18 um of the NMOS in the flipped row below.
 
+Apart from those two, no NWell or pSD edge lies inside any cell. The template names the tap cell's inner
+shapes in ``tap_inner_shapes``, each by layer and kind and by the tie it holds:
+
+.. code-block:: yaml
+
+   tap_inner_shapes: [pSD hole around ntap, pSD island around ptap]
+
 Taps are at most 38.56 um apart in a row (2 x LU.a less the tap width), and every row starts and ends with one.
 The build refuses a template whose tap spacing, rail width or track grid disagrees with the kit's rules.
 
@@ -101,13 +108,22 @@ the end of a run that got through, so a deck that stops leaves no report.
    * - ``rails``
      - at the bottom and top edges, the Metal1 that runs the full cell width spans exactly ``rail_width``,
        centred on the edge
+   * - ``past_rails``
+     - no Metal1 lies below the VSS rail's outer edge (y = -``rail_width``/2) or above the VDD rail's
+       (``height`` + ``rail_width``/2), over any part of the width
    * - ``well_edges``
      - NWell and pSD meet both sides exactly from their ``_bottom`` to their ``_top`` value
+   * - ``inner_edges``
+     - every hole or island of NWell and pSD that meets no side is one of the template's inner shapes for
+       that cell (``tap_inner_shapes`` for the tap cell, none for any other)
    * - ``pins``
      - no pin is on Metal2, and every signal pin shape has its vertices on ``pin_grid``, holds at least
        one bar, and every bar is
        centred on a Metal1 track (y = k x ``metal1_pitch``) or a Metal2 column
        (x = ``metal2_offset`` + k x ``metal2_pitch``)
+   * - ``labels``
+     - every Metal1 label lies on a Metal1 pin shape, that pin shape lies wholly on Metal1, and the labels
+       on one net carry one name
    * - ``edges_per_cell``
      - information only: where NWell and pSD meet the sides, for a template that leaves them to each cell
 
@@ -118,6 +134,28 @@ meets a side from inside the cell counts. The tap cell's hole in pSD around its 
 the N band stay inside the cell, and a band that runs on past a side (as the kit's NWell does by 0.24 um)
 keeps its edges.
 
+Metal1 past a rail's outer edge lies inside the next row once the rows are flipped. A strip 0.05 um high
+on the VDD rail's outer edge of one cell comes 0.13 to 0.18 um into the row above, where that row's
+track-1 metal may be 0.135 um away (under M1.b). The rails check cannot see such a strip because it
+measures only the band in which Metal1 covers the whole width, so ``past_rails`` looks at all Metal1 beyond
+the two outer edges.
+
+For ``inner_edges`` the deck compares each layer with the template's band over the cell's width. A piece
+of the band that the layer leaves open is a hole, and a piece of the layer outside the band is an island.
+A notch in the band's edge is a hole or an island by this reckoning. Pieces that meet a side belong to
+``well_edges``, and every other piece must match one entry of the cell's inner shapes. A shape holds a
+tie when it holds one Activ whole and touches no other. That Activ is an ntap when it lies in NWell and a
+ptap when it lies outside it. Each entry is used once, so the tap cell as built passes, while an NWell hole
+or a second pSD hole in it fails. The deck knows the tap cell by the template's ``tap_cell``, never by a
+pattern in its name. A template that leaves the edges to each cell (``per_cell``) has no band to compare
+with, so the deck judges no inner edge of that layer.
+
+For ``labels`` the nets come from Metal1 joined through Via1 and Metal2. A label whose pin shape was lost
+still passes LVS, because LVS reads the label, while the abstract and the block's router see no pin. The
+copy of eftrack_ebufn_2 in ``label_without_pin`` passed sign-off's lvs check, while the copy of
+eftrack_mux2_1 in ``label_on_other_net`` failed it with A0 and S shorted (``signoff run signoff/central.toml
+--only lvs`` on commit 386f3f8, with both copies written over the built cells).
+
 ``python -m eftrack.decks template build/gds`` runs the deck (``make decks``). ``eftrack.decks`` starts
 KLayout in batch, reads the report back with the klayout module, and counts a run as failed when KLayout
 exits non-zero or does not finish, when the report is missing or lacks a category, holds a category the
@@ -127,8 +165,9 @@ Cases past each limit
 ---------------------
 
 ``tests/past_limit.py`` writes copies of real cells with one feature moved one grid step (5 nm) past the
-template's value. The first ten are faults in ``signoff/central.toml``: each builds its cell over the built
-GDS in sign-off's copy of the project, and the deck must fail naming that check and cell.
+template's value, or with one shape added or removed that the template does not allow. Thirteen are faults
+in ``signoff/central.toml``: each builds its cell over the built GDS in sign-off's copy of the project, and
+the deck must fail naming that check and cell.
 
 .. list-table::
    :header-rows: 1
@@ -157,13 +196,42 @@ GDS in sign-off's copy of the project, and the deck must fail naming that check 
      - eftrack_inv_1
      - the A pin's bar up or down by 5 nm
      - ``pins``
+   * - ``rail_strip_top``
+     - eftrack_mux2_1
+     - Metal1 5 nm high over the first site, on the VDD rail's outer edge (3.490 to 3.495 um)
+     - ``past_rails``
+   * - ``nwell_hole``
+     - eftrack_buf_2
+     - a 0.62 um square hole in NWell (NW.b) at the middle of the cell and the band
+     - ``inner_edges``
+   * - ``label_without_pin``
+     - eftrack_ebufn_2
+     - the Metal1 pin shape under label A removed, the label and the drawing kept
+     - ``labels``
 
-``tests/test_template_deck.py`` runs every case, the ten above and further ones (a rail short of a side by
-one step, a rail off centre, pSD edges, a vertical bar either side of its column, a pin off the 5 nm grid, a
-pin with no bar, a missing or shifted boundary), and requires that exactly the named check fires. Bare cells
-hold bars just long enough and just too short, and full-width strips beside the rails that must not be taken
-for them. The same file covers the Ruby reader (missing, unknown, repeated, garbled and non-numeric keys) and
-the runner (a missing report, an unknown or missing category, a deck that exits non-zero or hangs).
+Cases beside these run only in the tests. ``rail_strip_bottom`` puts the strip under the VSS rail, and
+``rail_strip_at_edge`` draws the top strip 5 nm lower, so that it ends at the rail's outer edge and must
+pass. ``psd_hole`` cuts a 0.50 um square hole in pSD of eftrack_mux2_1, the least that pSD.b (0.31 um) and
+pSD.l (0.25 um2) allow, and ``psd_island`` adds a 0.50 um square of pSD (pSD.a and pSD.k) below the band
+of eftrack_ebufn_2. On eftrack_tap_1, ``tap_as_drawn`` must pass, while ``tap_nwell_hole`` (a 0.62 um NWell
+hole) and ``tap_second_psd_hole`` (a second 0.50 um pSD hole) must fail. The tap has no room for a further
+hole that keeps NW.a or pSD.a, so both sit midway between its own pSD hole and the top of the band. No
+case with a hole or island was run through the kit's DRC, and those over devices would fail it. They are
+cells for the template deck alone. ``label_on_other_net`` moves label A0 of eftrack_mux2_1 onto the S pin.
+
+``tests/test_template_deck.py`` runs every case, the thirteen above and further ones (a rail short of a side
+by one step, a rail off centre, pSD edges, a vertical bar either side of its column, a pin off the 5 nm grid,
+a pin with no bar, a missing or shifted boundary), and requires that exactly the named check fires. Bare cells
+hold bars just long enough and just too short, full-width strips beside the rails that must not be taken
+for them, strips one step past each outer edge and at it, labels on a pin's edge and one database unit off
+it, two names joined through Metal2 (and the same with one Via1 missing, which passes), and NWell and pSD
+holes, notches and islands. Bare taps named as the template's tap cell check the matching of inner shapes:
+the tap's two shapes pass, and a hole with two ntaps, an island without a ptap, a second island and an
+island over NWell fail. The kinds that the first version of the deck let through are drawn again on every
+cell they were seen in (24 copies of eftrack_mux2_1, eftrack_buf_2, eftrack_ebufn_2 and eftrack_tap_1) and
+each must be caught. The same file covers the Ruby reader (missing, unknown, repeated, garbled and
+non-numeric keys, wrong inner shapes, and a list where one value is needed) and the runner (a missing
+report, an unknown or missing category, a deck that exits non-zero or hangs).
 
 The kit's library
 -----------------
@@ -173,6 +241,10 @@ the kit's cell LEF, technology LEF and GDS. The kit's rails are 0.44 um on a 3.7
 lie on the site edges (offset 0), and NWell meets the sides of every kit cell from 1.75 to 4.17 um. The 1.615 um
 NWell edge of sg13g2_mux4_1 is a notch inside the cell and does not reach a side. pSD meets the sides in two
 bands (the ptap band under VSS and the P band), so its edges are left to each cell, as are the contact
-tracks and the taps, which every kit cell carries inside. ``make kit-study`` runs the deck over the kit's 84
+tracks and the taps, which every kit cell carries inside, with ``tap_inner_shapes`` left to each cell as
+well. ``make kit-study`` runs the deck over the kit's 84
 cells and writes ``build/reports/kit_template.md``. The committed copy in ``doc/reports/kit_template.md``
-names the run that made it. Its findings are reported and never gate CI.
+names the run that made it. Its findings are reported and never gate CI. With NWell fixed at 1.75 um the
+deck finds NWell edges inside 14 kit cells (13 flip-flops, latches and clock gates, and sg13g2_mux4_1), where NWell steps
+below or above the band over part of the width. No kit cell has Metal1 past its rails or a label off its
+pin.

@@ -73,7 +73,8 @@ kit's cells and platform and prints both blocks' figures side by side. The cells
 are in `doc/cells.rst`, their delays in `doc/characterization.rst` and the block in `doc/block.rst`. The
 router is described in `doc/router.rst`.
 The template deck (`decks/template.drc`, described in `doc/template.rst`) is clean on every eftrack cell,
-and its ten past-limit cells are faults that `signoff run signoff/central.toml` must see caught. The kit's
+and thirteen of its cases are faults that `signoff run signoff/central.toml` must see caught: ten cells one
+grid step past a limit, and one each of Metal1 past a rail, a hole in NWell and a label without its pin. The kit's
 library through the same deck is reported in `doc/reports/kit_template.md`. The datasheets, the rest of the
 mux2_1 area aim, the block's density aims against the kit's block and everything of releases 0.2 and 0.3
 are listed in `signoff/pending`.
