@@ -20,7 +20,7 @@ module TemplateDeck
     ["well_edges", "NWell and pSD meet both sides at the template's edges"],
     ["inner_edges", "no NWell or pSD edge inside the cell but those of the inner shapes the template allows"],
     ["pins", "signal pins on Metal1, their vertices on the pin grid, every pin with a bar, every bar centred on a track"],
-    ["labels", "every Metal1 label on a pin shape that lies on Metal1, and one label name to a net"],
+    ["labels", "every Metal1 label on a pin shape that lies on Metal1, one label name to a net, and every pin shape on a named net"],
     ["edges_per_cell", "NWell and pSD at the sides where the template leaves the edges to each cell (information)"],
   ]
 
@@ -451,9 +451,7 @@ module TemplateDeck
 
     def labels
       index = @layout.find_layer(*@layers["Metal1.text"])
-      return unless index
-      texts = RBA::Texts.new(@cell.begin_shapes_rec(index)).each.to_a
-      return if texts.empty?
+      texts = index ? RBA::Texts.new(@cell.begin_shapes_rec(index)).each.to_a : []
       metal = region(@layout, @cell, @layers["Metal1.drawing"])
       pins = region(@layout, @cell, @layers["Metal1.pin"]).each.to_a
       pieces, nets = metal1_nets(metal)
@@ -470,10 +468,9 @@ module TemplateDeck
         bare = RBA::Region.new(pin) - metal
         unless bare.is_empty?
           report("labels", "#{at} lies on a pin shape that is not all on Metal1 drawing (bare at #{where(bare.bbox)})", pin)
-          next
         end
         piece = pieces.index { |shape| shape.inside?(point) }
-        (named[nets[piece]] ||= []) << [text.string, at, pin]
+        (named[nets[piece]] ||= []) << [text.string, at, pin] if piece
       end
 
       named.each_value do |found|
@@ -481,6 +478,14 @@ module TemplateDeck
         next if names.size == 1
         report("labels", "labels #{names.join(' and ')} lie on pins of one net (#{found.map { |entry| entry[1] }.join(', ')})",
                found[0][2])
+      end
+
+      # a pin shape of no named net, such as one left behind when its label moved
+      pins.each do |pin|
+        shape = RBA::Region.new(pin)
+        under = pieces.each_index.select { |piece| !(RBA::Region.new(pieces[piece]) & shape).is_empty? }
+        next if under.any? { |piece| named.key?(nets[piece]) }
+        report("labels", "pin shape at #{where(pin.bbox)} lies on no net that a label names", pin)
       end
     end
   end

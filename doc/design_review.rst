@@ -181,11 +181,13 @@ severity, the fix (or the reason for none) and what covers it now, or the part i
        kinds on all four cells; fault ``template_nwell_hole``
    * - S9
      - A signal label with its Metal1 drawing but without its pin shape passed in eftrack_mux2_1,
-       eftrack_buf_2 and eftrack_ebufn_2, because the pins check looks only at pin shapes. LVS passes it
-       too, because it reads the label.
+       eftrack_buf_2 and eftrack_ebufn_2, because the pins check looks only at pin shapes, so that pin's
+       grid and bars went unjudged. Sign-off's lvs and lef checks pass it too, because LVS and our LEF
+       writer both find the pin through its label.
      - medium
-     - ``labels`` requires every label to lie on a pin shape that lies wholly on Metal1, and the labels of
-       one net (Metal1 joined through Via1 and Metal2) to carry one name.
+     - ``labels`` requires every label to lie on a pin shape that lies wholly on Metal1, the labels of one
+       net (Metal1 joined through Via1 and Metal2) to carry one name, and every pin shape to lie on a
+       net that a label names.
      - ``tests/test_template_deck.py``: ``label_without_pin`` and ``label_on_other_net`` fail, bare cells
        with a label on a pin's edge (passes), one database unit off it, without a pin, on a pin partly off
        Metal1, and two names on one net through Metal1 or through Metal2 (fail), and every signal label of

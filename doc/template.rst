@@ -122,8 +122,8 @@ the end of a run that got through, so a deck that stops leaves no report.
        centred on a Metal1 track (y = k x ``metal1_pitch``) or a Metal2 column
        (x = ``metal2_offset`` + k x ``metal2_pitch``)
    * - ``labels``
-     - every Metal1 label lies on a Metal1 pin shape, that pin shape lies wholly on Metal1, and the labels
-       on one net carry one name
+     - every Metal1 label lies on a Metal1 pin shape, that pin shape lies wholly on Metal1, the labels on
+       one net carry one name, and every pin shape lies on a net that a label names
    * - ``edges_per_cell``
      - information only: where NWell and pSD meet the sides, for a template that leaves them to each cell
 
@@ -150,11 +150,14 @@ or a second pSD hole in it fails. The deck knows the tap cell by the template's 
 pattern in its name. A template that leaves the edges to each cell (``per_cell``) has no band to compare
 with, so the deck judges no inner edge of that layer.
 
-For ``labels`` the nets come from Metal1 joined through Via1 and Metal2. A label whose pin shape was lost
-still passes LVS, because LVS reads the label, while the abstract and the block's router see no pin. The
-copy of eftrack_ebufn_2 in ``label_without_pin`` passed sign-off's lvs check, while the copy of
-eftrack_mux2_1 in ``label_on_other_net`` failed it with A0 and S shorted (``signoff run signoff/central.toml
---only lvs`` on commit 386f3f8, with both copies written over the built cells).
+For ``labels`` the nets come from Metal1 joined through Via1 and Metal2, so a pin shape that reaches its
+label only through Metal2 is named. A label whose pin shape was lost
+still passes LVS, which reads the label, and our LEF writer still finds the pin, because it takes each pin
+from the Metal1 under its label. The pins check judges only pin shapes, though, so that pin's grid and bars
+go unjudged, and a tool that takes pins from the pin layer finds none. The copy of eftrack_ebufn_2 in
+``label_without_pin`` passed sign-off's lvs and lef checks, while the copy of eftrack_mux2_1 in
+``label_on_other_net`` failed both, lvs with A0 and S shorted (``signoff run signoff/central.toml --only
+lvs`` and ``--only lef`` on commit 386f3f8, with both copies written over the built cells).
 
 ``python -m eftrack.decks template build/gds`` runs the deck (``make decks``). ``eftrack.decks`` starts
 KLayout in batch, reads the report back with the klayout module, and counts a run as failed when KLayout
@@ -224,7 +227,8 @@ by one step, a rail off centre, pSD edges, a vertical bar either side of its col
 a pin with no bar, a missing or shifted boundary), and requires that exactly the named check fires. Bare cells
 hold bars just long enough and just too short, full-width strips beside the rails that must not be taken
 for them, strips one step past each outer edge and at it, labels on a pin's edge and one database unit off
-it, two names joined through Metal2 (and the same with one Via1 missing, which passes), and NWell and pSD
+it, two names joined through Metal2 (and the same with one Via1 missing, which passes), a pin shape with no
+label, one named through Metal2 (passes) and the same with one Via1 missing (fails), and NWell and pSD
 holes, notches and islands. Bare taps named as the template's tap cell check the matching of inner shapes:
 the tap's two shapes pass, and a hole with two ntaps, an island without a ptap, a second island and an
 island over NWell fail. The kinds that the first version of the deck let through are drawn again on every

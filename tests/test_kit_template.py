@@ -295,7 +295,7 @@ def test_edge_band_in_both_orders():
 
 def _study_gds(path, layers):
     """Cell 'good' meets the row template exactly; 'bad' is too wide, has a wide VSS rail that also reaches past
-    the rail's outer edge, NWell starting high and a pin with no bar."""
+    the rail's outer edge, NWell starting high and a pin with no bar, no Metal1 and no label."""
     layout = db.Layout()
     layout.dbu = 0.001
     index = {name: layout.layer(*layers(*name.split("."))) for name in
@@ -326,7 +326,8 @@ def test_study_counts_findings_per_check(tmp_path, layers):
     assert "reported, not required to be zero" in text
     for row in ("| boundary | error | 0 | 0 |", "| height | error | 0 | 0 |", "| width | error | 1 | 1 |",
                 "| rails | error | 1 | 1 |", "| well_edges | error | 1 | 1 |", "| pins | error | 1 | 1 |",
-                "| past_rails | error | 1 | 1 |", "| inner_edges | error | 0 | 0 |", "| labels | error | 0 | 0 |",
+                "| past_rails | error | 1 | 1 |", "| inner_edges | error | 0 | 0 |", "| labels | error | 1 | 1 |",
+                "| pin shape of no named net | 1 | 1 |",
                 "| past the bottom rail | 1 | 1 |",
                 "| edges_per_cell | information | 2 | 2 |",
                 "| pSD | 1.320 to 3.400 | 1.320 to 3.400 | 2 | bad |",
@@ -395,7 +396,8 @@ def test_later_findings_by_kind():
     assert study.finding_kinds(report, "past_rails") == [("past the bottom rail", 0, 0), ("past the top rail", 1, 1)]
     assert study.finding_kinds(report, "labels") == [("label on no pin shape", 1, 1),
                                                      ("pin shape not all on Metal1", 0, 0),
-                                                     ("two names on one net", 1, 1)]
+                                                     ("two names on one net", 1, 1),
+                                                     ("pin shape of no named net", 0, 0)]
 
 
 @pytest.mark.parametrize("category", sorted(study.KINDS))

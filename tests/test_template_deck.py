@@ -113,19 +113,23 @@ def test_measured_values_in_the_messages(past_limit_report):
     assert messages["tap_second_psd_hole"].endswith(
         "(inner shapes of this cell: pSD hole around ntap, pSD island around ptap)")
     assert messages["label_without_pin"] == "label A at (0.720, 1.260) um lies on no Metal1 pin shape"
-    assert messages["label_on_other_net"].startswith("labels A0 and S lie on pins of one net")
+    found = sorted(finding.message for finding in past_limit_report.findings if finding.cell == "label_on_other_net")
+    assert len(found) == 2
+    assert found[0].startswith("labels A0 and S lie on pins of one net")
+    # A0's own pin is left with no name
+    assert found[1] == "pin shape at x = 0.135 to 1.630, y = 1.115 to 1.825 um lies on no net that a label names"
 
 
 WELLS = {(31, 0): (0, 1320, 1440, 3400), (14, 0): (0, 1320, 1440, 3400)}
 TEXT, VIA1, METAL2, ACTIV = (8, 25), (19, 0), (10, 0), (1, 0)
 
 
-def synthetic_cell(path, pins, name="bare", metal=(), wells=None, metal2_pins=(), labels=(), pin_only=(),
+def synthetic_cell(path, pins, name="bare", metal=(), wells=None, metal2_pins=(), labels=None, pin_only=(),
                    more=None):
     """A bare three-site cell on the template, with the given pin boxes and further Metal1 (dbu).
 
-    labels are (text, x, y), pin_only boxes go on Metal1's pin layer alone, and more maps further layers
-    to their boxes."""
+    labels are (text, x, y), by default one at the middle of each pin box, and the rails get theirs in any
+    case. pin_only boxes go on Metal1's pin layer alone, and more maps further layers to their boxes."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
@@ -148,7 +152,9 @@ def synthetic_cell(path, pins, name="bare", metal=(), wells=None, metal2_pins=()
     for layer, boxes in (more or {}).items():
         for box in boxes:
             top.shapes(layout.layer(*layer)).insert(db.Box(*box))
-    for text, x, y in labels:
+    if labels is None:
+        labels = [(f"P{index}", (box[0] + box[2]) // 2, (box[1] + box[3]) // 2) for index, box in enumerate(pins)]
+    for text, x, y in [("VSS", 720, 0), ("VDD", 720, 3360)] + list(labels):
         top.shapes(layout.layer(*TEXT)).insert(db.Text(text, x, y))
     layout.write(str(path))
     return path
@@ -183,14 +189,18 @@ BARE = {
     # Metal1 past the outer edges over part of the width, one grid step and at the edge
     "strip_past_top": ([], {"metal": [(480, 3490, 960, 3495)]}, [("past_rails", "y = 3.490 to 3.495 um lies past")]),
     "strip_past_bottom": ([], {"metal": [(0, -135, 480, -130)]}, [("past_rails", "y = -0.135 to -0.130 um lies")]),
-    "pin_past_top": ([], {"pin_only": [(960, 3490, 1440, 3495)]}, [("past_rails", "y = 3.490 to 3.495 um lies")]),
+    # a pin shape alone past the edge also leaves the VDD label's pin partly off Metal1
+    "pin_past_top": ([], {"pin_only": [(960, 3490, 1440, 3495)]},
+                     [("past_rails", "y = 3.490 to 3.495 um lies"),
+                      ("labels", "label VDD at (0.720, 3.360) um lies on a pin shape that is not all on Metal1")]),
     "strip_at_edges": ([], {"metal": [(480, 3485, 960, 3490), (0, -130, 480, -125)]}, None),
     # labels on their pins, on the pin's edge and one database unit off it, with no pin, on a pin with no
     # Metal1 under part of it, and two names on one net, through Metal1 alone or through Metal2
     "label_on_pin": ([BAR], {"labels": [("A", 1200, 1680)]}, None),
     "label_on_pin_edge": ([BAR], {"labels": [("A", 1305, 1680)]}, None),
     "label_off_pin_edge": ([BAR], {"labels": [("A", 1306, 1680)]},
-                           [("labels", "label A at (1.306, 1.680) um lies on no Metal1 pin shape")]),
+                           [("labels", "label A at (1.306, 1.680) um lies on no Metal1 pin shape"),
+                            ("labels", "pin shape at x = 1.095 to 1.305, y = 0.340 to 3.020 um lies on no net")]),
     "label_without_pin": ([], {"metal": [BAR], "labels": [("A", 1200, 1680)]},
                           [("labels", "label A at (1.200, 1.680) um lies on no Metal1 pin shape")]),
     "label_pin_off_metal": ([], {"metal": [(1095, 340, 1305, 2000)], "pin_only": [BAR], "labels": [("A", 1200, 1680)]},
@@ -202,7 +212,15 @@ BARE = {
                               [("labels", "labels A and B lie on pins of one net")]),
     "labels_one_via_short": ([BAR, SECOND], {"labels": [("A", 1200, 900), ("B", 200, 1680)],
                                              "more": {VIA1: JOINED[VIA1][:1], METAL2: JOINED[METAL2]}}, None),
-    "rail_labels": ([], {"labels": [("VSS", 720, 0), ("VDD", 720, 3360)]}, None),
+    # pin shapes of no named net: alone, and joined to a named pin through Metal2 with one Via1 or both
+    "pin_without_label": ([BAR], {"labels": []},
+                          [("labels", "pin shape at x = 1.095 to 1.305, y = 0.340 to 3.020 um lies on no net that a "
+                                      "label names")]),
+    "pin_named_through_metal2": ([BAR, SECOND], {"labels": [("A", 1200, 900)], "more": JOINED}, None),
+    "pin_one_via_short_of_its_name": ([BAR, SECOND], {"labels": [("A", 1200, 900)],
+                                                      "more": {VIA1: JOINED[VIA1][:1], METAL2: JOINED[METAL2]}},
+                                      [("labels", "pin shape at x = 0.095 to 0.865, y = 1.575 to 1.785 um lies on no "
+                                                  "net that a label names")]),
     # NWell and pSD shapes that meet no side: none is allowed outside the tap cell
     "nwell_hole": ([], {"wells": {(31, 0): [(0, 1320, 410, 3400), (1030, 1320, 1440, 3400), (410, 1320, 1030, 2050),
                                              (410, 2670, 1030, 3400)], (14, 0): WELLS[(14, 0)]}},

@@ -33,7 +33,8 @@ KINDS = {
                          for layer in ("NWell", "pSD") for kind in ("hole", "island")),
     "labels": (("label on no pin shape", re.compile(r"label .* lies on no Metal1 pin shape")),
                ("pin shape not all on Metal1", re.compile(r"label .* lies on a pin shape that is not all on Metal1 ")),
-               ("two names on one net", re.compile(r"labels .* lie on pins of one net "))),
+               ("two names on one net", re.compile(r"labels .* lie on pins of one net ")),
+               ("pin shape of no named net", re.compile(r"pin shape at .* lies on no net that a label names"))),
 }
 
 
