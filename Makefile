@@ -95,13 +95,13 @@ block-kit: $(VENV)/.installed
 
 # both blocks' figures side by side, with power and IR drop from our own OpenSTA runs at the typ corner
 block-figures: $(VENV)/.installed
-	$(PYTHON) -m eftrack.blockfigures $(BLOCK_RUN) $(KIT_RUN)
+	$(PYTHON) -m eftrack.block.figures $(BLOCK_RUN) $(KIT_RUN)
 
 # densest clean CORE_UTILIZATION of each side, one flow run per setting under build/sweep/ (not in CI)
 SWEEP_RANGE ?= --start 40 --stop 80 --step 1
 SWEEP_WORKERS ?= 4
 SWEEP_CORES ?= 2
-SWEEP = $(PYTHON) -m eftrack.sweep $(SWEEP_RANGE) --workers $(SWEEP_WORKERS) --cores $(SWEEP_CORES) \
+SWEEP = $(PYTHON) -m eftrack.block.sweep $(SWEEP_RANGE) --workers $(SWEEP_WORKERS) --cores $(SWEEP_CORES) \
 	--flow-home $(FLOW_HOME)
 
 density-sweep: char platform
@@ -109,4 +109,4 @@ density-sweep: char platform
 	$(PYTHON) -m eftrack.block --release 0.1 --kit -o $(KIT_RUN)/busmux.v
 	$(SWEEP) --side ours
 	$(SWEEP) --side kit
-	$(PYTHON) -m eftrack.sweep --write
+	$(PYTHON) -m eftrack.block.sweep --write

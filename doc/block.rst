@@ -328,13 +328,13 @@ The densest setting
 
 The two platforms are compared at the densest core utilisation (``CORE_UTILIZATION``) that each places and
 routes clean, rather than at one shared setting. ``make density-sweep`` finds it. It builds the cells and both
-netlists, and then runs ``python -m eftrack.sweep`` once per side:
+netlists, and then runs ``python -m eftrack.block.sweep`` once per side:
 
 .. code-block:: sh
 
-   python -m eftrack.sweep --side ours --start 40 --stop 80 --step 1 --workers 4 --cores 2
-   python -m eftrack.sweep --side kit --start 40 --stop 80 --step 1 --workers 4 --cores 2
-   python -m eftrack.sweep --write
+   python -m eftrack.block.sweep --side ours --start 40 --stop 80 --step 1 --workers 4 --cores 2
+   python -m eftrack.block.sweep --side kit --start 40 --stop 80 --step 1 --workers 4 --cores 2
+   python -m eftrack.block.sweep --write
 
 Each setting gets a whole flow run of its own in ``build/sweep/<side>/<utilisation>/``, with the setting
 given on the flow's command line (``CORE_UTILIZATION=54``), where it overrides the value in ``config.mk`` and
@@ -362,14 +362,16 @@ the design area without it. The sweep takes the value that equals the sum of the
 difference against ``finish__design__instance__area__stdcell``, so a change in either figure stops the sweep
 instead of skewing the comparison. ``--write`` puts both tables in ``doc/reports/density_sweep.md`` with the
 commit each side ran on, and writes the chosen settings as ``export CORE_UTILIZATION = N`` in
-``block/busmux/density.mk`` and ``block/busmux/kit_density.mk``. The sweep is not part of ``make test``.
+``block/busmux/density.mk`` and ``block/busmux/kit_density.mk``. The committed report and includes were
+written when the sweep was still ``eftrack.sweep``, which their first lines record. The sweep is not part of
+``make test``.
 
 Results
 -------
 
 ``make block-figures`` prints the figures of both runs side by side, with the ratios of ours to the kit's
 for the core area and the placed cell area, and CI runs it after ``make test``. It runs ``python -m
-eftrack.blockfigures build/block/busmux build/block/busmux_kit``, which takes the platform and design from
+eftrack.block.figures build/block/busmux build/block/busmux_kit``, which takes the platform and design from
 each run's ``results/`` folder, reads the flow's ``6_report.json``, ``5_2_route.json`` and ``flow_seconds``,
 and runs OpenSTA itself for the slack, power and IR drop (see the next section). A figure that is missing
 or cannot be read stops it with an error. The placed cell area is the flow's
@@ -530,7 +532,7 @@ ohm per Via1 cut instead.
 
 The IR figure is checked against a model of each rail by itself. ``tests/cases/block_figures/rail_loads.tcl``
 takes every instance's power at typ from OpenSTA, the rail of each net that the instance stands on and its
-centre along the rail, and the two Metal2 sides of each net's ring. ``eftrack.blockfigures.rail_worst_drop``
+centre along the rail, and the two Metal2 sides of each net's ring. ``eftrack.block.figures.rail_worst_drop``
 then solves each rail as a chain of Metal1 pieces between its loads, fed at both ends through one Via1. For
 our block the model gives a worst drop of 0.281 mV on VDD and 0.290 mV on VSS, and ``analyze_power_grid``
 gives 0.308 mV, on the same VDD rail (y = 20.16 um). The test allows 25% between the two worst figures,
@@ -543,7 +545,7 @@ rails and ``analyze_power_grid``'s worst figure as no more than indicative.
 
 Rows fed only from their ends are the limit for larger blocks. Straps across the core need cells whose
 Metal2 stays at least 0.36 um from a rail centre, which mux2_1 and ebufn_2 do not. With
-``eftrack.blockfigures.width_for_drop`` at our block's power density (42.3 nW/um2 at the activity above),
+``eftrack.block.figures.width_for_drop`` at our block's power density (42.3 nW/um2 at the activity above),
 rails fed from both ends reach 1% of VDD (12 mV) at a block width of 277 um with the ``setRC.tcl`` values,
 and 810 um with the LEF's. Fed from one end, as the first grid fed each net, they would reach it at 138 um.
 Our blocks must therefore stay under about 270 um wide at this activity, or get straps across the core once

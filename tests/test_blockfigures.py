@@ -5,8 +5,9 @@ import shutil
 
 import pytest
 
-from eftrack import ROOT, blockfigures, template
-from eftrack.blockfigures import FiguresError
+from eftrack import ROOT, template
+from eftrack.block import figures as blockfigures
+from eftrack.block.figures import FiguresError
 
 FIXTURE = ROOT / "tests" / "fixtures" / "busmux_run"
 CASES = ROOT / "tests" / "cases" / "block_figures"

@@ -205,6 +205,3 @@ def main(argv=None):
     print(f"{TOP} -> {options.out}")
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from eftrack import ROOT, replace_file
 
-PROGRAM = "python -m eftrack.sweep"
+PROGRAM = "python -m eftrack.block.sweep"
 SWEEP = ROOT / "build" / "sweep"
 REPORT = ROOT / "doc" / "reports" / "density_sweep.md"
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")

@@ -14,7 +14,7 @@ import numpy
 
 from eftrack import ROOT
 
-PROG = "python -m eftrack.blockfigures"
+PROG = "python -m eftrack.block.figures"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 POWER_TCL = ROOT / "block" / "power.tcl"
 SLACK_TCL = ROOT / "block" / "slack.tcl"

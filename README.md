@@ -51,7 +51,7 @@ here, so no substitute is used.
 
 | folder | holds |
 |---|---|
-| `eftrack/` | the Python package: `rules`, `template`, `kit_template`, `layout/` (primitives, channel router, connectivity, cell assembly), `characterize/` (ngspice runs), `views/` (LEF, Liberty and Verilog writers, strict LEF and Liberty readers), `decks/` (deck runner and the kit study), `block` (the block's netlist), `build` |
+| `eftrack/` | the Python package: `rules`, `template`, `kit_template`, `layout/` (primitives, channel router, connectivity, cell assembly), `characterize/` (ngspice runs), `views/` (LEF, Liberty and Verilog writers, strict LEF and Liberty readers), `decks/` (deck runner and the kit study), `block/` (the block's netlist generator, density sweep and figures), `build` |
 | `decks/` | KLayout decks: `template.drc` |
 | `cells/` | per cell its CDL schematic and placement YAML, and `library.yaml` with every cell of the library |
 | `template/` | our row template, the kit's (generated from its LEF and GDS) and the key list that every template reader follows |
