@@ -5,8 +5,7 @@ import subprocess
 
 import pytest
 
-from eftrack import ROOT, block, library
-from eftrack.characterize import logic
+from eftrack import ROOT, block, library, logic
 from eftrack.views import verilog
 
 CASES = ROOT / "tests" / "cases" / "block"

@@ -3,8 +3,8 @@ import re
 
 import pytest
 
-from eftrack import ROOT, library
-from eftrack.characterize import benches, logic, run, spice
+from eftrack import ROOT, library, logic
+from eftrack.characterize import benches, run, spice
 
 CASES = ROOT / "tests" / "cases" / "char"
 TT = spice.Corner("tt", "tt", 1.2, 25.0, "eftrack_typ_1p20V_25C.lib")

@@ -8,8 +8,8 @@ from pathlib import Path
 
 from eftrack import ROOT, replace_file
 from eftrack import library
+from eftrack import logic
 from eftrack import rules
-from eftrack.characterize import logic
 from eftrack.views import libparse
 
 GENERATOR = "eftrack.block"

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from eftrack.characterize import spice
-from eftrack.characterize.logic import condition
+from eftrack.logic import condition
 
 # slack after each input edge for the output to settle: a fixed part and one per pF of load, in ns
 WINDOW_FIXED = 4.0

@@ -3,7 +3,8 @@
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from eftrack.characterize import benches, logic, spice
+from eftrack import logic
+from eftrack.characterize import benches, spice
 
 # the kit's own 7 x 7 template, so that our tables compare with the kit's point by point
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)       # ns, 20 to 80%

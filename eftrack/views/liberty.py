@@ -7,7 +7,8 @@ from pathlib import Path
 
 from eftrack import ROOT
 from eftrack import library
-from eftrack.characterize import logic, spice
+from eftrack import logic
+from eftrack.characterize import spice
 from eftrack.views import lefparse
 
 GENERATOR = "eftrack.views.liberty"

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from eftrack import ROOT, replace_file
+from eftrack import logic
 from eftrack import netlist
-from eftrack.characterize import logic
 from eftrack.views import libparse
 
 GENERATOR = "eftrack.views.verilog"
