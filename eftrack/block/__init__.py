@@ -8,8 +8,8 @@ from pathlib import Path
 
 from eftrack import ROOT, replace_file
 from eftrack import library
+from eftrack import logic
 from eftrack import rules
-from eftrack.characterize import logic
 from eftrack.views import libparse
 
 GENERATOR = "eftrack.block"
@@ -205,6 +205,3 @@ def main(argv=None):
     print(f"{TOP} -> {options.out}")
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())
