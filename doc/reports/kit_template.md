@@ -79,8 +79,8 @@ The template leaves pSD to each cell, so no edge of it inside a cell is judged. 
 
 ## Wall time
 
-The deck took 4.1 s of wall time over the 84 cells, from the start of KLayout to its exit.
+The deck took 4.5 s of wall time over the 84 cells, from the start of KLayout to its exit.
 
 | Run | Cells | Wall time (s) |
 | --- | --- | --- |
-| python -m eftrack.decks.study on commit 6d19b68, 8 cores | 84 | 4.1 |
+| python -m eftrack.decks.study on commit 64222b6, 8 cores | 84 | 4.5 |
