@@ -110,14 +110,20 @@ def test_well_and_implant_edges_are_frozen():
     assert (template.psd_bottom, template.psd_top) == (1.32, 3.40)
 
 
-def test_platform_reads_the_values_through_tcl(tmp_path):
+def _through_tcl(tmp_path, commands):
+    """What tclsh prints after sourcing the template's Tcl dict and running the commands."""
     out = tmp_path / "template.tcl"
     assert row_template.main(["--tcl", str(out)]) == 0
     script = tmp_path / "read.tcl"
-    script.write_text(f"source {out}\nputs [dict get $template tap_spacing_max]\nputs [dict get $template site]\n")
+    script.write_text(f"source {out}\n" + "".join(f"puts [{command}]\n" for command in commands))
     run = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    assert run.stdout.split() == ["38.56", "eftrack_site"]
+    return run.stdout.splitlines()
+
+
+def test_platform_reads_the_values_through_tcl(tmp_path):
+    commands = ["dict get $template tap_spacing_max", "dict get $template site"]
+    assert _through_tcl(tmp_path, commands) == ["38.56", "eftrack_site"]
 
 
 def test_platform_values_of_a_wrong_template_are_not_written(tmp_path):
@@ -180,10 +186,5 @@ def test_tap_cell_and_its_inner_shapes_left_to_each_cell_together(tmp_path):
 
 
 def test_platform_reads_the_inner_shapes_as_a_list(tmp_path):
-    out = tmp_path / "template.tcl"
-    assert row_template.main(["--tcl", str(out)]) == 0
-    script = tmp_path / "read.tcl"
-    script.write_text(f"source {out}\nputs [lindex [dict get $template tap_inner_shapes] 1]\n")
-    run = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    assert run.stdout.strip() == "pSD island around ptap"
+    commands = ["llength [dict get $template tap_inner_shapes]", "lindex [dict get $template tap_inner_shapes] 1"]
+    assert _through_tcl(tmp_path, commands) == ["2", "pSD island around ptap"]
