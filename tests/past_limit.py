@@ -158,6 +158,16 @@ def centred_square(x, y, side, grid):
     return db.Box(left, bottom, left + side, bottom + side)
 
 
+def remove_pin(drawing, label):
+    """Take the Metal1 pin shape under a label away, and keep the label and the drawing."""
+    point = drawing.labels(label)[0].text.position()
+    pins = drawing.region("Metal1", "pin")
+    hit = db.Region([polygon for polygon in pins.each() if polygon.inside(point)])
+    if hit.is_empty():
+        raise SystemExit(f"{drawing.cell.name}: label '{label}' is on no pin shape")
+    drawing.replace(pins - hit, "Metal1", "pin")
+
+
 def move_polygon(drawing, label, dx, dy, layers):
     """Move the polygons under a pin's label on each of the layers."""
     found = drawing.labels(label)
@@ -276,12 +286,7 @@ def apply(case, source, out, template=None, rules=None, rename=None):
     elif feature == "unchanged":
         pass
     elif feature == "pin_removed":
-        point = drawing.labels(PIN[feature])[0].text.position()
-        pins = drawing.region("Metal1", "pin")
-        hit = db.Region([polygon for polygon in pins.each() if polygon.inside(point)])
-        if hit.is_empty():
-            raise SystemExit(f"{drawing.cell.name}: label '{PIN[feature]}' is on no pin shape")
-        drawing.replace(pins - hit, "Metal1", "pin")
+        remove_pin(drawing, PIN[feature])
     elif feature == "label_moved":
         target = drawing.labels(OTHER_LABEL)[0].text.position()
         for text in drawing.labels(PIN[feature]):

@@ -10,7 +10,6 @@ import pytest
 
 from conftest import CASES
 from eftrack import ROOT, decks, library
-from eftrack.decks import Finding
 from eftrack import rules as kit_rules
 from eftrack import template as row_template
 from eftrack.layout import cell
@@ -43,32 +42,42 @@ def test_deck_is_clean_on_every_cell(tmp_path, gds):
 
 # one grid step past each limit, on each side: exactly the named check fires
 
-@pytest.fixture(scope="module")
-def past_limit_report(tmp_path_factory, gds):
-    """Findings of every case by case name. The deck knows the tap cell by its name, so each tap case runs
-    on its own under that name, and every other case runs in one deck run under its own name."""
-    folder = tmp_path_factory.mktemp("past_limit")
-    tap = row_template.load().tap_cell
-    shared = [case for case in past_limit.CASES if past_limit.CASES[case][0] != tap]
-    alone = [case for case in past_limit.CASES if past_limit.CASES[case][0] == tap]
-    files = [past_limit.apply(case, gds / f"{past_limit.CASES[case][0]}.gds", folder / f"{case}.gds", rename=case)
-             for case in shared]
+def findings_by_name(folder, copies):
+    """Findings of each copy, by name; copies are (name, cell, write), and write(path, rename) draws one.
 
-    def one(case):
-        path = past_limit.apply(case, gds / f"{tap}.gds", folder / f"{case}.gds")
-        report = decks.template([path], folder / f"{case}.lyrdb")
-        return [Finding(finding.category, case, finding.message, finding.error) for finding in report.findings]
+    The deck knows the tap cell by its name, so each copy of it runs on its own under that name, and every
+    other copy runs in one deck run under its own name."""
+    tap = row_template.load().tap_cell
+    found = {name: [] for name, _, _ in copies}
+    shared = [write(folder / f"{name}.gds", name) for name, cell, write in copies if cell != tap]
+
+    def alone(copy):
+        name, _, write = copy
+        return name, decks.template([write(folder / f"{name}.gds", None)], folder / f"{name}.lyrdb").findings
 
     with ThreadPoolExecutor(4) as pool:
-        tap_findings = pool.map(one, alone)
-        report = decks.template(files, folder / "template.lyrdb")
-        report.findings += [finding for found in tap_findings for finding in found]
-    return report
+        separate = pool.map(alone, [copy for copy in copies if copy[1] == tap])
+        for finding in decks.template(shared, folder / "shared.lyrdb").findings:
+            found[finding.cell].append(finding)
+        for name, findings in separate:
+            found[name] += findings
+    return found
+
+
+@pytest.fixture(scope="module")
+def past_limit_report(tmp_path_factory, gds):
+    folder = tmp_path_factory.mktemp("past_limit")
+
+    def writer(case):
+        source = gds / f"{past_limit.CASES[case][0]}.gds"
+        return lambda path, rename: past_limit.apply(case, source, path, rename=rename)
+
+    return findings_by_name(folder, [(case, past_limit.CASES[case][0], writer(case)) for case in past_limit.CASES])
 
 
 @pytest.mark.parametrize("case", sorted(past_limit.CASES))
 def test_case_past_the_limit_fails_its_own_check(past_limit_report, case):
-    found = [finding for finding in past_limit_report.findings if finding.cell == case]
+    found = past_limit_report[case]
     check = past_limit.CASES[case][1]
     if check is None:
         assert found == []
@@ -95,7 +104,7 @@ def test_faults_are_the_ten_limit_cases_and_one_of_each_later_kind():
 
 
 def test_measured_values_in_the_messages(past_limit_report):
-    messages = {finding.cell: finding.message for finding in past_limit_report.findings}
+    messages = {case: found[-1].message for case, found in past_limit_report.items() if found}
     assert "-0.130 to 0.135 um) is 0.265 um wide" in messages["rail_wide"]
     assert "0.0025 um above the edge" in messages["rail_wide"]
     assert "0.0025 um below the edge" in messages["rail_narrow"]
@@ -113,7 +122,7 @@ def test_measured_values_in_the_messages(past_limit_report):
     assert messages["tap_second_psd_hole"].endswith(
         "(inner shapes of this cell: pSD hole around ntap, pSD island around ptap)")
     assert messages["label_without_pin"] == "label A at (0.720, 1.260) um lies on no Metal1 pin shape"
-    found = sorted(finding.message for finding in past_limit_report.findings if finding.cell == "label_on_other_net")
+    found = sorted(finding.message for finding in past_limit_report["label_on_other_net"])
     assert len(found) == 2
     assert found[0].startswith("labels A0 and S lie on pins of one net")
     # A0's own pin is left with no name
@@ -331,10 +340,7 @@ def draw_seen(source, cell_name, variant, out, template, rename=None):
         middle_y = drawing.units((template.nwell_bottom + template.nwell_top) / 2)
         drawing.cut(db.Box(middle_x - 310, middle_y - 310, middle_x + 310, middle_y + 310), layer)
     else:
-        point = drawing.labels(variant[len("label_"):])[0].text.position()
-        pins = drawing.region("Metal1", "pin")
-        drawing.replace(pins - db.Region([polygon for polygon in pins.each() if polygon.inside(point)]),
-                        "Metal1", "pin")
+        past_limit.remove_pin(drawing, variant[len("label_"):])
     if rename:
         drawing.cell.name = rename
     drawing.write(out)
@@ -345,29 +351,19 @@ def draw_seen(source, cell_name, variant, out, template, rename=None):
 def seen_report(tmp_path_factory, gds):
     folder = tmp_path_factory.mktemp("seen")
     template = row_template.load()
-    expected, shared, alone = {}, [], []
+
+    def writer(cell_name, variant):
+        source = gds / f"{cell_name}.gds"
+        return lambda path, rename: draw_seen(source, cell_name, variant, path, template, rename=rename)
+
+    expected, copies = {}, []
     for cell_name in SEEN:
         for variant, check in seen_variants(gds / f"{cell_name}.gds", cell_name, template):
             name = f"{cell_name}_{variant}"
             expected[name] = check
-            (alone if cell_name == template.tap_cell else shared).append((cell_name, variant, name))
-    files = [draw_seen(gds / f"{cell_name}.gds", cell_name, variant, folder / f"{name}.gds", template, rename=name)
-             for cell_name, variant, name in shared]
-
-    def one(entry):
-        cell_name, variant, name = entry
-        path = draw_seen(gds / f"{cell_name}.gds", cell_name, variant, folder / f"{name}.gds", template)
-        return [(name, finding.category) for finding in decks.template([path], folder / f"{name}.lyrdb").findings]
-
-    found = {name: [] for name in expected}
-    with ThreadPoolExecutor(4) as pool:
-        alone_found = pool.map(one, alone)
-        for finding in decks.template(files, folder / "seen.lyrdb").findings:
-            found[finding.cell].append(finding.category)
-        for results in alone_found:
-            for name, category in results:
-                found[name].append(category)
-    return expected, found
+            copies.append((name, cell_name, writer(cell_name, variant)))
+    found = findings_by_name(folder, copies)
+    return expected, {name: [finding.category for finding in findings] for name, findings in found.items()}
 
 
 def test_every_kind_once_let_through_is_caught_on_every_cell_it_was_seen_in(seen_report):
