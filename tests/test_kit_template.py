@@ -415,7 +415,7 @@ def test_examples_give_the_first_finding_of_each_kind_in_either_order():
         _finding("NWell island around no tie at x = 5.220 to 7.315, y = 1.740 to 1.750 um meets no side", "dff", "inner_edges"),
     ]
     expected = [("NWell hole", "dff", findings[1].message), ("NWell island", "dff", findings[2].message)]
-    assert study.examples(findings) == expected
-    assert study.examples(findings[::-1]) == expected
+    assert study.examples("inner_edges", findings) == expected
+    assert study.examples("inner_edges", findings[::-1]) == expected
     widths = [_finding(f"cell is {width} um wide", cell, "width") for cell, width in (("d", 1), ("a", 2), ("c", 3), ("b", 4))]
-    assert [row[0] for row in study.examples(widths)] == ["a", "b", "c"]
+    assert [row[0] for row in study.examples("width", widths)] == ["a", "b", "c"]

@@ -116,22 +116,19 @@ def finding_kinds(report, category):
     return [(kind, len(cells[kind]), counts[kind]) for kind, _ in known]
 
 
-def examples(findings):
-    """Up to EXAMPLES findings from different cells, or for a check with kinds the first of each kind."""
-    picked, seen = [], set()
-    for finding in sorted(findings, key=lambda finding: (finding.cell, finding.message)):
-        if finding.category in KINDS:
-            key = kind_of(finding)
-            if key not in seen:
-                picked.append((key, finding.cell, finding.message))
-        else:
-            key = finding.cell
-            if key not in seen and len(picked) < EXAMPLES:
-                picked.append((finding.cell, finding.message))
-        seen.add(key)
-    if findings and findings[0].category in KINDS:
-        order = [kind for kind, _ in KINDS[findings[0].category]]
-        picked.sort(key=lambda row: order.index(row[0]))
+def examples(category, findings):
+    """For a check with kinds the first finding of each kind, for any other up to EXAMPLES from different cells."""
+    ordered = sorted(findings, key=lambda finding: (finding.cell, finding.message))
+    if category in KINDS:
+        first = {}
+        for finding in ordered:
+            first.setdefault(kind_of(finding), finding)
+        return [(kind, first[kind].cell, first[kind].message) for kind, _ in KINDS[category] if kind in first]
+    picked, cells = [], set()
+    for finding in ordered:
+        if finding.cell not in cells and len(picked) < EXAMPLES:
+            picked.append((finding.cell, finding.message))
+            cells.add(finding.cell)
     return picked
 
 
@@ -177,7 +174,7 @@ def write(report, template, gds, run, kit=True):
         for category in shown:
             lines += ["", f"### {category}", ""]
             header = ("Kind", "Cell", "Message") if category in KINDS else ("Cell", "Message")
-            lines += _table(header, examples(by_category[category]))
+            lines += _table(header, examples(category, by_category[category]))
 
     lines += ["", "## NWell and pSD edges", ""]
     for layer, bottom, top in EDGE_LAYERS:
