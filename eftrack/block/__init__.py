@@ -1,9 +1,10 @@
-"""Structural Verilog of the bus-multiplexer block, built from the row cells of cells/library.yaml."""
+"""Structural Verilog of the bus-multiplexer block, built from the row cells of its sign-off configuration."""
 
 import argparse
 import dataclasses
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from eftrack import ROOT, replace_file
@@ -16,6 +17,8 @@ GENERATOR = "eftrack.block"
 TOP = "busmux"
 WIDTH = 8
 USED_KINDS = ("logic", "tiehi", "tielo")
+# the sign-off configuration whose row cells each release's block must use
+CONFIGS = {"0.1": ROOT / "signoff" / "central.toml", "0.2": ROOT / "signoff" / "eftrack.toml"}
 KIT = "ihp-sg13g2"
 KIT_CELL = re.compile(r"sg13g2_\w+")
 
@@ -31,18 +34,23 @@ class Instance:
     pins: dict  # pin: net
 
 
-def structure(width=WIDTH):
+def structure(release, width=WIDTH):
     """Ports, wires and instances of the block.
 
     src0 and src1 meet in a mux2_1 per bit, whose ebufn_2 drives the bus while sel[1] is low. src2 and
-    src3 each have an ebufn_2 per bit, enabled for sel 2 and 3 by two shared mux2_1 decoders whose
+    src3 each have a tri-state driver per bit, enabled for sel 2 and 3 by two shared mux2_1 decoders whose
     constant input is a tie cell. Exactly one driver is on for every sel, so the bus never floats.
     clear forces each bit to 0 in a mux2_1 with a tielo, and a buf_2 drives each output.
+
+    In release 0.1 the src2 and src3 drivers are ebufn_2. In release 0.2 they are einvn_1 and einvn_2, each
+    fed by an inv_1 of its own, so the bus keeps the sources' polarity.
     """
+    inverting = release != "0.1"
     top = width - 1
     ports = [("input", f"[{top}:0]", f"src{index}") for index in range(4)]
     ports += [("input", "[1:0]", "sel"), ("input", "", "clear"), ("output", f"[{top}:0]", "out")]
-    wires = [(f"[{top}:0]", name) for name in ("tree", "bus", "cleared", "low")]
+    names = ("tree", "bus", "cleared", "low") + (("src2_b", "src3_b") if inverting else ())
+    wires = [(f"[{top}:0]", name) for name in names]
     wires += [("", name) for name in ("sel0_b", "src2_high", "src3_high", "src2_enable_b", "src3_enable_b")]
 
     # shared enables of the src2 and src3 drivers, off while sel[1] is low
@@ -63,10 +71,24 @@ def structure(width=WIDTH):
                      {"A0": f"src0[{bit}]", "A1": f"src1[{bit}]", "S": "sel[0]", "X": f"tree[{bit}]"}),
             Instance("eftrack_ebufn_2", f"tree_driver_{bit}",
                      {"A": f"tree[{bit}]", "TE_B": "sel[1]", "Z": f"bus[{bit}]"}),
-            Instance("eftrack_ebufn_2", f"src2_driver_{bit}",
-                     {"A": f"src2[{bit}]", "TE_B": "src2_enable_b", "Z": f"bus[{bit}]"}),
-            Instance("eftrack_ebufn_2", f"src3_driver_{bit}",
-                     {"A": f"src3[{bit}]", "TE_B": "src3_enable_b", "Z": f"bus[{bit}]"}),
+        ]
+        if inverting:
+            instances += [
+                Instance("eftrack_inv_1", f"src2_inverter_{bit}", {"A": f"src2[{bit}]", "Y": f"src2_b[{bit}]"}),
+                Instance("eftrack_einvn_1", f"src2_driver_{bit}",
+                         {"A": f"src2_b[{bit}]", "TE_B": "src2_enable_b", "Z": f"bus[{bit}]"}),
+                Instance("eftrack_inv_1", f"src3_inverter_{bit}", {"A": f"src3[{bit}]", "Y": f"src3_b[{bit}]"}),
+                Instance("eftrack_einvn_2", f"src3_driver_{bit}",
+                         {"A": f"src3_b[{bit}]", "TE_B": "src3_enable_b", "Z": f"bus[{bit}]"}),
+            ]
+        else:
+            instances += [
+                Instance("eftrack_ebufn_2", f"src2_driver_{bit}",
+                         {"A": f"src2[{bit}]", "TE_B": "src2_enable_b", "Z": f"bus[{bit}]"}),
+                Instance("eftrack_ebufn_2", f"src3_driver_{bit}",
+                         {"A": f"src3[{bit}]", "TE_B": "src3_enable_b", "Z": f"bus[{bit}]"}),
+            ]
+        instances += [
             Instance("eftrack_tielo", f"clear_tie_{bit}", {"L_LO": f"low[{bit}]"}),
             Instance("eftrack_mux2_1", f"clear_mux_{bit}",
                      {"A0": f"bus[{bit}]", "A1": f"low[{bit}]", "S": "clear", "X": f"cleared[{bit}]"}),
@@ -81,19 +103,41 @@ def _release_rank(release):
     return library.RELEASES.index(release)
 
 
-def row_cells(cells, release):
-    """Cells of the release and the ones before it that the netlist must use, in library order.
+def listed_cells(config, cells, release, source):
+    """The cells that the configuration's [library] lists and the netlist must use, in its order.
 
-    A cell that the flow places for buffering and repair (placed_by: flow) is left to the flow, and the
-    routed check finds it in the block.
+    Taps, fill and the cells that the flow places for buffering and repair (placed_by: flow) are the flow's,
+    and the routed check finds them in the block.
     """
+    shown = _shown(config)
+    try:
+        with open(config, "rb") as file:
+            settings = tomllib.load(file)
+    except OSError as error:
+        raise BlockError(f"cannot read {shown}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BlockError(f"cannot read {shown}: {error}") from None
+    section = settings.get("library")
+    listed = section.get("cells") if isinstance(section, dict) else None
+    if not isinstance(listed, list) or not listed or not all(isinstance(name, str) for name in listed):
+        raise BlockError(f"{shown} lists no [library] cells")
+
     rank = _release_rank(release)
-    return [name for name, entry in cells.items()
-            if entry["kind"] in USED_KINDS and entry.get("placed_by") != "flow"
-            and library.RELEASES.index(entry["release"]) <= rank]
+    wanted = []
+    for name in listed:
+        entry = cells.get(name)
+        if entry is None:
+            raise BlockError(f"{shown} lists {name}, which is not in {source}")
+        if entry["kind"] not in library.ROW_KINDS:
+            raise BlockError(f"{shown} lists {name}, whose kind {entry['kind']} is no row cell")
+        if library.RELEASES.index(entry["release"]) > rank:
+            raise BlockError(f"{shown} lists {name} of release {entry['release']}, after release {release}")
+        if entry["kind"] in USED_KINDS and entry.get("placed_by") != "flow" and name not in wanted:
+            wanted.append(name)
+    return wanted
 
 
-def check(instances, cells, release, source):
+def check(instances, cells, release, source, wanted, config):
     rank = _release_rank(release)
     pins = {}
     for instance in instances:
@@ -107,21 +151,25 @@ def check(instances, cells, release, source):
             if library.RELEASES.index(entry["release"]) > rank:
                 raise BlockError(f"the block instantiates {name} of release {entry['release']}, "
                                  f"after release {release}")
+            if name not in wanted:
+                raise BlockError(f"the block instantiates {name}, which {config} does not list "
+                                 f"as a netlist cell")
             try:
                 view = logic.cell(name, entry)
             except logic.LogicError as error:
                 raise BlockError(f"{source}: {error}") from None
             pins[name] = set(view.inputs) | set(view.outputs)
-        wanted, given = pins[name], set(instance.pins)
-        if wanted != given:
-            missing, extra = sorted(wanted - given), sorted(given - wanted)
+        expected, given = pins[name], set(instance.pins)
+        if expected != given:
+            missing, extra = sorted(expected - given), sorted(given - expected)
             raise BlockError(f"{instance.name} ({name}): pins {', '.join(missing) or 'none'} left open, "
                              f"{', '.join(extra) or 'none'} not in {source}")
 
     used = {instance.cell for instance in instances}
-    unused = [name for name in row_cells(cells, release) if name not in used]
+    unused = [name for name in wanted if name not in used]
     if unused:
-        raise BlockError(f"row cells of release {release} that the block does not use: {', '.join(unused)}")
+        raise BlockError(f"cells that {config} lists and the release {release} block does not use: "
+                         f"{', '.join(unused)}")
 
 
 def kit_cells(instances, cells, liberty):
@@ -166,14 +214,19 @@ def _shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def write(release, cells_path=library.LIBRARY, kit=False):
+def write(release, cells_path=library.LIBRARY, kit=False, config=None):
     source = _shown(cells_path)
+    _release_rank(release)
+    if release not in CONFIGS:
+        raise BlockError(f"release {release} has no bus-multiplexer block")
+    ports, wires, instances = structure(release)
+    config = Path(config) if config else CONFIGS[release]
     try:
         cells = library.load(cells_path)
     except library.LibraryError as error:
         raise BlockError(str(error)) from None
-    ports, wires, instances = structure()
-    check(instances, cells, release, source)
+    wanted = listed_cells(config, cells, release, source)
+    check(instances, cells, release, source, wanted, _shown(config))
     header = f"// Generated by {GENERATOR} from {source} for release {release}; do not edit."
     if kit:
         try:
@@ -189,14 +242,16 @@ def write(release, cells_path=library.LIBRARY, kit=False):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}")
     parser.add_argument("--release", required=True,
-                        help="use the row cells of this release and the ones before it")
+                        help="build this release's block from the row cells of its sign-off configuration")
     parser.add_argument("--library", default=str(library.LIBRARY), help="cell list (default cells/library.yaml)")
+    parser.add_argument("--config", help="sign-off configuration whose [library] cells the block must use "
+                                         "(default signoff/central.toml for 0.1, signoff/eftrack.toml for 0.2)")
     parser.add_argument("--kit", action="store_true", help="use the nearest kit cell in place of each cell")
     parser.add_argument("-o", "--out", required=True, help="Verilog file to write")
     options = parser.parse_args(argv)
 
     try:
-        text = write(options.release, options.library, options.kit)
+        text = write(options.release, options.library, options.kit, options.config)
     except BlockError as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1

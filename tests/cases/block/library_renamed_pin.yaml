@@ -32,6 +32,13 @@ eftrack_buf_2:
   function: {X: "A"}
   drive: 2
   nearest: sg13g2_buf_2
+eftrack_buf_1:
+  release: "0.1"
+  kind: logic
+  placed_by: flow
+  function: {X: "A"}
+  drive: 1
+  nearest: sg13g2_buf_1
 eftrack_tiehi:
   release: "0.1"
   kind: tiehi

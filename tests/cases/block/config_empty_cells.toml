@@ -1,0 +1,3 @@
+# a [library] table with no cells in its list
+[library]
+cells = []

@@ -1,0 +1,3 @@
+# a [library] table without its cells
+[library]
+layout = "build/gds/{cell}.gds"
