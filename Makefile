@@ -3,16 +3,16 @@
 export PDK_ROOT ?= /opt/pdk
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all char views test pytest signoff clean platform block block-kit block-figures decks kit-study density-sweep
 
 all: $(VENV)/.installed
 	$(PYTHON) -m eftrack.build
 
-# Liberty and Verilog from ngspice runs on the netlists that signoff extract writes
+# Liberty and Verilog from ngspice runs on the netlists that signoff extract writes; eftrack.toml lists
+# every cell of central.toml and those drawn since
 char: all
-	signoff extract signoff/central.toml
+	signoff extract signoff/eftrack.toml
 	$(PYTHON) -m eftrack.characterize
 	$(PYTHON) -m eftrack.views.liberty
 	$(PYTHON) -m eftrack.views.verilog
@@ -30,6 +30,7 @@ views: char kit-study
 	cp build/verilog/eftrack.v verilog/
 	cp build/template/sg13g2_stdcell.yaml template/
 	$(PYTHON) -m eftrack.block --release 0.1 -o block/busmux/busmux.v
+	$(PYTHON) -m eftrack.block --release 0.2 -o block/busmux_0p2/busmux.v
 
 # our decks over every built cell; any finding fails
 decks: all
@@ -47,23 +48,34 @@ test: char block block-kit decks kit-study pytest signoff
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
 
+# release 0.1 first, then the whole library
 signoff: char block kit-study
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@echo "== signoff run signoff/central.toml"
+	signoff run signoff/central.toml
+	@echo "== signoff run signoff/eftrack.toml"
+	signoff run signoff/eftrack.toml
 
 clean:
 	rm -rf build
 
-# bus-multiplexer block: netlist from cells/library.yaml, placed and routed on our own platform
+# bus-multiplexer blocks of release 0.1 and 0.2, each from the row cells of its sign-off configuration, placed
+# and routed on our own platform
 FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= $(shell nproc)
 BLOCK_RUN := build/block/busmux
+BLOCK_0P2_RUN := build/block/busmux_0p2
 KIT_RUN := build/block/busmux_kit
 KIT_TECH := $(PDK_ROOT)/ihp-sg13g2
 KIT_PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
 ORFS = env PDK=ihp-sg13g2 $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile
+
+# one whole flow run, timed: config, run folder, results folder under results/
+define flow
+start=$$(date +%s) && \
+$(ORFS) DESIGN_CONFIG=$(CURDIR)/$(1) WORK_HOME=$(CURDIR)/$(2) NUM_CORES=$(NUM_CORES) && \
+echo $$(( $$(date +%s) - start )) > $(2)/flow_seconds
+cp $(2)/results/$(3)/base/6_final.odb $(2)/results/$(3)/base/6_final.gds $(2)/
+endef
 
 # the kit's technology files and the kit platform's parasitics, copied for this build only, and the
 # template's values for the platform scripts
@@ -76,28 +88,27 @@ platform: $(VENV)/.installed
 		$(KIT_TECH)/libs.tech/klayout/tech/sg13g2.map build/platform/
 	cp $(KIT_PLATFORM)/setRC.tcl $(KIT_PLATFORM)/rcx_patterns.rules $(KIT_PLATFORM)/fastroute.tcl build/platform/
 
+# Both netlists are written before either flow starts, so a refused one stops the build early.
 block: char platform
-	rm -rf $(BLOCK_RUN)
+	rm -rf $(BLOCK_RUN) $(BLOCK_0P2_RUN)
 	$(PYTHON) -m eftrack.block --release 0.1 -o $(BLOCK_RUN)/busmux.v
-	start=$$(date +%s) && \
-	$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/busmux/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_RUN) NUM_CORES=$(NUM_CORES) && \
-	echo $$(( $$(date +%s) - start )) > $(BLOCK_RUN)/flow_seconds
-	cp $(BLOCK_RUN)/results/eftrack/busmux/base/6_final.odb $(BLOCK_RUN)/results/eftrack/busmux/base/6_final.gds $(BLOCK_RUN)/
+	$(PYTHON) -m eftrack.block --release 0.2 -o $(BLOCK_0P2_RUN)/busmux.v
+	$(call flow,block/busmux/config.mk,$(BLOCK_RUN),eftrack/busmux)
+	$(call flow,block/busmux_0p2/config.mk,$(BLOCK_0P2_RUN),eftrack/busmux_0p2)
 
 # the same netlist on the kit's cells, placed and routed on the kit's own platform
 block-kit: $(VENV)/.installed
 	rm -rf $(KIT_RUN)
 	$(PYTHON) -m eftrack.block --release 0.1 --kit -o $(KIT_RUN)/busmux.v
-	start=$$(date +%s) && \
-	$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/busmux/kit.mk WORK_HOME=$(CURDIR)/$(KIT_RUN) NUM_CORES=$(NUM_CORES) && \
-	echo $$(( $$(date +%s) - start )) > $(KIT_RUN)/flow_seconds
-	cp $(KIT_RUN)/results/ihp-sg13g2/busmux_kit/base/6_final.odb $(KIT_RUN)/results/ihp-sg13g2/busmux_kit/base/6_final.gds $(KIT_RUN)/
+	$(call flow,block/busmux/kit.mk,$(KIT_RUN),ihp-sg13g2/busmux_kit)
 
-# both blocks' figures side by side, with power and IR drop from our own OpenSTA runs at the typ corner
+# the release 0.1 blocks' figures side by side and the release 0.2 block's, with power and IR drop from our
+# own OpenSTA runs at the typ corner
 block-figures: $(VENV)/.installed
 	$(PYTHON) -m eftrack.block.figures $(BLOCK_RUN) $(KIT_RUN)
+	$(PYTHON) -m eftrack.block.figures $(BLOCK_0P2_RUN)
 
-# densest clean CORE_UTILIZATION of each side, one flow run per setting under build/sweep/ (not in CI)
+# densest clean CORE_UTILIZATION of each block, one flow run per setting under build/sweep/ (not in CI)
 SWEEP_RANGE ?= --start 40 --stop 80 --step 1
 SWEEP_WORKERS ?= 4
 SWEEP_CORES ?= 2
@@ -107,6 +118,8 @@ SWEEP = $(PYTHON) -m eftrack.block.sweep $(SWEEP_RANGE) --workers $(SWEEP_WORKER
 density-sweep: char platform
 	$(PYTHON) -m eftrack.block --release 0.1 -o $(BLOCK_RUN)/busmux.v
 	$(PYTHON) -m eftrack.block --release 0.1 --kit -o $(KIT_RUN)/busmux.v
+	$(PYTHON) -m eftrack.block --release 0.2 -o $(BLOCK_0P2_RUN)/busmux.v
 	$(SWEEP) --side ours
 	$(SWEEP) --side kit
+	$(SWEEP) --side ours_0p2
 	$(PYTHON) -m eftrack.block.sweep --write
