@@ -4,8 +4,9 @@ Bus-multiplexer block
 The bus-multiplexer (``busmux``) is the first block built from our cells. It selects one of four 8-bit
 sources onto an internal tri-state bus and drives that bus to its outputs. Two sources reach the bus through
 a multiplexer tree and two through tri-state drivers of their own, so the block uses every row cell of the
-release and shows them placed, routed and checked together. Its netlist is written by ``eftrack.block`` from
-``cells/library.yaml`` and is placed and routed by OpenROAD-flow-scripts on our own platform.
+release and shows them placed, routed and checked together. There is one block per release, with the same
+ports and function. Each netlist is written by ``eftrack.block`` from the row cells that the release's
+sign-off configuration lists, and is placed and routed by OpenROAD-flow-scripts on our own platform.
 
 Ports
 -----
@@ -44,7 +45,7 @@ is.
 Structure
 ---------
 
-Each bit has a slice of seven cells, and five cells are shared by all bits:
+In release 0.1 each bit has a slice of seven cells, and five cells are shared by all bits:
 
 .. list-table::
    :header-rows: 1
@@ -95,16 +96,78 @@ never has two drivers once ``sel`` has settled. For example, ``sel = 2`` turns o
 ``sel[1]``, and ``src2_enable_mux`` passes ``sel[0] = 0`` to the ``src2`` drivers while ``src3_enable_mux``
 passes 1 to the ``src3`` drivers.
 
-The netlist is generated with ``python -m eftrack.block --release 0.1 -o FILE``. The generator takes the
-cells of the given release and of those before it, and fails if a row cell (kind logic, tiehi or tielo) is
-left unused, if it instantiates a cell that ``cells/library.yaml`` does not list or that belongs to a later
-release, if an instance's pins differ from the cell's function in the list, or if the list cannot be read.
-Release 0.2 therefore fails until the block uses its cells. The committed ``block/busmux/busmux.v`` must
-equal what ``make block`` writes to ``build/block/busmux/busmux.v``. ``tests/test_block.py`` checks this,
-reads the netlist with Yosys, and simulates it in Icarus Verilog with models written from the functions in
-``cells/library.yaml``. The testbench runs 40 random sets of sources through all eight values of ``sel`` and
-``clear``, and fails on a wrong output or an ``x`` or ``z`` on ``bus``. A netlist with one ``src3`` driver
-on the wrong enable must fail it.
+Release 0.2 adds eftrack_einvn_1 and eftrack_einvn_2 to the drivers of the bus. The ``src2`` drivers
+become einvn_1 and the ``src3`` drivers einvn_2, so that both new cells are placed, routed and checked in
+the block. An einvn drives the inverse of its input, so each gets its source through an eftrack_inv_1 of
+its own, and the bus carries ``src[sel]`` as in release 0.1. The slice grows to nine cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - per
+     - what it does
+   * - ``tree_mux_N``
+     - eftrack_mux2_1
+     - bit
+     - ``src0`` or ``src1`` by ``sel[0]``
+   * - ``tree_driver_N``
+     - eftrack_ebufn_2
+     - bit
+     - drives the tree onto ``bus`` while ``sel[1]`` is low
+   * - ``src2_inverter_N``, ``src3_inverter_N``
+     - eftrack_inv_1
+     - bit
+     - ``src2`` and ``src3`` inverted (``src2_b``, ``src3_b``)
+   * - ``src2_driver_N``
+     - eftrack_einvn_1
+     - bit
+     - drives ``src2_b`` inverted, which is ``src2``, onto ``bus``
+   * - ``src3_driver_N``
+     - eftrack_einvn_2
+     - bit
+     - drives ``src3_b`` inverted onto ``bus``
+   * - ``clear_tie_N``, ``clear_mux_N``, ``out_buffer_N``
+     - eftrack_tielo, eftrack_mux2_1, eftrack_buf_2
+     - bit
+     - as in release 0.1
+   * - ``sel0_inverter``, ``src2_enable_tie``, ``src3_enable_tie``, ``src2_enable_mux``, ``src3_enable_mux``
+     - eftrack_inv_1, eftrack_tiehi, eftrack_mux2_1
+     - block
+     - as in release 0.1
+
+The enables and their decoders are those of release 0.1, so again exactly one driver is on for every value
+of ``sel``. We put the inverters at the sources rather than carry the bus inverted. An inverted bus would
+need an inverted tree for the ebufn_2 as well, a 1 instead of a 0 for ``clear`` and an inverting stage
+between the bus and ``out_buffer_N``, which is on the worst path. The inverters at ``src2`` and ``src3``
+work while the enables settle, so the path from ``sel`` through a driver to ``out`` has the same stages as
+in release 0.1. The block has 77 instances before the flow adds its own, against 61.
+
+The netlist is generated with ``python -m eftrack.block --release 0.1 -o FILE``, or ``--release 0.2``. The
+block of each release must use exactly the row cells that the release's sign-off configuration lists in
+``[library] cells``, ``signoff/central.toml`` for release 0.1 and ``signoff/eftrack.toml`` for release 0.2,
+less the taps, the fill and the cells that the flow places (``placed_by: flow`` in ``cells/library.yaml``,
+which is buf_1). These configurations list only drawn cells, while ``cells/library.yaml`` lists every cell
+of the library, drawn or not. ``--config`` names another configuration. The generator fails if
+
+* a listed cell is left unused, or the block instantiates a cell that is not listed,
+* the configuration cannot be read, has no ``[library] cells``, or lists a cell that ``cells/library.yaml``
+  does not know or that belongs to a later release,
+* an instance's pins differ from the cell's function in ``cells/library.yaml``, or that list cannot be
+  read.
+
+An earlier generator took every row cell of the release from ``cells/library.yaml`` and refused release 0.2
+for mux2_2, mux2i_1 and mux4_1, which are not drawn yet (design review S10). Once a cell is drawn and added
+to ``signoff/eftrack.toml``, the release 0.2 block fails until it uses the cell, and so does the routed check.
+
+The committed netlists, ``block/busmux/busmux.v`` and ``block/busmux_0p2/busmux.v``, must equal what ``make
+block`` writes into ``build/block/``, which the rebuilt checks of ``signoff/central.toml`` and
+``signoff/eftrack.toml`` compare. ``tests/test_block.py`` reads the netlist of each release with Yosys and
+simulates it in Icarus Verilog with models written from the functions in ``cells/library.yaml``. The
+testbench runs 40 random sets of sources through all eight values of ``sel`` and ``clear``, and fails on a
+wrong output or an ``x`` or ``z`` on ``bus``. A netlist with one ``src3`` driver on the wrong enable must
+fail it, in either release.
 
 Platform
 --------

@@ -6,7 +6,8 @@ document, and who reported the faults they could show with a concrete case (rows
 cases came later from a reading of the same two documents (row S1), one from drawing the first routed
 cells (row S2), two from routing fresh draws of generated channels (rows S3 and S4), two from running
 the block against the kit's to the densest routing each reaches (rows S5 and S6), and three from running
-the template deck on 115 copies of built cells, each changed in one feature (rows S7 to S9). Row U3 came
+the template deck on 115 copies of built cells, each changed in one feature (rows S7 to S9), and one from
+the first release 0.2 block (row S10). Row U3 came
 from the review of the template deck's repair before the work began. Each row gives a failing case, its
 severity, the fix (or the reason for none) and what covers it now, or the part it comes with.
 
@@ -192,6 +193,20 @@ severity, the fix (or the reason for none) and what covers it now, or the part i
        with a label on a pin's edge (passes), one database unit off it, without a pin, on a pin partly off
        Metal1, and two names on one net through Metal1 or through Metal2 (fail), and every signal label of
        the three cells with its pin removed; fault ``template_label_without_pin``
+   * - S10
+     - ``python -m eftrack.block --release 0.2`` refused the block, because the generator took every row
+       cell of release 0.2 from ``cells/library.yaml``, which lists eftrack_mux2_2, eftrack_mux2i_1 and
+       eftrack_mux4_1 before they are drawn. No netlist that used them could be placed.
+     - medium
+     - The block of each release uses exactly the row cells that its sign-off configuration lists
+       (``signoff/central.toml`` for 0.1, ``signoff/eftrack.toml`` for 0.2), less taps, fill and the
+       cells that the flow places. A listed cell left unused, an unlisted cell in the block, a
+       configuration that cannot be read or lists no cells, and a listed cell that ``cells/library.yaml``
+       does not know or that belongs to a later release still fail.
+     - ``tests/test_block.py``: ``test_undrawn_release_0p2_cell_fails`` (a configuration that lists
+       mux2_2), ``test_listed_cell_left_unused_fails``, ``test_unlisted_cell_in_the_block_fails`` and the
+       configuration cases under ``tests/cases/block/``; routed in ``signoff run signoff/eftrack.toml`` on
+       the release 0.2 block
    * - U3
      - eftrack_tap_1 has pSD as a band with a hole around the ntap and an island around the ptap. A deck
        that allows only the hole flags the island's four edges, and one that exempts the whole tap cell

@@ -10,24 +10,26 @@ with gdstk from our own device primitives, whose sizes come from the kit's rule 
 ```
 make         # build every drawn cell and its LEF under build/
 make char    # signoff extract, then characterise at tt and ss and write Liberty and Verilog under build/
-make block   # make char, then place and route the bus-multiplexer block in build/block/busmux/
-make block-kit  # the same netlist on the kit's cells and platform in build/block/busmux_kit/
-make block-figures  # both blocks' figures side by side, with power and IR drop at tt from OpenSTA
-make density-sweep  # the block at each CORE_UTILIZATION from 40 to 80% on both platforms, and the densest
-                    # clean setting of each (not part of make test)
+make block   # make char, then place and route the bus-multiplexer blocks of release 0.1 and 0.2 in
+             # build/block/busmux/ and build/block/busmux_0p2/
+make block-kit  # the release 0.1 netlist on the kit's cells and platform in build/block/busmux_kit/
+make block-figures  # the release 0.1 blocks' figures side by side and the release 0.2 block's, with power
+                    # and IR drop at tt from OpenSTA
+make density-sweep  # each block at each CORE_UTILIZATION from 40 to 80%, and the densest clean setting of
+                    # each (not part of make test)
 make decks   # our decks over every built cell under build/gds; any finding fails
 make kit-study  # the kit's row template from its LEF and GDS, and the kit's cells through the template deck
-make test    # make char, block, block-kit, decks and kit-study, pytest, signoff run on every configuration,
-             # then print signoff/pending
+make test    # make char, block, block-kit, decks and kit-study, pytest, signoff run on central.toml and
+             # then eftrack.toml, then print signoff/pending
 ```
 
 `make` creates a virtual environment in `.venv` with the Python packages of `pyproject.toml` on first use.
 `make views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and
-`verilog/` after a change, writes the block's netlist again into `block/busmux/`, and copies the kit's
-generated row template into `template/`. The kit study's report is refreshed by copying
+`verilog/` after a change, writes the blocks' netlists again into `block/busmux/` and `block/busmux_0p2/`,
+and copies the kit's generated row template into `template/`. The kit study's report is refreshed by copying
 `build/reports/kit_template.md` into `doc/reports/`. `make density-sweep` writes its report,
-`doc/reports/density_sweep.md`, and the two make includes with the chosen settings, `block/busmux/density.mk`
-and `block/busmux/kit_density.mk`, in place. `SWEEP_WORKERS` (4) flow runs of `SWEEP_CORES` (2) cores each run
+`doc/reports/density_sweep.md`, and the three make includes with the chosen settings,
+`block/busmux/density.mk`, `block/busmux/kit_density.mk` and `block/busmux_0p2/density.mk`, in place. `SWEEP_WORKERS` (4) flow runs of `SWEEP_CORES` (2) cores each run
 at a time, so give smaller counts on a shared machine.
 
 ## Tools
@@ -56,7 +58,7 @@ here, so no substitute is used.
 | `cells/` | per cell its CDL schematic and placement YAML, and `library.yaml` with every cell of the library |
 | `template/` | our row template, the kit's (generated from its LEF and GDS) and the key list that every template reader follows |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, each a copy of its twin under `build/` |
-| `block/` | our ORFS platform in `platform/`, and the bus-multiplexer block in `busmux/` with its generated netlist |
+| `block/` | our ORFS platform in `platform/`, and the bus-multiplexer blocks of release 0.1 in `busmux/` and of release 0.2 in `busmux_0p2/`, each with its generated netlist |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest, with `tests/cases/` for inputs we write, `tests/faults/` for planted test bugs, `tests/past_limit.py` for cells drawn past a template limit, and `tests/router_bench.py` and `tests/dogleg_study.py`, the router's benchmark and dogleg site study (run by hand, not in CI) |
 | `doc/` | design notes, the design review table and study reports in `doc/reports/` |
