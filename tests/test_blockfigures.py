@@ -551,3 +551,13 @@ def test_both_blocks_side_by_side(built_figures):
     assert kit["route_drc_errors"] == 0 and kit["power_total"] > 0
     ratio = built_figures["core_area"] / kit["core_area"]
     assert re.search(rf"core area, ratio\s+{ratio:.3f}$", blockfigures.table([built_figures, kit]), re.MULTILINE)
+
+
+def test_release_0p2_block_figures():
+    run = RUN.parent / "busmux_0p2"
+    if not (run / "results").is_dir():
+        pytest.fail(f"{run} has no results: run make block first")
+    newer = blockfigures.figures(run)
+    assert (newer["platform"], newer["design"]) == ("eftrack", "busmux_0p2")
+    assert newer["route_drc_errors"] == 0 and newer["power_total"] > 0
+    assert all(math.isfinite(newer[figure]) for figure in blockfigures.FIGURES)
