@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all char views test pytest signoff clean platform block block-kit block-figures decks kit-study density-sweep
+.PHONY: all char views test pytest signoff clean platform block block-kit block-figures decks kit-study density-sweep stack-study
 
 all: $(VENV)/.installed
 	$(PYTHON) -m eftrack.build
@@ -110,3 +110,10 @@ density-sweep: char platform
 	$(SWEEP) --side ours
 	$(SWEEP) --side kit
 	$(PYTHON) -m eftrack.block.sweep --write
+
+# the output stack options of the three-state cells beside the kit's cells (not part of make test)
+stack-study: char
+	$(PYTHON) -m eftrack.build --folder cells/options --out build/options
+	signoff extract cells/options/options.toml eftrack_ebufn_2_data_out eftrack_einvn_2_data_out
+	signoff extract signoff/eftrack.toml sg13g2_ebufn_2 sg13g2_einvn_2
+	$(PYTHON) -m eftrack.characterize.stack -o build/reports/stack_study.md

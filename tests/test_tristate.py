@@ -3,6 +3,7 @@ and the stack study's figures against a second calculation."""
 
 import pytest
 
+from conftest import CASES
 from eftrack import ROOT, library, logic
 from eftrack.characterize import benches, run, spice, stack, tristate
 from eftrack.characterize.spice import Deck
@@ -214,3 +215,41 @@ def test_area_of_a_kit_cell_comes_from_its_lef():
     assert stack.area(kit) == pytest.approx(18.144)
     with pytest.raises(stack.StudyError, match="0 macros"):
         stack.area(stack.Option("sg13g2_nokit_2", "eftrack_ebufn_2", "data"))
+
+
+def test_supply_split_names_each_stage_and_moves_only_its_rail_terminal():
+    text, stages = tristate.split_supply((CASES / "tristate" / "buffer.spice").read_text(), "tsbuf")
+    assert stages == ["A inverter", "TE_B inverter", "output stack"]
+    lines = text.splitlines()
+    assert lines[1] == ".subckt tsbuf Z A TE_B VDD VSS VDD_1 VDD_2 VDD_3"
+    assert "X0 VDD_1 A ab VDD sg13_lv_pmos w=1u l=0.13u" in lines
+    assert "X2 te TE_B VDD_2 VDD sg13_lv_pmos w=1u l=0.13u" in lines
+    assert "X4 VDD_3 ab p1 VDD sg13_lv_pmos w=1.12u l=0.13u" in lines
+    assert "X1 VSS A ab VSS sg13_lv_nmos w=0.64u l=0.13u" in lines
+    assert "Cw0 Z VDD 1e-16" in lines
+
+
+def test_supply_split_refuses_another_subcircuit_and_a_cell_without_a_stack():
+    with pytest.raises(tristate.BenchError, match="holds tsbuf"):
+        tristate.split_supply((CASES / "tristate" / "buffer.spice").read_text(), "eftrack_ebufn_2")
+    with pytest.raises(tristate.BenchError, match="no p-channel device of the output stack"):
+        tristate.split_supply((CASES / "tristate" / "no_stack.spice").read_text(), "lone")
+    with pytest.raises(tristate.BenchError, match="no subcircuit"):
+        tristate.split_supply("* nothing here\n", "tsbuf")
+
+
+def test_stage_energies_add_up_to_the_characteriser_energy_of_each_edge(tmp_path):
+    """The split netlist's stages against the unsplit arc, edge by edge, with the load's C x VDD2 on a rise."""
+    name = "eftrack_ebufn_2"
+    view, ports, netlist = _setup(name)
+    corner = CORNERS["tt"]
+    text, stages = tristate.split_supply(netlist.read_text(), name)
+    deck = tristate.supply_split(view, ports, "Z", stages, stack.SLEW, corner, text, tmp_path)
+    split = tristate.stage_energies(deck, spice.run(deck), stages, corner.vdd)
+    job = run.Job(name, ENTRIES[name], corner, netlist, tmp_path / "arc")
+    arc = next(arc for arc in job.logic.arcs if arc.kind == "combinational")
+    deck = job.run(arc, arc.rise_states[0], stack.SLEW, stack.LOAD)
+    arcs = job.edges(deck, spice.run(deck), stack.SLEW, stack.LOAD)
+    load = stack.LOAD * corner.vdd ** 2 * 1e3
+    assert sum(split["rise"].values()) == pytest.approx(arcs["rise"]["energy"] * 1e3 + load, rel=0.03)
+    assert sum(split["fall"].values()) == pytest.approx(arcs["fall"]["energy"] * 1e3, rel=0.03)

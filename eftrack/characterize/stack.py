@@ -90,6 +90,9 @@ def plan(option, entry, corner, netlist, folder):
         if view.three_state[output](state):
             decks[("released", state_key(state))] = benches.released_capacitance(
                 view, job.ports, output, state, SLEW, corner, netlist, folder)
+    text, stages = tristate.split_supply(Path(netlist).read_text(), option.cell)
+    decks[("split", tuple(stages))] = tristate.supply_split(view, job.ports, output, stages, SLEW, corner, text,
+                                                            folder)
     for stagger in (0.0, STAGGER):
         decks[("handover", stagger)] = tristate.handover(view, job.ports, output, corner, netlist, folder,
                                                          stagger=stagger)
@@ -145,6 +148,8 @@ def figures(job, output, decks, values, corner):
     found["leakage"] = sum(leakages) / len(leakages)
     found["handover"] = {}
     for key in decks:
+        if key[0] == "split":
+            found["stages"] = tristate.stage_energies(decks[key], values[key], list(key[1]), vdd)
         if key[0] == "handover":
             charge = tristate.handover_charge(decks[key], values[key], vdd)
             found["handover"]["overlap" if key[1] == 0 else "apart"] = charge
@@ -200,6 +205,10 @@ def study(families, corners, extracted, folder, workers):
     return results, pool.runs
 
 
+def cycle(edges):
+    return edges["rise"] + edges["fall"]
+
+
 def ratio(value, kit):
     return f"{value / kit:.2f}" if kit else "-"
 
@@ -211,7 +220,10 @@ def report(results, command, commit):
              f"Run with `{command}` on commit {commit}. Every figure comes from ngspice on the netlist that "
              f"`signoff extract` writes, at {SLEW:g} ns input slew (20 to 80%) and {LOAD * 1000:g} fF, with the "
              "characteriser's own benches. Energies are from VDD, less leakage, and the A to Z energy also "
-             "leaves out the load's C x VDD2, as Liberty's internal_power does. The off capacitance is the "
+             "leaves out the load's C x VDD2, as Liberty's internal_power does. Its ratio to the kit's is that of "
+             "the sum over a rise and a fall, since a falling edge's energy can be negative. The same edges are "
+             "run again with the VDD terminal of each p-channel stage on a source of its own, which shows "
+             "where the energy goes (the load's C x VDD2 included). The off capacitance is the "
              "greatest over the released states. A bus has the named number of drivers of one option on one "
              f"net with {tristate.BUS_LOAD * 1000:g} fF, one toggling A and the others released with A at the "
              "level of their greater off capacitance. Its energy is the whole supply energy of a transition, "
@@ -226,7 +238,7 @@ def report(results, command, commit):
             if kit is None:
                 raise StudyError(f"{family} has no kit cell at {corner}")
             lines += [f"## {family} options at {corner}", "",
-                      "| cell | next to Z | area (um2) | A to Z rise / fall (ps) | A to Z energy rise / fall (fJ) "
+                      "| cell | next to Z | area (um2) | A to Z rise / fall (ps) | A to Z energy rise / fall (fJ), ratio of the sum "
                       "| enable rise / fall (ps) | disable rise / fall (ps) | off capacitance (fF) | leakage (pW) |",
                       "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
             for item in rows:
@@ -236,8 +248,7 @@ def report(results, command, commit):
                     f"({ratio(item['delay']['rise'], kit['delay']['rise'])} / "
                     f"{ratio(item['delay']['fall'], kit['delay']['fall'])}) "
                     f"| {item['energy']['rise'] * 1000:.2f} / {item['energy']['fall'] * 1000:.2f} "
-                    f"({ratio(item['energy']['rise'], kit['energy']['rise'])} / "
-                    f"{ratio(item['energy']['fall'], kit['energy']['fall'])}) "
+                    f"({ratio(cycle(item['energy']), cycle(kit['energy']))}) "
                     f"| {item['enable']['rise'] * 1000:.1f} / {item['enable']['fall'] * 1000:.1f} "
                     f"| {item['disable']['rise'] * 1000:.1f} / {item['disable']['fall'] * 1000:.1f} "
                     f"| {item['off_capacitance']:.2f} | {item['leakage']:.1f} |")
@@ -253,6 +264,15 @@ def report(results, command, commit):
                                  f"delay {ratio(edges['rise']['delay'], theirs['rise']['delay'])} / "
                                  f"{ratio(edges['fall']['delay'], theirs['fall']['delay'])}, energy "
                                  f"{ratio(energy, kit_energy)} |")
+            stages = list(dict.fromkeys(stage for item in rows for stage in item["stages"]["rise"]))
+            lines += ["", "| cell | " + " | ".join(f"{stage} rise / fall (fJ)" for stage in stages) + " | sum |",
+                      "| --- | " + " | ".join("---" for _ in stages) + " | --- |"]
+            for item in rows:
+                split = item["stages"]
+                cells = [f"{split['rise'][stage]:.2f} / {split['fall'][stage]:.2f}" if stage in split["rise"] else "-"
+                         for stage in stages]
+                total = sum(split["rise"].values()) + sum(split["fall"].values())
+                lines.append(f"| {item['cell']} | " + " | ".join(cells) + f" | {total:.2f} |")
             lines += ["", "| cell | handover rise / fall, overlap (fC) | apart (fC) | net C x VDD (fC) |",
                       "| --- | --- | --- | --- |"]
             for item in rows:

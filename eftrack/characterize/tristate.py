@@ -215,3 +215,87 @@ def view_of(name, entry):
         return logic.cell(name, entry)
     except logic.LogicError as error:
         raise BenchError(str(error)) from None
+
+
+
+def split_supply(text, subcircuit):
+    """The netlist with the VDD terminal of each p-channel stage on a supply port of its own.
+
+    A device whose other terminal drives gates is an inverter stage, named by its own gate (A inverter),
+    and every other device from VDD belongs to the output stack. Wells and wiring stay on VDD. Returns the
+    text and the stage names, whose ports are VDD_1, VDD_2 and so on in that order.
+    """
+    lines = text.splitlines()
+    devices = [line.split() for line in lines if line[:1].upper() == "X" and len(line.split()) > 5]
+    gates = {words[2] for words in devices}
+    stages, found, named = {}, [], False
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if words[1] != subcircuit:
+                raise BenchError(f"the netlist holds {words[1]}, not {subcircuit}")
+            named = True
+        elif line[:1].upper() == "X" and len(words) > 5 and "pmos" in words[5] and "VDD" in (words[1], words[3]):
+            other = words[3] if words[1] == "VDD" else words[1]
+            stage = f"{words[2]} inverter" if other in gates and other != "VDD" else "output stack"
+            port = stages.setdefault(stage, f"VDD_{len(stages) + 1}")
+            words[1] = port if words[1] == "VDD" else words[1]
+            words[3] = port if words[3] == "VDD" else words[3]
+            line = " ".join(words)
+        found.append(line)
+    if not named:
+        raise BenchError(f"the netlist has no subcircuit {subcircuit}")
+    if "output stack" not in stages:
+        raise BenchError(f"{subcircuit}: no p-channel device of the output stack on VDD")
+    ports = " ".join(stages.values())
+    found = [f"{line} {ports}" if line.split()[:1] == [".subckt"] else line for line in found]
+    return "\n".join(found) + "\n", list(stages)
+
+
+def supply_split(view, ports, output, stages, slew, corner, netlist, folder, load=BUS_LOAD):
+    """The driver enabled and its data pin rising then falling into a load, with each stage's supply
+    charge per output edge. `netlist` is the text of split_supply, written beside the deck."""
+    levels = Levels.of(view, output)
+    vdd = corner.vdd
+    ramp = benches.full_ramp(slew)
+    span = benches.window(slew, load)
+    first = spice.SETTLE
+    second = first + ramp + span
+    stop = second + ramp + span
+    path = Path(folder) / "split" / "split.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist)
+    points = [(first, 0), (first + ramp, 1), (second, 1), (second + ramp, 0)]
+    supplies = [f"VDD_{index}" for index in range(1, len(stages) + 1)]
+    lines = _head(f"* {view.name}: supply charge of each stage, {slew:g} ns into {load:g} pF", corner, path)
+    lines += [f"v{name} {name} 0 {vdd:g}" for name in supplies]
+    lines += [f"v{levels.data} {levels.data} 0 {spice.ramp(0, points, vdd)}",
+              f"v{levels.enable} {levels.enable} 0 {levels.driving * vdd:g}",
+              f"xdut {' '.join(ports + supplies)} {view.name}",
+              f"cload {output} 0 {load:g}p",
+              f".tran {benches.TIME_STEP:g}n {stop + 0.1:.6g}n 0 {benches.TIME_STEP:g}n"]
+    names, edges = [], []
+    for index, (pin_rises, begin, end) in enumerate(((True, first, second), (False, second, stop)), start=1):
+        for supply in ["VDD"] + supplies:
+            lines.append(f".meas tran q{supply.lower()}_{index} integ i(v{supply}) from={begin:.6g}n to={end:.6g}n")
+            names.append(f"q{supply.lower()}_{index}")
+        lines.append(f".meas tran level{index} find v({output}) at={end:.6g}n")
+        names.append(f"level{index}")
+        edges.append((index, pin_rises == bool(levels.high), pin_rises, begin, end))
+    lines.append(".end")
+    return spice.Deck(view.name, corner.name, "supply of each stage", "\n".join(lines) + "\n", names,
+                      str(Path(folder) / "split"), tuple(edges))
+
+
+def stage_energies(deck, values, stages, vdd):
+    """fJ from each stage's supply, and from VDD itself (wells and wiring), per output edge."""
+    found = {}
+    for index, rises, _, _, _ in deck.edges:
+        target = vdd if rises else 0.0
+        if abs(values[f"level{index}"] - target) > benches.SETTLED * vdd:
+            raise BenchError(f"{deck.cell} at {deck.corner}: the output ends at {values[f'level{index}']:.4g} V")
+        energies = {stage: -values[f"qvdd_{number}_{index}"] * vdd * 1e15
+                    for number, stage in enumerate(stages, start=1)}
+        energies["wells and wiring"] = -values[f"qvdd_{index}"] * vdd * 1e15
+        found["rise" if rises else "fall"] = energies
+    return found
