@@ -82,7 +82,8 @@ A pin is Metal1, and every vertex of a pin shape lies on the 5 nm grid. Where a 
 to land, it does so along a bar: a rectangle at least ``pin_width`` across (0.21 um, a Via1 with its Metal1
 enclosure) and at least twice as long as it is wide. A horizontal bar is centred on a Metal1 track and a
 vertical bar on a Metal2 column. The cell generator grows every signal pin into such a bar (``grow_pin`` and
-the vertical wires). Contact pads and stubs on a pin net are narrower than ``pin_width``, so they are not bars
+the vertical wires). A grown bar is not taken where it would leave a notch under M1.b in its own net's
+Metal1, because the router fills notches only in what it draws itself. Contact pads and stubs on a pin net are narrower than ``pin_width``, so they are not bars
 and may sit where the devices need them.
 
 Template deck

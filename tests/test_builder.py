@@ -124,8 +124,21 @@ def landings(made, net):
 def test_grown_pins_reach_two_clear_landings(context, name, pins):
     made = builder(name, context)
     made.logic()
+    space = round(context.rules.M1_b * 1000)
     for net in pins:
         assert len(landings(made, net)) >= 2, net
+        assert region(made.part.shapes, "Metal1", net).space_check(space).is_empty(), net
+
+
+@pytest.mark.parametrize("gap, taken", [(0.175, False), (0.18, True)])
+def test_a_pin_bar_that_leaves_a_notch_in_its_own_net_is_not_taken(context, gap, taken):
+    # a U of net probe, away from the cell's shapes: a bar with a stub at its left end, and a second stub
+    made = builder("eftrack_inv_1", context, pins=False)
+    made.logic()
+    made.part.shapes += [Shape("Metal1", (10.0, 0.0, 11.0, 0.21), "probe"),
+                         Shape("Metal1", (10.0, 0.0, 10.16, 0.6), "probe")]
+    stub = (round(10.16 + gap, 3), 0.0, round(10.32 + gap, 3), 0.6)
+    assert made.notch_free("probe", [stub]) is taken
 
 
 def window(made, x, low, high):

@@ -328,11 +328,24 @@ class Builder:
         return all(prim.distance(box, shape.box) >= self.rules.M1_b - 1e-9
                    for shape in self.part.shapes if shape.layer == "Metal1" and shape.net != net)
 
+    def notch_free(self, net, boxes):
+        """The boxes leave no Metal1 notch or gap under M1.b in the net that it did not have before."""
+        own = [shape.box for shape in self.part.shapes if shape.layer == "Metal1" and shape.net == net]
+
+        def narrow(extra):
+            region = db.Region()
+            for box in own + extra:
+                region.insert(db.Box(*(round(value * 1000) for value in box)))
+            found = region.merged().space_check(round(self.rules.M1_b * 1000), False, db.Region.Euclidian)
+            return {str(pair) for pair in found.each()}
+        return not narrow(list(boxes)) - narrow([])
+
     def grow_pin(self, net, count=2):
         """Extend the net's Metal1 to the nearest on-grid landings that Metal2 leaves clear.
 
         From every track the net's Metal1 crosses, a bar along that track is tried, and a bar on a Metal2
-        track across it and its neighbour. The shortest clean bar is drawn; with none, the cell is refused.
+        track across it and its neighbour. A bar that would leave a notch in the net's own Metal1 is not
+        taken. The shortest clean bar is drawn; with none, the cell is refused.
         """
         rules, template = self.rules, self.template
         own_shapes = [shape.box for shape in self.part.shapes if shape.layer == "Metal1" and shape.net == net]
@@ -354,7 +367,7 @@ class Builder:
                     continue
                 box = (round(min(reach[0], chosen[0] - cap), 6), round(y - half_width, 6),
                        round(max(reach[1], chosen[-1] + cap), 6), round(y + half_width, 6))
-                if self.metal1_clear(net, box):
+                if self.metal1_clear(net, box) and self.notch_free(net, [box]):
                     options.append((box[2] - box[0], [box], chosen[0], y))
             for x in columns:
                 for other in (track - 1, track + 1):
@@ -367,7 +380,8 @@ class Builder:
                            round(ys[1] + cap, 6))
                     jog = (round(min(reach[0], x - half_width), 6), round(y - half_width, 6),
                            round(max(reach[1], x + half_width), 6), round(y + half_width, 6))
-                    if self.metal1_clear(net, bar) and self.metal1_clear(net, jog):
+                    if self.metal1_clear(net, bar) and self.metal1_clear(net, jog) and \
+                            self.notch_free(net, [jog, bar]):
                         length = (jog[2] - jog[0]) + (bar[3] - bar[1])
                         options.append((length, [jog, bar], x, y))
         if not options:
