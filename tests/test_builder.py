@@ -120,7 +120,8 @@ def landings(made, net):
 
 @pytest.mark.parametrize("name, pins", [("eftrack_mux2_1", ["A0", "A1", "S"]),
                                         ("eftrack_ebufn_2", ["A", "TE_B", "Z"]), ("eftrack_inv_1", ["A"]),
-                                        ("eftrack_buf_1", ["A"])])
+                                        ("eftrack_buf_1", ["A"]), ("eftrack_einvn_1", ["A", "TE_B", "Z"]),
+                                        ("eftrack_einvn_2", ["A", "TE_B", "Z"])])
 def test_grown_pins_reach_two_clear_landings(context, name, pins):
     made = builder(name, context)
     made.logic()

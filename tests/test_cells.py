@@ -12,18 +12,26 @@ from eftrack.netlist import NetlistError
 from eftrack.views import lef
 
 KIT = kit_rules.pdk_root() / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-CENTRAL = ["eftrack_inv_1", "eftrack_mux2_1", "eftrack_ebufn_2", "eftrack_buf_2", "eftrack_buf_1", "eftrack_tiehi",
-           "eftrack_tielo", "eftrack_tap_1", "eftrack_fill_1"]
+DRAWN = ["eftrack_inv_1", "eftrack_mux2_1", "eftrack_ebufn_2", "eftrack_buf_2", "eftrack_buf_1", "eftrack_tiehi",
+         "eftrack_tielo", "eftrack_tap_1", "eftrack_fill_1", "eftrack_einvn_1", "eftrack_einvn_2"]
 NEAREST = {"eftrack_inv_1": "sg13g2_inv_1", "eftrack_mux2_1": "sg13g2_mux2_1", "eftrack_ebufn_2": "sg13g2_ebufn_2",
-           "eftrack_buf_2": "sg13g2_buf_2", "eftrack_buf_1": "sg13g2_buf_1"}
-# tie cells hold their output with two devices where the kit's use four, so only their area is compared
-TIES = {"eftrack_tiehi": "sg13g2_tiehi", "eftrack_tielo": "sg13g2_tielo"}
+           "eftrack_buf_2": "sg13g2_buf_2", "eftrack_buf_1": "sg13g2_buf_1", "eftrack_einvn_2": "sg13g2_einvn_2"}
+# Only the area of these is compared. The tie cells hold their output with two devices where the kit's use
+# four, and einvn_1 has no kit cell of its own drive.
+AREA_ONLY = {"eftrack_tiehi": "sg13g2_tiehi", "eftrack_tielo": "sg13g2_tielo", "eftrack_einvn_1": "sg13g2_einvn_2"}
 
 
 def kit_size(name):
     text = (KIT / "lef" / "sg13g2_stdcell.lef").read_text()
     macro = re.search(rf"MACRO {name}\b.*?SIZE ([0-9.]+) BY ([0-9.]+)", text, re.S)
     return float(macro.group(1)), float(macro.group(2))
+
+
+def device_totals(devices):
+    found = {}
+    for device in devices:
+        found[device.model] = found.get(device.model, 0.0) + device.params["w"] * device.params.get("m", 1)
+    return found
 
 
 def kit_devices(name, folder):
@@ -34,7 +42,11 @@ def kit_devices(name, folder):
     return netlist.read(path).devices
 
 
-@pytest.mark.parametrize("name", CENTRAL)
+def test_the_list_holds_every_drawn_cell():
+    assert sorted(DRAWN) == sorted(library.drawn())
+
+
+@pytest.mark.parametrize("name", DRAWN)
 def test_cells_build_on_the_template(name, context):
     drawn = cell.build(name, context)
     template = context.template
@@ -43,26 +55,32 @@ def test_cells_build_on_the_template(name, context):
     assert sites == pytest.approx(round(sites))
 
 
-@pytest.mark.parametrize("name", sorted(NEAREST) + sorted(TIES))
+@pytest.mark.parametrize("name", sorted(NEAREST) + sorted(AREA_ONLY))
 def test_logic_cells_are_no_larger_than_the_nearest_kit_cell(name, context):
     drawn = cell.build(name, context)
-    width, height = kit_size({**NEAREST, **TIES}[name])
+    width, height = kit_size({**NEAREST, **AREA_ONLY}[name])
     assert drawn.width * drawn.height <= width * height
 
 
 @pytest.mark.parametrize("name", sorted(NEAREST))
 def test_logic_cells_have_the_device_width_of_the_nearest_kit_cell(name, tmp_path):
-    def totals(devices):
-        found = {}
-        for device in devices:
-            found[device.model] = found.get(device.model, 0.0) + device.params["w"] * device.params.get("m", 1)
-        return found
-
-    ours = totals(netlist.read(ROOT / f"cells/{name}.cdl").devices)
-    kit = totals(kit_devices(NEAREST[name], tmp_path))
+    ours = device_totals(netlist.read(ROOT / f"cells/{name}.cdl").devices)
+    kit = device_totals(kit_devices(NEAREST[name], tmp_path))
     assert ours.keys() == kit.keys()
     for model in kit:
         assert ours[model] == pytest.approx(kit[model], rel=1e-6)
+
+
+def test_einvn_1_has_the_kit_te_b_inverter_and_half_its_output_stack(tmp_path):
+    # sg13g2_einvn_2: a TE_B inverter of 0.42 um (N) and 0.64 um (P), and a stack of two devices of 1.48 um
+    # (N) and two of 2.24 um (P)
+    um = 1e-6
+    kit = device_totals(kit_devices("sg13g2_einvn_2", tmp_path))
+    assert kit == pytest.approx({"sg13_lv_nmos": (0.42 + 2 * 1.48) * um, "sg13_lv_pmos": (0.64 + 2 * 2.24) * um},
+                                rel=1e-6)
+    ours = device_totals(netlist.read(ROOT / "cells/eftrack_einvn_1.cdl").devices)
+    assert ours == pytest.approx({"sg13_lv_nmos": (0.42 + 2 * 0.74) * um, "sg13_lv_pmos": (0.64 + 2 * 1.12) * um},
+                                 rel=1e-6)
 
 
 @pytest.mark.parametrize("name", ["eftrack_inv_1", "eftrack_mux2_1"])
@@ -111,9 +129,9 @@ def test_garbled_schematics_fail():
 
 
 def test_lef_pins_and_classes(context, tmp_path):
-    for name in CENTRAL:
+    for name in DRAWN:
         cell.write(name, tmp_path, context)
-    kinds = [(name, library.load()[name]["kind"]) for name in CENTRAL]
+    kinds = [(name, library.load()[name]["kind"]) for name in DRAWN]
     text = lef.library(kinds, tmp_path, ROOT / "cells", context.template, context.layers)
     inverter = text.split("MACRO eftrack_inv_1")[1].split("END eftrack_inv_1")[0]
     assert "SIZE 1.44 BY 3.36" in inverter
