@@ -3,14 +3,17 @@ Cells
 
 Every eftrack cell is generated from its CDL schematic and placement in ``cells/``. The devices of each
 logic cell have the same total width per type as the nearest kit cell (``tests/test_cells.py``), so area and
-delay compare like for like. The tie cells are the exception, described below.
+delay compare like for like. The tie cells are one exception, described below. eftrack_einvn_1 is the other,
+because the kit has no einvn_1. It has the TE_B inverter of sg13g2_einvn_2 and half of its output stack.
 
 Areas
 -----
 
-The areas are sign-off's ``area_um2`` figures from ``signoff run signoff/central.toml``. The kit's are the
-SIZE of the nearest cell in the kit's LEF (3.78 um rows). The aim of 0.75 of the kit's area applies to the
-multiplexer and tri-state cells.
+The areas are sign-off's ``area_um2`` figures from ``signoff run signoff/central.toml``. The two tri-state
+inverters of release 0.2 are not in that configuration, and their figures are from ``signoff run
+signoff/eftrack.toml --only drc,abutment,lvs,lef,original`` on b6bcfc2. The kit's are the SIZE of the nearest
+cell in the kit's LEF (3.78 um rows). The aim of 0.75 of the kit's area applies to the multiplexer and
+tri-state cells.
 
 .. list-table::
    :header-rows: 1
@@ -71,6 +74,20 @@ multiplexer and tri-state cells.
      - 7.258
      - 0.667
      -
+   * - eftrack_einvn_2
+     - 6
+     - 9.677
+     - sg13g2_einvn_2
+     - 16.330
+     - 0.593
+     - met, 2.57 um2 under
+   * - eftrack_einvn_1
+     - 5
+     - 8.064
+     - sg13g2_einvn_2
+     - 16.330
+     - 0.494
+     - met, 4.18 um2 under
 
 eftrack_mux2_1
 --------------
@@ -98,6 +115,55 @@ nodes carry no contacts, so the gates there sit Gat.b apart. Z climbs in Metal2 
 the enable contacts and the te, TE_B and ab trunks, to Metal1 on track 6, where its pin is grown. The output devices are two fingers of 0.74 um (N) and 1.12 um (P), the width
 of the kit's sg13g2_ebufn_2 stack, because a row holds at most 0.74 um of N device and, with gate contacts
 on track 4, 1.19 um of P device.
+
+eftrack_einvn_2
+---------------
+
+The cell is ebufn_2 without its A inverter: a two-finger output stack, then the TE_B inverter (te, 0.42 um N
+and 0.64 um P) on the right, sharing the rail column of the second finger. In each finger the enable device
+sits next to the output, so N is VSS, A, te, Z and P is VDD, A, TE_B, Z, and the internal stack nodes carry
+no contacts. As in ebufn_2, both enable contacts stand over the Z column in the gap between the rows (te at
+y = 1.23 um, TE_B at 1.71 um), each bridging the two split gates in poly. A has a contact at each of its gates,
+on track 3 left of the first and on track 4 right of the second, and the TE_B contact is on track 4, 0.15 um
+right of its gate.
+
+The router wires A, te, TE_B and Z. A's trunk is on track 2, and its right-hand contact drops to it in Metal2
+past the te trunk on track 3. That trunk runs from the te enable contact to the te column, which climbs from
+it in Metal2, past the TE_B contact and trunk, to track 6 and on to its P contact. TE_B runs on track 5. Z climbs in Metal2 from its N
+contact, past both enable contacts, to track 6 and meets its P contact there. The A, TE_B and Z pins are grown
+leftwards along tracks 2, 5 and 6 to Metal2 columns 0 and 1.
+
+The placement starts at x = 0.345 um rather than the least 0.255 um. From the least origin, Z's Metal2 lies
+0.355 um from column 1, less than the 0.41 um that a landing needs, so TE_B and Z found no two clear landings.
+Six sites is the least width, because the eleven columns at their least pitches, with the Activ margin at both
+sides, take 2.66 um and five sites are 2.40 um. The output devices are two fingers of 0.74 um (N) and 1.12 um
+(P), the kit's 1.48 um and 2.24 um per device, as in ebufn_2.
+
+eftrack_einvn_1
+---------------
+
+einvn_1 is one finger of the einvn_2 stack with the same TE_B inverter. The column order is te, TE_B gate, the
+shared VSS and VDD column, A gate, the uncontacted stack node, the split enable gate (te on N, TE_B on P) and
+Z. With a single finger there is no second gate to bridge, and both enable contacts stand 0.16 um right of
+the split gate, 0.11 um short of the Z column (te at y = 1.23 um, TE_B at 1.71 um). The TE_B contact is on
+track 4, 0.245 um right of its gate, so te keeps M1.b from it and is one Metal1 bar from its N to its P
+contact. A's contact is on track 3, 0.09 um left of its gate, where it keeps Gat.b from the split gate and,
+diagonally, from the TE_B contact. The rail column stands 0.265 um right of its least pitch to make room for
+both.
+
+te runs from its bar along track 2 to its enable contact, and TE_B along track 4 from its gate contact to its
+enable contact. Z climbs in Metal2 from its N contact past both enable contacts to track 5 and on in Metal1 to
+its P contact. A's pin lands on Metal2 columns 1 and 2 on track 3, between the te and TE_B trunks, and TE_B's
+on the same columns on track 4. Z's pin is grown along track 7 from its P contact to columns 3 and 4.
+
+The cell is five sites wide. At their least pitches the seven columns take 1.84 um of the 1.92 um of four
+sites, but none of about 5,300 four-site placements that were built (rail column, split gate and Z
+positions, contact offsets, tracks and end caps) routed with two clear landings on every pin. A's contact
+can only sit between the te and TE_B trunks, so its pin must land on track 3. With the TE_B contact near its
+gate, te hops in Metal2 past it, and te's landing pad on track 3 comes within M1.b of A's bar. Moving the TE_B
+contact clear, as here, moves the rail column 0.265 um right, and four sites leave 0.08 um to spare. Where
+Z's Metal2 hop past the enable contacts starts at its N contact, it also needs an M1.d pad 0.43 um long,
+which at the right-hand side of four sites comes within M1.b / 2 of the side.
 
 eftrack_buf_2
 -------------
