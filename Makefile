@@ -114,6 +114,6 @@ density-sweep: char platform
 # the output stack options of the three-state cells beside the kit's cells (not part of make test)
 stack-study: char
 	$(PYTHON) -m eftrack.build --folder cells/options --out build/options
-	signoff extract cells/options/options.toml eftrack_ebufn_2_data_out eftrack_einvn_2_data_out
+	signoff extract cells/options/options.toml eftrack_ebufn_2_data_out eftrack_einvn_2_data_out eftrack_einvn_2_narrow_enable
 	signoff extract signoff/eftrack.toml sg13g2_ebufn_2 sg13g2_einvn_2
 	$(PYTHON) -m eftrack.characterize.stack -o build/reports/stack_study.md

@@ -39,3 +39,16 @@ def test_goal_rows_name_undrawn_cells():
         goal = re.fullmatch(r"central:goals:(eftrack_\w+)\.area_um2", key)
         if goal:
             assert not library.has_sources(goal.group(1)), f"{key}: the cell is drawn, so the row must go"
+
+
+def test_library_configuration_holds_every_drawn_cell():
+    config = tomllib.loads((ROOT / "signoff" / "eftrack.toml").read_text())
+    assert config["library"]["cells"] == library.drawn(library.load())
+
+
+def test_library_goal_rows_name_undrawn_cells():
+    for key in rows():
+        goal = re.fullmatch(r"eftrack:goals:(eftrack_\w+)\.area_um2", key)
+        if goal:
+            assert not library.has_sources(goal.group(1)), f"{key}: the cell is drawn, so the row must go"
+            assert f"spec:cell:{goal.group(1)}" in rows(), f"{key}: the cell has no spec:cell row"

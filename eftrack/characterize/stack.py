@@ -49,6 +49,8 @@ FAMILIES = {
     ],
     "eftrack_einvn_2": [
         Option("eftrack_einvn_2", "eftrack_einvn_2", "enable", "cells/eftrack_einvn_2.yaml"),
+        Option("eftrack_einvn_2_narrow_enable", "eftrack_einvn_2", "enable",
+               "cells/options/eftrack_einvn_2_narrow_enable.yaml"),
         Option("eftrack_einvn_2_data_out", "eftrack_einvn_2", "data", "cells/options/eftrack_einvn_2_data_out.yaml"),
         Option("eftrack_einvn_1", "eftrack_einvn_1", "enable", "cells/eftrack_einvn_1.yaml"),
         Option("sg13g2_einvn_2", "eftrack_einvn_2", "data"),
