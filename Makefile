@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all char views test pytest signoff clean platform block block-kit block-figures decks kit-study density-sweep
+.PHONY: all char views test pytest signoff clean platform block block-kit block-figures decks kit-study density-sweep stack-study
 
 all: $(VENV)/.installed
 	$(PYTHON) -m eftrack.build
@@ -123,3 +123,10 @@ density-sweep: char platform
 	$(SWEEP) --side kit
 	$(SWEEP) --side ours_0p2
 	$(PYTHON) -m eftrack.block.sweep --write
+
+# the output stack options of the three-state cells beside the kit's cells (not part of make test)
+stack-study: char
+	$(PYTHON) -m eftrack.build --folder cells/options --out build/options
+	signoff extract cells/options/options.toml eftrack_ebufn_2_data_out eftrack_einvn_2_data_out eftrack_einvn_2_narrow_enable
+	signoff extract signoff/eftrack.toml sg13g2_ebufn_2 sg13g2_einvn_2
+	$(PYTHON) -m eftrack.characterize.stack -o build/reports/stack_study.md
