@@ -12,7 +12,9 @@ export SYNTH_NETLIST_FILES = $(EFTRACK_ROOT)/build/block/busmux_0p2/busmux.v
 export SDC_FILE = $(EFTRACK_ROOT)/block/busmux/constraint.sdc
 
 # the densest setting that make density-sweep found
-include $(EFTRACK_ROOT)/block/busmux_0p2/density.mk
+# Read with -include so that the block's first sweep can run before the sweep writes the file. Without it
+# and without CORE_UTILIZATION on the command line, the floorplan stops with no size to work from.
+-include $(EFTRACK_ROOT)/block/busmux_0p2/density.mk
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.85
 

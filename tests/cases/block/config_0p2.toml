@@ -1,5 +1,0 @@
-# release 0.2 with eftrack_einvn_1 and eftrack_einvn_2 drawn
-[library]
-cells = ["eftrack_inv_1", "eftrack_mux2_1", "eftrack_ebufn_2", "eftrack_tap_1", "eftrack_fill_1", "eftrack_buf_2",
-         "eftrack_buf_1", "eftrack_tiehi", "eftrack_tielo",
-         "eftrack_einvn_1", "eftrack_einvn_2"]
