@@ -102,3 +102,31 @@ module eftrack_tielo (L_LO);
   assign L_LO = 1'b0;
 endmodule
 `endcelldefine
+
+`celldefine
+module eftrack_einvn_1 (Z, A, TE_B);
+  output Z;
+  input A, TE_B;
+
+  assign Z = (TE_B) ? 1'bz : (~A);
+
+  specify
+    (A -=> Z) = (0.1968, 0.1560);
+    (TE_B => Z) = (0.1825, 0.1707, 0.0555, 0.1825, 0.0059, 0.1707);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module eftrack_einvn_2 (Z, A, TE_B);
+  output Z;
+  input A, TE_B;
+
+  assign Z = (TE_B) ? 1'bz : (~A);
+
+  specify
+    (A -=> Z) = (0.1271, 0.1075);
+    (TE_B => Z) = (0.1137, 0.1320, 0.0609, 0.1137, 0.0078, 0.1320);
+  endspecify
+endmodule
+`endcelldefine
