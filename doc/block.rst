@@ -257,11 +257,16 @@ antenna check has nothing to find. The routed check leaves antennas out as well.
 Running the flow
 ----------------
 
-``make block`` builds the cells, writes the netlist into ``build/block/busmux/`` and runs the whole flow in
-that one folder, with ``NUM_CORES`` set to what ``nproc`` gives unless it is given on the command line. The
-flow's own results go to ``build/block/busmux/results/eftrack/busmux/base/``, and ``6_final.odb`` and
-``6_final.gds`` are copied to ``build/block/busmux/``. It runs ``make char`` and ``make platform``
-first, so the flow reads the Liberty of the cells as they were just built. ``make test`` runs it before
+``make block`` builds the cells, writes the netlists of both releases, and then runs the whole flow for each
+block in a folder of its own, ``build/block/busmux/`` for release 0.1 and ``build/block/busmux_0p2/`` for
+release 0.2, with ``NUM_CORES`` set to what ``nproc`` gives unless it is given on the command line. Both
+netlists are written before either flow starts, so a release that the generator refuses stops the build
+at once. The flow's own results go to ``results/eftrack/busmux/base/`` and ``results/eftrack/busmux_0p2/base/``
+in these folders, and ``6_final.odb`` and ``6_final.gds`` are copied up beside the netlist. The release 0.2
+block has a configuration of its own, ``block/busmux_0p2/config.mk``, with the design nickname
+``busmux_0p2``. It differs from ``block/busmux/config.mk`` only in its netlist and its density include, and
+it uses the release 0.1 block's constraints and netlist hook. ``make block`` runs ``make char`` and ``make
+platform`` first, so the flow reads the Liberty of the cells as they were just built. ``make test`` runs it before
 pytest and sign-off. Synthesis is skipped (``SYNTH_NETLIST_FILES``),
 because the netlist is already mapped. The detailed router's seed is fixed (``OR_SEED = 1``), and two runs
 gave the same database at every step.
@@ -286,7 +291,7 @@ The flow's repair steps put cells into the netlist as well:
    * - cell
      - from the netlist
      - from the flow
-   * - eftrack_inv_1, eftrack_mux2_1, eftrack_ebufn_2
+   * - eftrack_inv_1, eftrack_mux2_1, eftrack_ebufn_2, and in release 0.2 eftrack_einvn_1 and eftrack_einvn_2
      - every instance
      -
    * - eftrack_buf_2
@@ -310,7 +315,7 @@ library a ``default_max_fanout`` of 8, the kit's own limit. ``repair_design`` th
 ``sel[1]``, which have 10 loads each, with one buffer each, as it does on the kit's cells. Before these
 limits, nothing in our Liberty asked for that, and ``sel[1]`` drove 10 loads through its input buffer.
 
-The layout is signed off by ``signoff run signoff/central.toml --only routed`` with
+The release 0.1 layout is signed off by ``signoff run signoff/central.toml --only routed`` with
 
 .. code-block:: toml
 
@@ -318,14 +323,16 @@ The layout is signed off by ``signoff run signoff/central.toml --only routed`` w
    odb = "build/block/busmux/6_final.odb"
    gds = "build/block/busmux/6_final.gds"
 
-which checks that every row cell is in the block as now drawn, and runs the kit's DRC deck and LVS on the
-final GDS. The flow writes the block's pins as pin shapes only, and signoff adds them as drawn metal and
+and the release 0.2 layout by ``signoff run signoff/eftrack.toml --only routed``, whose ``[routed]`` names
+``build/block/busmux_0p2/``. The check finds every row cell of the configuration in the block as now
+drawn, and runs the kit's DRC deck and LVS on the final GDS. It reads the cells from the committed LEF, so
+a newly drawn cell must be in ``lef/eftrack.lef`` (``make views``) before its block can pass. The flow writes the block's pins as pin shapes only, and signoff adds them as drawn metal and
 labels from the database, so the GDS needs no change.
 
 The kit comparison
 ------------------
 
-``make block-kit`` writes the same netlist with each cell replaced by the nearest kit cell that
+``make block-kit`` writes the release 0.1 netlist with each cell replaced by the nearest kit cell that
 ``cells/library.yaml`` names (``python -m eftrack.block --release 0.1 --kit``), and places and routes it on
 the kit's own ORFS platform (``$FLOW_HOME/platforms/ihp-sg13g2``) in ``build/block/busmux_kit/``. The
 generator checks that each kit cell has the same pins, from the kit's Liberty. Like ``make block``, it runs
@@ -390,18 +397,20 @@ The densest setting
 -------------------
 
 The two platforms are compared at the densest core utilisation (``CORE_UTILIZATION``) that each places and
-routes clean, rather than at one shared setting. ``make density-sweep`` finds it. It builds the cells and both
-netlists, and then runs ``python -m eftrack.block.sweep`` once per side:
+routes clean, rather than at one shared setting. ``make density-sweep`` finds it. It builds the cells and the three
+netlists, and then runs ``python -m eftrack.block.sweep`` once per side, the release 0.1 block on our
+platform (``ours``) and on the kit's (``kit``), and the release 0.2 block on ours (``ours_0p2``):
 
 .. code-block:: sh
 
    python -m eftrack.block.sweep --side ours --start 40 --stop 80 --step 1 --workers 4 --cores 2
    python -m eftrack.block.sweep --side kit --start 40 --stop 80 --step 1 --workers 4 --cores 2
+   python -m eftrack.block.sweep --side ours_0p2 --start 40 --stop 80 --step 1 --workers 4 --cores 2
    python -m eftrack.block.sweep --write
 
 Each setting gets a whole flow run of its own in ``build/sweep/<side>/<utilisation>/``, with the setting
-given on the flow's command line (``CORE_UTILIZATION=54``), where it overrides the value in ``config.mk`` and
-``kit.mk``. The sweep checks this in every run from the utilisation that the floorplan prints. The router's
+given on the flow's command line (``CORE_UTILIZATION=54``), where it overrides the value in the block's
+configuration. The sweep checks this in every run from the utilisation that the floorplan prints. The router's
 seed is the one in the configuration. Up to ``--workers`` runs go at a time, each with ``NUM_CORES`` set to
 ``--cores``. A setting is clean when all of these hold:
 
@@ -423,11 +432,13 @@ figures under Results it leaves out the fill cells at our row ends. Note that th
 report gives ``finish__design__instance__area`` twice, first from the cell usage with the fill and then from
 the design area without it. The sweep takes the value that equals the sum of the cell classes, and checks the
 difference against ``finish__design__instance__area__stdcell``, so a change in either figure stops the sweep
-instead of skewing the comparison. ``--write`` puts both tables in ``doc/reports/density_sweep.md`` with the
-commit each side ran on, and writes the chosen settings as ``export CORE_UTILIZATION = N`` in
-``block/busmux/density.mk`` and ``block/busmux/kit_density.mk``. The committed report and includes were
-written when the sweep was still ``eftrack.sweep``, which their first lines record. The sweep is not part of
-``make test``.
+instead of skewing the comparison. ``--write`` needs the summaries of all three sides. It puts their tables
+in ``doc/reports/density_sweep.md`` with the commit each side ran on, and writes the chosen settings as
+``export CORE_UTILIZATION = N`` in ``block/busmux/density.mk``, ``block/busmux/kit_density.mk`` and
+``block/busmux_0p2/density.mk``. The first line of each names the command that wrote it and the sweep it
+came from. ``block/busmux_0p2/config.mk`` reads its include with ``-include``, so that the first sweep of
+that block could run before the file existed. Without the include the floorplan has no size and stops. The
+sweep is not part of ``make test``.
 
 Results
 -------
