@@ -443,85 +443,108 @@ sweep is not part of ``make test``.
 Results
 -------
 
-``make block-figures`` prints the figures of both runs side by side, with the ratios of ours to the kit's
-for the core area and the placed cell area, and CI runs it after ``make test``. It runs ``python -m
-eftrack.block.figures build/block/busmux build/block/busmux_kit``, which takes the platform and design from
-each run's ``results/`` folder, reads the flow's ``6_report.json``, ``5_2_route.json`` and ``flow_seconds``,
-and runs OpenSTA itself for the slack, power and IR drop (see the next section). A figure that is missing
-or cannot be read stops it with an error. The placed cell area is the flow's
+``make block-figures`` prints the figures of the two release 0.1 runs side by side, with the ratios of ours
+to the kit's for the core area and the placed cell area, and then those of the release 0.2 run, which has no
+kit block beside it. CI runs it after ``make test``. It runs ``python -m eftrack.block.figures
+build/block/busmux build/block/busmux_kit`` and ``python -m eftrack.block.figures build/block/busmux_0p2``,
+which take the platform and design from each run's ``results/`` folder, reads the flow's ``6_report.json``, ``5_2_route.json`` and ``flow_seconds``,
+and run OpenSTA themselves for the slack, power and IR drop (see the next section). A figure that is
+missing or cannot be read stops them with an error. The placed cell area is the flow's
 ``finish__design__instance__area``, which leaves the fill out, checked against the per-class areas, plus
 the fill cells that stand at our row ends, which the flow counts as fill.
 
-Both blocks are built at the densest clean setting that ``make density-sweep`` found, on commit 5de35f0
-(``doc/reports/density_sweep.md``). Its uncommitted changes were to the tests, the documents, ``.ci/run``
-and the Makefile's ``test`` target, none of which the flow reads. The figures below are what the CI run on a
-clean clone of commit 02e5402 printed (``make test`` with 8 cores, then ``make block-figures``). The whole
-CI run took 549 s. ``make block NUM_CORES=4`` and ``make block-kit NUM_CORES=4`` on the same commit gave the
-same figures but for the wall times (58 and 102 s).
+Every block is built at the densest clean setting that ``make density-sweep`` found
+(``doc/reports/density_sweep.md``). The release 0.1 block was swept on our platform on commit a0ac453 and
+on the kit's on commit b832465, whose one uncommitted change was to ``tests/test_blockfigures.py``, which
+the flow does not read. The release 0.2 block was swept on commit e6527ea, once eftrack_einvn_1 and
+eftrack_einvn_2 were drawn. Each side ran with ``--workers 2 --cores 2`` on a machine shared with other
+work and took 20, 29 and 17 minutes. Both densest settings of the release 0.1 block are the ones found
+before (63% and 64%).
+
+The figures below are what ``make block-figures`` printed for the runs of ``make block NUM_CORES=2`` and
+``make block-kit NUM_CORES=2`` on commit d42a625, with the cells, their Liberty and the platform built
+beforehand from the same sources (``make -o char -o platform``). Each run's ``6_final.def`` equals that of
+its sweep run at the same setting. The einvn cells reached our Liberty and LEF only after the release 0.1
+sweep, so this also shows that they do not change the release 0.1 block.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - eftrack platform
-     - kit platform
-     - ours / kit
+     - release 0.1, eftrack platform
+     - release 0.1, kit platform
+     - release 0.1, ours / kit
+     - release 0.2, eftrack platform
    * - densest clean ``CORE_UTILIZATION``
      - 63%
      - 64%
      -
+     - 64%
    * - core (um)
      - 33.6 x 33.6 (10 rows of 70 sites)
      - 37.44 x 34.02 (9 rows of 78 sites)
      -
+     - 33.6 x 33.6 (10 rows of 70 sites)
    * - core area (um2)
      - 1129.0
      - 1273.7
      - 0.886
+     - 1129.0
    * - placed cell area without fill (um2)
      - 1017.7
      - 1181.2
      - 0.862
+     - 1030.6
    * - the netlist's cells after tie repair (um2)
      - 717.7
      - 912.6
      - 0.786
+     - 730.6
    * - buffers added by the flow
      - 37 eftrack_buf_1, 238.7 um2
      - 37 sg13g2_buf_1, 268.5 um2
      - 0.889
+     - 37 eftrack_buf_1, 238.7 um2
    * - taps
      - 6, 29.0 um2
      - none
      -
+     - 6, 29.0 um2
    * - fill cells at the row ends
      - 20, 32.3 um2
      - none
      -
+     - 20, 32.3 um2
    * - routed wirelength (um)
      - 1390
      - 2254
      - 0.617
+     - 1324
    * - routing DRC errors
      - 0
      - 0
      -
+     - 0
    * - worst setup slack, slow corner, 4.0 ns period (ns)
      - 1.012
      - 0.882
      -
+     - 1.025
    * - power, typ corner (uW)
      - 47.75 (25.98 internal, 21.76 switching, 0.015 leakage)
      - 58.14 (29.68 internal, 28.45 switching, 0.016 leakage)
      - 0.821
+     - 45.25 (23.08 internal, 22.15 switching, 0.014 leakage)
    * - worst IR drop at that power, VDD and VSS (mV)
      - 0.308 and 0.166
      - 0.143 and 0.172
      -
-   * - flow wall time (s)
-     - 56
-     - 71
+     - 0.345 and 0.181
+   * - flow wall time, 2 cores (s)
+     - 65
+     - 124
      -
+     - 67
 
 Our core is 0.886 of the kit's and our placed cells 0.862, against an aim of 0.85 for both, so both stand
 in ``signoff/pending``. The netlist's own cells are 0.786 of the kit's, mostly from ebufn_2 (0.711 of
@@ -540,36 +563,62 @@ the kit's. At the densest routing each side then reached, our core was 0.95 of t
    :header-rows: 1
 
    * - cell
-     - instances after routing
+     - instances after routing, release 0.1
+     - release 0.2
    * - eftrack_mux2_1
+     - 18
      - 18
    * - eftrack_ebufn_2
      - 24
+     - 8
+   * - eftrack_einvn_1
+     -
+     - 8
+   * - eftrack_einvn_2
+     -
+     - 8
    * - eftrack_buf_2
+     - 8 output buffers
      - 8 output buffers
    * - eftrack_buf_1
      - 37 (35 input buffers, 2 from ``repair_design``)
+     - 37
    * - eftrack_inv_1
      - 1
+     - 17
    * - eftrack_tiehi
+     - 2
      - 2
    * - eftrack_tielo
      - 8
+     - 8
    * - eftrack_tap_1
      - 6
+     - 6
    * - eftrack_fill_1
+     - 20 at the row ends, and the filler
      - 20 at the row ends, and the filler
 
 The worst path runs from ``sel[1]`` through its input buffer (``input13``, an eftrack_buf_1 with seven
 loads), ``src2_enable_mux`` and a ``src2`` driver to ``clear_mux_1`` and ``out_buffer_1``. It arrives at
 2.19 ns, 1.39 ns after the 0.8 ns input delay, against 3.2 ns required.
 
-Sign-off does not time the block, so ``tests/test_block_path.py`` simulates this path again. It reads the
+Sign-off does not time the block, so ``tests/test_block_path.py`` simulates the release 0.1 path again. It reads the
 path from ``6_finish.rpt``, chains the extracted netlists of its five cells in ngspice at the slow corner,
 loads each net with the capacitance that OpenSTA printed (less the next cell's pin), and holds the side
 inputs at the levels that let the edges through. The bus node starts at the other rail, as an enable arc
 does in the tables. ngspice gave 1.334 ns against OpenSTA's 1.39 ns, and the test allows 10%. The test
 fails if the worst path is no longer this chain of cells and edges, so a new path needs a new bench.
+
+The release 0.2 block places and routes clean up to 64%, one step beyond release 0.1, but both settings
+give the same core of 10 rows. Its cells take 12.9 um2 more. Per bit, einvn_1 (5 sites) and einvn_2 (6
+sites) with their two inv_1 (3 sites each) are one site wider than the two ebufn_2 (8 sites each) that they
+replace, which is 1.61 um2. The routed wirelength is 5% shorter (1324 against 1390 um), and the power at
+typ 5% lower (45.25 against 47.75 uW), all of it in internal power (23.08 against 25.98 uW). Its worst path has the same stages as
+that of release 0.1: from ``sel[1]`` through ``input13``, ``src3_enable_mux`` and an einvn_2
+(``src3_driver_6``) to ``clear_mux_6`` and ``out_buffer_6``. It arrives at 2.17 ns, 1.37 ns after the input
+delay. The inverters at ``src2`` and ``src3`` are off this path, as intended. The path has no ngspice bench
+of its own yet.
 
 Power and IR drop
 -----------------

@@ -71,7 +71,8 @@ eftrack_tap_1 and eftrack_fill_1 are drawn, all but the inverter, tap and fill w
 They pass the kit's DRC, abutment, LVS, extraction, LEF and originality checks, and their Liberty at tt and
 ss and their Verilog pass the logic, liberty and arcs checks. The bus-multiplexer block passes the routed
 check, with buf_1 placed by the flow for input buffering and repair. CI also builds the same netlist on the
-kit's cells and platform and prints both blocks' figures side by side. The cells' areas beside the kit's
+kit's cells and platform and prints both blocks' figures side by side. The release 0.2 block drives its bus
+through eftrack_einvn_1 and eftrack_einvn_2 as well and passes the routed check of `signoff/eftrack.toml`. The cells' areas beside the kit's
 are in `doc/cells.rst`, their delays in `doc/characterization.rst` and the block in `doc/block.rst`. The
 router is described in `doc/router.rst`.
 The template deck (`decks/template.drc`, described in `doc/template.rst`) is clean on every eftrack cell,
