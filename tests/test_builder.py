@@ -3,19 +3,23 @@ import pytest
 
 from eftrack import ROOT
 from eftrack.layout import cell
+from eftrack.layout import primitives as prim
 from eftrack.layout.cell import CellError
 from eftrack.layout.primitives import PrimitiveError, Shape
 
 
-def variant(folder, name, changes=(), source=None):
+STACK = ROOT / "tests" / "cases" / "stack"
+
+
+def variant(folder, name, changes=(), source=None, sources=ROOT / "cells"):
     """A copy of a cell's sources with text replacements, for cases that must be refused."""
     source = source or name
-    placement = (ROOT / "cells" / f"{source}.yaml").read_text()
+    placement = (sources / f"{source}.yaml").read_text()
     for old, new in changes:
         assert old in placement, f"'{old}' is not in {source}.yaml"
         placement = placement.replace(old, new)
     (folder / f"{name}.yaml").write_text(placement)
-    (folder / f"{name}.cdl").write_text((ROOT / "cells" / f"{source}.cdl").read_text())
+    (folder / f"{name}.cdl").write_text((sources / f"{source}.cdl").read_text())
     return folder
 
 
@@ -48,6 +52,59 @@ def test_a_wider_device_starts_gat_d_past_a_narrower_gate(context):
     activ = [shape.box for shape in made.part.shapes
              if shape.layer == "Activ" and shape.box[3] == pytest.approx(1.01) and shape.box[0] > made.positions[10]]
     assert min(box[0] for box in activ) == pytest.approx(round(narrow_poly + rules.Gat_d, 6))
+
+
+def wide_activ(made, row, column):
+    """The Activ of the device of the given row whose gate stands in the given column."""
+    width = made.placement["columns"][column][f"{row}_width"]
+    return next(shape.box for shape in made.part.shapes
+                if shape.layer == "Activ" and round(shape.box[3] - shape.box[1], 6) == width
+                and shape.box[0] < made.positions[column] < shape.box[2])
+
+
+@pytest.mark.parametrize("row", ["n", "p"])
+def test_a_wider_device_keeps_act_c_past_its_gate_where_its_activ_steps_down(context, row):
+    rules = context.rules
+    made = builder("stack_unequal", context, STACK)
+    made.logic()
+    half = rules.Gat_a / 2
+
+    # wide gate left of the narrow one
+    left = wide_activ(made, row, 1)
+    assert left[2] - (made.positions[1] + half) >= rules.Act_c - 1e-9
+    assert (made.positions[3] - half) - left[2] == pytest.approx(rules.Gat_d)
+
+    # wide gate right of the narrow one
+    right = wide_activ(made, row, 7)
+    assert (made.positions[7] - half) - right[0] >= rules.Act_c - 1e-9
+    assert right[0] - (made.positions[5] + half) == pytest.approx(rules.Gat_d)
+
+
+@pytest.mark.parametrize("widths, stepped", [
+    ("n_width: 0.74, p_width: 1.12", False),
+    ("n_width: 0.74, p_width: 0.84", True),
+    ("n_width: 0.55, p_width: 1.12", True),
+])
+def test_only_a_diffusion_between_unequal_devices_takes_the_stepped_pitch(context, tmp_path, widths, stepped):
+    folder = variant(tmp_path, "stack_unequal", [("n_width: 0.55, p_width: 0.84", widths)], sources=STACK)
+    made = builder("stack_unequal", context, folder)
+    made.logic()
+    pitch = prim.stepped_pitch(context.rules, 0.13) if stepped else prim.bare_pitch(context.rules, 0.13)
+    for bare in (2, 6):
+        assert made.positions[bare] - made.positions[bare - 1] == pytest.approx(pitch)
+        assert made.positions[bare + 1] - made.positions[bare] == pytest.approx(pitch)
+
+
+@pytest.mark.parametrize("x, refused", [(0.725, False), (0.72, True)])
+def test_a_stepped_column_one_grid_step_inside_its_pitch_is_refused(context, tmp_path, x, refused):
+    folder = variant(tmp_path, "stack_unequal", [("{n: n1, p: p1,", f"{{n: n1, p: p1, x: {x},")], sources=STACK)
+    made = builder("stack_unequal", context, folder)
+    if refused:
+        with pytest.raises(CellError, match="column 2 at x = 0.72 is closer than 0.215 um to column 1"):
+            made.logic()
+    else:
+        made.logic()
+        assert made.positions[2] == pytest.approx(x)
 
 
 def test_a_shared_column_with_more_contacts_than_the_narrower_device_holds_is_refused(context, tmp_path):
@@ -126,6 +183,22 @@ def test_grown_pins_reach_two_clear_landings(context, name, pins):
     made.logic()
     for net in pins:
         assert len(landings(made, net)) >= 2, net
+
+
+@pytest.mark.parametrize("gap, landing", [(0.18, 0.24), (0.175, 0.72)])
+def test_a_pin_is_not_grown_into_a_notch_of_its_own_net(context, gap, landing):
+    # inv_1 grows A along track 3 (from y = 1.155) to Metal2 column 0. An A shape closer than M1.b below
+    # that bar turns it to column 1.
+    made = builder("eftrack_inv_1", context, pins=False)
+    made.logic()
+    below = (0.095, 0.8, 0.385, round(1.155 - gap, 3))
+    made.part.shapes.append(Shape("Metal1", below, "A"))
+    count = len(made.part.shapes)
+    made.grow_pin("A")
+    assert made.labels[-1][1] == pytest.approx(landing)
+    for shape in made.part.shapes[count:]:
+        space = prim.distance(below, shape.box)
+        assert space == 0 or space >= context.rules.M1_b - 1e-9
 
 
 def window(made, x, low, high):

@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import pytest
 
 from eftrack.layout import primitives as prim
@@ -138,6 +140,17 @@ def test_ntap_names_the_hole_that_psd_must_leave(rules):
 def test_bare_and_break_pitches_follow_the_rules(rules):
     assert prim.bare_pitch(rules, 0.13) == pytest.approx(rules.Gat_b / 2 + 0.065)
     assert prim.break_pitch(rules) == pytest.approx(rules.Cnt_a + 2 * rules.Cnt_c + rules.Act_b)
+
+
+def test_the_stepped_pitch_leaves_act_c_and_gat_d_between_two_gates(rules):
+    gap = 2 * prim.stepped_pitch(rules, 0.13) - 0.13
+    assert gap == pytest.approx(rules.Act_c + rules.Gat_d)
+
+    # half a gap off the grid is rounded up, and Gat.b holds where it is the larger
+    odd = SimpleNamespace(Gat_b=0.18, Act_c=0.235, Gat_d=0.07, grid=0.005)
+    assert prim.stepped_pitch(odd, 0.13) == pytest.approx(0.22)
+    spread = SimpleNamespace(Gat_b=0.4, Act_c=0.23, Gat_d=0.07, grid=0.005)
+    assert prim.stepped_pitch(spread, 0.13) == pytest.approx(0.265)
 
 
 def test_an_inner_column_without_contacts_sits_gat_b_from_its_gates(rules):

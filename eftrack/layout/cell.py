@@ -118,8 +118,19 @@ class Builder:
     def gate_net(self, entry, row):
         return entry.get(f"gate_{row}", entry.get("gate"))
 
+    def is_stepped(self, entries, index):
+        """True where the diffusion at index lies between two devices of unequal width in either row."""
+        if index < 1 or index > len(entries) - 2:
+            return False
+        for row in ("n", "p"):
+            widths = {entries[index - 1].get(f"{row}_width"), entries[index + 1].get(f"{row}_width")}
+            if None not in widths and len(widths) == 2:
+                return True
+        return False
+
     def place_columns(self, entries):
-        """Column centres: contact to gate, bare diffusion to gate, or a break between two diffusions."""
+        """Column centres: contact to gate, bare diffusion to gate, or a break between two diffusions.
+        A diffusion between devices of unequal width sits at least the stepped pitch from its gates."""
         rules = self.rules
         if len(entries) < 3 or self.is_gate(entries[0]) or self.is_gate(entries[-1]):
             raise CellError(f"{self.name}: columns must start and end with a diffusion")
@@ -144,6 +155,8 @@ class Builder:
                 length = gate.get("length", rules.Gat_a)
                 contacted = any(self.contacts[diffusion].values())
                 step = prim.column_pitch(rules, length) if contacted else prim.bare_pitch(rules, length)
+                if self.is_stepped(entries, diffusion):
+                    step = max(step, prim.stepped_pitch(rules, length))
             else:
                 step = prim.break_pitch(rules)
             x = round(positions[-1] + step, 6)
@@ -243,7 +256,8 @@ class Builder:
 
     def step_activ(self, devices, entries):
         """Where two devices of unequal width share a diffusion, start the wider one's Activ Gat.d past the
-        narrower gate, because its end cap would otherwise face that Activ closer than Gat.d."""
+        narrower gate, because its end cap would otherwise face that Activ closer than Gat.d. The stepped
+        pitch of place_columns leaves Act.c of that Activ past the wider gate."""
         rules = self.rules
         for index in range(2, len(entries) - 2):
             if self.is_gate(entries[index]):
@@ -328,11 +342,20 @@ class Builder:
         return all(prim.distance(box, shape.box) >= self.rules.M1_b - 1e-9
                    for shape in self.part.shapes if shape.layer == "Metal1" and shape.net != net)
 
+    def leaves_notch(self, net, boxes):
+        """True where the boxes and the net's own Metal1 leave a space or notch under M1.b."""
+        region = db.Region()
+        for box in [shape.box for shape in self.part.shapes if shape.layer == "Metal1" and shape.net == net] + boxes:
+            region.insert(db.Box(*(round(value * 1000) for value in box)))
+        checked = region.merged().space_check(round(self.rules.M1_b * 1000), False, db.Region.Euclidian)
+        return not checked.is_empty()
+
     def grow_pin(self, net, count=2):
         """Extend the net's Metal1 to the nearest on-grid landings that Metal2 leaves clear.
 
         From every track the net's Metal1 crosses, a bar along that track is tried, and a bar on a Metal2
-        track across it and its neighbour. The shortest clean bar is drawn; with none, the cell is refused.
+        track across it and its neighbour. The shortest clean bar that leaves no notch in the net's Metal1 is
+        drawn; with none, the cell is refused.
         """
         rules, template = self.rules, self.template
         own_shapes = [shape.box for shape in self.part.shapes if shape.layer == "Metal1" and shape.net == net]
@@ -370,9 +393,11 @@ class Builder:
                     if self.metal1_clear(net, bar) and self.metal1_clear(net, jog):
                         length = (jog[2] - jog[0]) + (bar[3] - bar[1])
                         options.append((length, [jog, bar], x, y))
-        if not options:
+        options.sort(key=lambda option: (option[0], option[2], option[3]))
+        chosen = next((option for option in options if not self.leaves_notch(net, option[1])), None)
+        if chosen is None:
             raise CellError(f"{self.name}: pin '{net}' finds no {count} clear on-grid landings")
-        length, boxes, x, y = min(options, key=lambda option: (option[0], option[2], option[3]))
+        length, boxes, x, y = chosen
         for box in boxes:
             self.part.add("Metal1", prim.box(rules, *box), net)
         self.labels.append((net, x, y))

@@ -1,5 +1,6 @@
 """Device primitives drawn from the kit's rule values. Every shape of a cell comes from here."""
 
+import math
 from dataclasses import dataclass, field
 
 DEVICE_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -62,6 +63,16 @@ def column_pitch(rules, length):
 def bare_pitch(rules, length):
     """Centre of an uncontacted diffusion between two gates to the centre of either gate."""
     return round(rules.Gat_b / 2 + length / 2, 6)
+
+
+def stepped_pitch(rules, length):
+    """Centre of a diffusion shared by two devices of unequal width to the centre of either gate.
+
+    The wider device's Activ steps down between the two gates, and that step must stay Act.c past the wider
+    gate and Gat.d before the narrower one.
+    """
+    steps = math.ceil(round(max(rules.Gat_b, rules.Act_c + rules.Gat_d) / 2 / rules.grid, 6))
+    return round(steps * rules.grid + length / 2, 6)
 
 
 def break_pitch(rules):
