@@ -165,6 +165,118 @@ contact clear, as here, moves the rail column 0.265 um right, and four sites lea
 Z's Metal2 hop past the enable contacts starts at its N contact, it also needs an M1.d pad 0.43 um long,
 which at the right-hand side of four sites comes within M1.b / 2 of the side.
 
+Output stack of the three-state cells
+-------------------------------------
+
+The three tri-state cells share one output stack design: in each finger the enable device sits next to Z
+and the data device at the rail, with the kit's total device widths. We chose it from the stack study,
+``make stack-study``, which runs every option on its netlist from ``signoff extract`` beside the kit's cell,
+with the characteriser's benches at 0.0966 ns and 23.4 fF. Its tables at both corners are in
+``doc/reports/stack_study.md``. The options are our cells as drawn, two cells drawn in the kit's order
+(data devices next to Z, enables at the rails) and one with narrower enable devices, all in
+``cells/options/``. The figures below are at tt, from the run named in that report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - sites
+     - A to Z rise / fall (ps)
+     - A to Z energy, rise + fall (fJ)
+     - off capacitance (fF)
+     - bus of 8, delay rise / fall (ps)
+     - bus of 8, energy per transition (fJ)
+   * - eftrack_ebufn_2 (enable next to Z)
+     - 8
+     - 174.7 / 158.0
+     - 25.1
+     - 3.02
+     - 235.4 / 202.1
+     - 44.8
+   * - eftrack_ebufn_2_data_out (kit's order)
+     - 8
+     - 165.1 / 149.6
+     - 21.2
+     - 5.67
+     - 244.1 / 237.5
+     - 56.0
+   * - sg13g2_ebufn_2
+     - 
+     - 158.2 / 143.1
+     - 18.7
+     - 5.56
+     - 216.4 / 230.0
+     - 53.5
+   * - eftrack_einvn_2 (enable next to Z)
+     - 6
+     - 127.1 / 107.5
+     - 11.5
+     - 3.05
+     - 188.3 / 151.8
+     - 38.1
+   * - eftrack_einvn_2_narrow_enable (0.55 / 0.84 um enables)
+     - 7
+     - 136.2 / 114.5
+     - 10.2
+     - 2.50
+     - 194.4 / 157.7
+     - 34.7
+   * - eftrack_einvn_2_data_out (kit's order)
+     - 7
+     - 119.4 / 98.5
+     - 6.1
+     - 5.02
+     - 184.7 / 176.8
+     - 44.3
+   * - sg13g2_einvn_2
+     - 
+     - 118.6 / 98.4
+     - 5.9
+     - 5.85
+     - 179.2 / 189.7
+     - 47.3
+
+The A to Z energy is Liberty's internal energy, from VDD less leakage and less the load's C x VDD\ :sup:`2`.
+We sum the rise and the fall because an inverter's falling edge returns charge to VDD. On a bus, seven
+released drivers of the same cell load the active one, with their A at the level of the greater off
+capacitance, and the energy is the whole supply energy per transition, load included.
+
+With the enables next to Z, every A edge also swings the two internal stack nodes and the enable devices'
+channels, because those stay joined to Z through the enabled devices. The study runs the A to Z edges again
+with each p-channel stage on its own supply. In ebufn_2 the output stack draws 47.8 fJ on a rising edge
+against the kit's 41.5 fJ (33.7 fJ of it charges the load). The A inverter draws 14.2 fJ against 13.5 fJ on a
+falling edge, and coupling to Z moves 2.1 fJ back and forth through the TE_B inverter. So the stack order
+accounts for about 6 of the 6.5 fJ per cycle that ebufn_2 spends beyond the kit's, and the same order
+gives the 1.1 times longer delays, since the rail device must first recharge the stack node.
+
+The kit's order keeps those nodes at the rails while the driver is on, and our data_out options come within 5%
+of the kit's delay and 3 to 14% of its energy. But a released driver in that order shows Z its data
+devices and, when A turns them on, the stack node behind them, so Z's off capacitance is 5.0 to 5.7 fF
+against 3.0 fF with the enables next to Z. On a bus every released driver adds that capacitance to the
+active one's load. With four drivers the two orders come out about even (0.93 and 0.96 of the kit's energy
+for einvn_2), and with eight the enables next to Z give 0.81 of the kit's energy and 0.80 of its fall delay,
+where the kit's order gives 0.94 and 0.93. The enable order also disables faster (7.8 ps for the pull-up of
+einvn_2, against 18.7 ps), draws less charge in a handover, and fits einvn_2 in six sites, where the option in the kit's
+order needed seven (in six, A's pin found no two landings clear of Z's Metal2 and the te contacts).
+
+Narrower enable devices lower the off capacitance to 2.50 fF and the bus energy by 9%, but slow A to Z by 7%
+and need seven sites, because a diffusion between devices of unequal width needs the wider stepped pitch.
+Wider devices are not possible, since each finger already holds the most device that its row allows. So the
+family keeps the enables next to Z at the kit's widths, and ebufn_2 is not redrawn. What this order costs, A
+to Z delay and energy above the kit's when a cell drives a net alone, stands in ``signoff/pending``.
+
+Handover
+~~~~~~~~
+
+``tests/test_tristate.py`` drives one net (23.4 fF) from two drivers of one cell, one released on the edge
+that turns the other on, and measures the charge drawn from VDD over each handover. The same handover with
+the drivers 1 ns apart has no overlap, so the difference is the contention, which the test holds under 10%
+of the net's own C x VDD (the load and both drivers' off capacitance). At tt the rising handover of
+eftrack_ebufn_2 draws 40.4 fC, 39.1 fC with the drivers apart, against a net charge of 35.3 fC. The pull-up of
+every cell is released by TE_B directly, in 5 to 8 ps, and the pull-down through the TE_B inverter, in 55 to
+61 ps. So in a rising handover the outgoing pull-down lets go about 50 ps after the incoming pull-up starts,
+and that overlap costs at most 1.6 fC at tt and 1.0 fC at ss.
+
 eftrack_buf_2
 -------------
 
