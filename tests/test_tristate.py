@@ -56,7 +56,7 @@ def test_handover_draws_little_beyond_the_net_charge(name, corner, tmp_path):
     for stagger in (0.0, stack.STAGGER):
         deck = tristate.handover(view, ports, "Z", corner, netlist, tmp_path, stagger=stagger)
         charges[stagger] = tristate.handover_charge(deck, spice.run(deck), corner.vdd)
-    released = max(_off_capacitance(view, ports, netlist, corner, tmp_path))
+    released = _off_capacitance(view, ports, netlist, corner, tmp_path)
     own = (tristate.BUS_LOAD * 1e3 + 2 * released) * corner.vdd
     print(f"{name} at {corner.name}: handover from VDD {charges[0.0]['rise']:.1f} / {charges[0.0]['fall']:.1f} fC "
           f"(rise / fall), {charges[stack.STAGGER]['rise']:.1f} / {charges[stack.STAGGER]['fall']:.1f} fC with "
@@ -66,13 +66,10 @@ def test_handover_draws_little_beyond_the_net_charge(name, corner, tmp_path):
 
 
 def _off_capacitance(view, ports, netlist, corner, folder):
-    found = []
-    for state in logic.states(view.inputs):
-        if view.three_state["Z"](state):
-            deck = benches.released_capacitance(view, ports, "Z", state, stack.SLEW, corner, netlist, folder)
-            values = spice.run(deck)
-            found.append(max(abs(values["rise"]), abs(values["fall"])) / corner.vdd * 1e15)
-    return found
+    decks = {("released", stack.state_key(state)): benches.released_capacitance(
+        view, ports, "Z", state, stack.SLEW, corner, netlist, folder)
+        for state in logic.states(view.inputs) if view.three_state["Z"](state)}
+    return stack.off_capacitance(decks, {key: spice.run(deck) for key, deck in decks.items()}, corner.vdd)[0]
 
 
 # second calculations at one point: eftrack_ebufn_2 at tt
@@ -97,7 +94,7 @@ def test_bus_energy_grows_by_the_released_drivers_charge(tmp_path):
     name = "eftrack_ebufn_2"
     view, ports, netlist = _setup(name)
     corner = CORNERS["tt"]
-    released = max(_off_capacitance(view, ports, netlist, corner, tmp_path))
+    released = _off_capacitance(view, ports, netlist, corner, tmp_path)
     per_cycle = {}
     for size in (1, 8):
         deck = tristate.bus(view, ports, "Z", size, 0, stack.SLEW, corner, netlist, tmp_path)
@@ -114,7 +111,7 @@ def test_handover_charge_against_the_net_charge(tmp_path):
     corner = CORNERS["tt"]
     deck = tristate.handover(view, ports, "Z", corner, netlist, tmp_path, stagger=stack.STAGGER)
     charge = tristate.handover_charge(deck, spice.run(deck), corner.vdd)
-    released = max(_off_capacitance(view, ports, netlist, corner, tmp_path))
+    released = _off_capacitance(view, ports, netlist, corner, tmp_path)
     own = (tristate.BUS_LOAD * 1e3 + 2 * released) * corner.vdd
     assert charge["rise"] - charge["fall"] == pytest.approx(own, rel=0.20)
 
@@ -157,7 +154,7 @@ def test_handover_refuses_a_driver_on_before_the_other_is_released(tmp_path):
 def test_handover_that_leaves_the_net_between_rails_fails():
     deck = _deck(((1, True, None, 0.5, 5.0), (2, False, None, 5.0, 9.5)))
     values = {"supply1": -30e-15, "leak1": 0.0, "level1": 1.2, "supply2": -8e-15, "leak2": 0.0, "level2": 0.03}
-    with pytest.raises(tristate.BenchError, match="ends a handover at 0.03 V"):
+    with pytest.raises(tristate.BenchError, match="the net of a handover ends at 0.03 V"):
         tristate.handover_charge(deck, values, 1.2)
     values["level2"] = 0.02
     assert tristate.handover_charge(deck, values, 1.2) == pytest.approx({"rise": 30.0, "fall": 8.0})
@@ -187,22 +184,22 @@ def test_hold_reads_the_level_from_its_own_name():
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_study_takes_the_greatest_in_either_order(order):
-    pairs = [("A", 3.0), ("!A", 5.0)]
-    pairs = pairs if order == 0 else pairs[::-1]
-    assert stack.worst(pairs, "off capacitance") == ("!A", 5.0)
+def test_released_drivers_take_the_state_of_the_greatest_off_capacitance(order):
+    decks = {("released", (("A", 0), ("TE_B", 1))): None, ("released", (("A", 1), ("TE_B", 1))): None}
+    values = {key: {"rise": charge, "fall": -charge}
+              for key, charge in zip(decks, (3.6e-15, 6.0e-15)[::1 - 2 * order])}
+    found = stack.off_capacitance(decks, values, 1.2)
+    assert found == (pytest.approx(5.0), {"A": 1 - order, "TE_B": 1})
 
 
-def test_study_refuses_an_empty_or_unfilled_list():
-    with pytest.raises(stack.StudyError, match="no off capacitance"):
-        stack.worst([], "off capacitance")
-    with pytest.raises(stack.StudyError, match="has no value"):
-        stack.worst([("A", None)], "off capacitance")
+def test_off_capacitance_needs_a_released_state():
+    with pytest.raises(logic.LogicError):
+        stack.off_capacitance({}, {}, 1.2)
 
 
 def test_released_drivers_hold_the_data_level_of_the_greatest_off_capacitance():
-    assert stack.held_level({"off_state": (("A", 1), ("TE_B", 1))}, "A") == 1
-    assert stack.held_level({"off_state": (("A", 0), ("TE_B", 1))}, "A") == 0
+    assert stack.held_level({"off_state": {"A": 1, "TE_B": 1}}, "A") == 1
+    assert stack.held_level({"off_state": {"A": 0, "TE_B": 1}}, "A") == 0
 
 
 def test_report_needs_the_kit_cell_of_each_family():

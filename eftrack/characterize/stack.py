@@ -106,17 +106,12 @@ def bus_decks(job, output, held, corner, folder):
             for size in BUS_SIZES}
 
 
-def worst(figures, what):
-    """The greatest of (name, value) pairs; an empty or unfilled list fails."""
-    if not figures:
-        raise StudyError(f"no {what} to choose from")
-    best = None
-    for name, value in figures:
-        if value is None or value != value:
-            raise StudyError(f"{what} of {name} has no value")
-        if best is None or value > best[1]:
-            best = (name, value)
-    return best
+def off_capacitance(decks, values, vdd):
+    """fF: the greatest charge over swing of the released states' decks, with its state."""
+    released = {key[1]: max(abs(values[key]["rise"]), abs(values[key]["fall"])) / vdd * 1e15
+                for key in decks if key[0] == "released"}
+    state = logic.greatest([(dict(key), capacitance) for key, capacitance in released.items()])
+    return released[state_key(state)], state
 
 
 def figures(job, output, decks, values, corner):
@@ -139,11 +134,7 @@ def figures(job, output, decks, values, corner):
         if set(found[group]) != {"rise", "fall"}:
             raise StudyError(f"{job.name} at {corner.name}: {group} has edges {sorted(found[group])}")
 
-    released = [(key[1], max(abs(values[key]["rise"]), abs(values[key]["fall"])) / vdd * 1e15)
-                for key in decks if key[0] == "released"]
-    state, capacitance = worst(released, "off capacitance")
-    found["off_capacitance"] = capacitance
-    found["off_state"] = state
+    found["off_capacitance"], found["off_state"] = off_capacitance(decks, values, vdd)
     leakages = [values[key]["power"] * 1e12 for key in decks if key[0] == "leakage"]
     if not leakages:
         raise StudyError(f"{job.name} at {corner.name}: no leakage state")
@@ -201,7 +192,7 @@ def study(families, corners, extracted, folder, workers):
             found[index].setdefault("bus", {})[str(key[1])] = edges
 
         for (family, option, job, output, decks), figure in zip(plans, found):
-            figure["off_state"] = logic.condition(dict(figure["off_state"]))
+            figure["off_state"] = logic.condition(figure["off_state"])
             results.append({"family": family, "cell": option.cell, "order": option.order, "kit": option.kit,
                             "corner": corner.name, "vdd": corner.vdd, "area": area(option, template), **figure})
     return results, pool.runs

@@ -46,22 +46,43 @@ def _head(title, corner, netlist):
     return [title, spice.header(corner, netlist), f"vVDD VDD 0 {corner.vdd:g}", "vVSS VSS 0 0"]
 
 
+def _supply_measures(lines, names, index, net, begin, end):
+    """Supply charge, end leakage and the net's end level of one edge."""
+    lines += [f".meas tran supply{index} integ i(vVDD) from={begin:.6g}n to={end:.6g}n",
+              f".meas tran leak{index} avg i(vVDD) from={end - 0.2:.6g}n to={end:.6g}n",
+              f".meas tran level{index} find v({net}) at={end:.6g}n"]
+    names += [f"{name}{index}" for name in ("supply", "leak", "level")]
+
+
+def _two_edges(slew, load):
+    """Edge starts and the data ramp of a run in which a pin rises and then falls."""
+    ramp = benches.full_ramp(slew)
+    span = benches.window(slew, load)
+    first = spice.SETTLE
+    second = first + ramp + span
+    stop = second + ramp + span
+    return first, second, stop, [(first, 0), (first + ramp, 1), (second, 1), (second + ramp, 0)]
+
+
+def _settled(deck, values, index, rises, vdd, what):
+    level = values[f"level{index}"]
+    target = vdd if rises else 0.0
+    if abs(level - target) > benches.SETTLED * vdd:
+        raise BenchError(f"{deck.cell} at {deck.corner}: {what} ends at {level:.4g} V, not at {target:g} V")
+
+
 def bus(view, ports, output, drivers, held, slew, corner, netlist, folder, load=BUS_LOAD):
     """One driver of `drivers` on a shared net toggles its data pin; the others are released with
     their data pins at `held`. Each output edge gives its delay, the supply charge and the end level."""
     if drivers < 1:
         raise BenchError("a bus needs at least one driver")
     levels = Levels.of(view, output)
-    ramp = benches.full_ramp(slew)
-    span = benches.window(slew, load + 0.01 * drivers)
-    first = spice.SETTLE
-    second = first + ramp + span
-    stop = second + ramp + span
+    first, second, stop, points = _two_edges(slew, load + 0.01 * drivers)
     vdd = corner.vdd
 
     lines = _head(f"* {view.name}: {drivers} drivers on one net, one toggling, {slew:g} ns, {load:g} pF",
                   corner, netlist)
-    lines.append(f"vactive active 0 {spice.ramp(0, [(first, 0), (first + ramp, 1), (second, 1), (second + ramp, 0)], vdd)}")
+    lines.append(f"vactive active 0 {spice.ramp(0, points, vdd)}")
     lines.append(f"von on 0 {levels.driving * vdd:g}")
     lines.append(f"voff off 0 {(1 - levels.driving) * vdd:g}")
     lines.append(f"vheld held 0 {held * vdd:g}")
@@ -78,12 +99,10 @@ def bus(view, ports, output, drivers, held, slew, corner, netlist, folder, load=
         output_rises = pin_rises == bool(levels.high)
         pin_edge = "rise" if pin_rises else "fall"
         edge = "rise" if output_rises else "fall"
-        lines += [f".meas tran delay{index} trig v(active) val={half:g} {pin_edge}=1 td={begin:.6g}n "
-                  f"targ v(bus) val={half:g} {edge}=1 td={begin:.6g}n",
-                  f".meas tran supply{index} integ i(vVDD) from={begin:.6g}n to={end:.6g}n",
-                  f".meas tran leak{index} avg i(vVDD) from={end - 0.2:.6g}n to={end:.6g}n",
-                  f".meas tran level{index} find v(bus) at={end:.6g}n"]
-        names += [f"{name}{index}" for name in ("delay", "supply", "leak", "level")]
+        lines.append(f".meas tran delay{index} trig v(active) val={half:g} {pin_edge}=1 td={begin:.6g}n "
+                     f"targ v(bus) val={half:g} {edge}=1 td={begin:.6g}n")
+        names.append(f"delay{index}")
+        _supply_measures(lines, names, index, "bus", begin, end)
         edges.append((index, output_rises, pin_rises, begin, end))
     lines.append(".end")
     return spice.Deck(view.name, corner.name, f"bus of {drivers}, held {held}", "\n".join(lines) + "\n", names,
@@ -120,11 +139,7 @@ def handover(view, ports, output, corner, netlist, folder, load=BUS_LOAD, stagge
               f".tran {benches.TIME_STEP:g}n {stop + 0.1:.6g}n 0 {benches.TIME_STEP:g}n"]
     names, edges = [], []
     for index, (rises, begin, end) in enumerate(((True, first, second), (False, second, stop)), start=1):
-        lines += [f".meas tran supply{index} integ i(vVDD) from={begin:.6g}n to={end:.6g}n",
-                  f".meas tran ground{index} integ i(vVSS) from={begin:.6g}n to={end:.6g}n",
-                  f".meas tran leak{index} avg i(vVDD) from={end - 0.2:.6g}n to={end:.6g}n",
-                  f".meas tran level{index} find v(net) at={end:.6g}n"]
-        names += [f"{name}{index}" for name in ("supply", "ground", "leak", "level")]
+        _supply_measures(lines, names, index, "net", begin, end)
         edges.append((index, rises, None, begin, end))
     lines.append(".end")
     return spice.Deck(view.name, corner.name, f"handover, {stagger:g} ns apart", "\n".join(lines) + "\n", names,
@@ -136,11 +151,7 @@ def handover_charge(deck, values, vdd):
     The net must end each edge at its new rail."""
     found = {}
     for index, rises, _, begin, end in deck.edges:
-        level = values[f"level{index}"]
-        target = vdd if rises else 0.0
-        if abs(level - target) > benches.SETTLED * vdd:
-            raise BenchError(f"{deck.cell} at {deck.corner}: the net ends a handover at {level:.4g} V, "
-                             f"not at {target:g} V")
+        _settled(deck, values, index, rises, vdd, "the net of a handover")
         leak = -values[f"leak{index}"] * (end - begin) * 1e-9
         found["rise" if rises else "fall"] = (-values[f"supply{index}"] - leak) * 1e15
     return found
@@ -150,10 +161,7 @@ def bus_edges(deck, values, vdd):
     """Delay (ns) and supply energy (pJ, load included, leakage left out) of each edge of a bus run."""
     found = {}
     for index, rises, _, begin, end in deck.edges:
-        level = values[f"level{index}"]
-        target = vdd if rises else 0.0
-        if abs(level - target) > benches.SETTLED * vdd:
-            raise BenchError(f"{deck.cell} at {deck.corner}: the bus ends at {level:.4g} V, not at {target:g} V")
+        _settled(deck, values, index, rises, vdd, "the bus")
         leak = -values[f"leak{index}"] * vdd * (end - begin) * 1e-9
         found["rise" if rises else "fall"] = {"delay": values[f"delay{index}"] * 1e9,
                                               "energy": (-values[f"supply{index}"] * vdd - leak) * 1e12}
@@ -181,12 +189,7 @@ def follow(view, ports, output, corner, netlist, folder, slew=HANDOVER_SLEW, loa
     """The driver enabled and its data pin rising then falling; the output's level after each edge."""
     levels = Levels.of(view, output)
     vdd = corner.vdd
-    ramp = benches.full_ramp(slew)
-    span = benches.window(slew, load)
-    first = spice.SETTLE
-    second = first + ramp + span
-    stop = second + ramp + span
-    points = [(first, 0), (first + ramp, 1), (second, 1), (second + ramp, 0)]
+    first, second, stop, points = _two_edges(slew, load)
     lines = _head(f"* {view.name}: {output} enabled, {levels.data} toggling", corner, netlist)
     lines += [f"v{levels.data} {levels.data} 0 {spice.ramp(0, points, vdd)}",
               f"v{levels.enable} {levels.enable} 0 {levels.driving * vdd:g}",
@@ -257,15 +260,10 @@ def supply_split(view, ports, output, stages, slew, corner, netlist, folder, loa
     charge per output edge. `netlist` is the text of split_supply, written beside the deck."""
     levels = Levels.of(view, output)
     vdd = corner.vdd
-    ramp = benches.full_ramp(slew)
-    span = benches.window(slew, load)
-    first = spice.SETTLE
-    second = first + ramp + span
-    stop = second + ramp + span
+    first, second, stop, points = _two_edges(slew, load)
     path = Path(folder) / "split" / "split.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(netlist)
-    points = [(first, 0), (first + ramp, 1), (second, 1), (second + ramp, 0)]
     supplies = [f"VDD_{index}" for index in range(1, len(stages) + 1)]
     lines = _head(f"* {view.name}: supply charge of each stage, {slew:g} ns into {load:g} pF", corner, path)
     lines += [f"v{name} {name} 0 {vdd:g}" for name in supplies]
@@ -291,9 +289,7 @@ def stage_energies(deck, values, stages, vdd):
     """fJ from each stage's supply, and from VDD itself (wells and wiring), per output edge."""
     found = {}
     for index, rises, _, _, _ in deck.edges:
-        target = vdd if rises else 0.0
-        if abs(values[f"level{index}"] - target) > benches.SETTLED * vdd:
-            raise BenchError(f"{deck.cell} at {deck.corner}: the output ends at {values[f'level{index}']:.4g} V")
+        _settled(deck, values, index, rises, vdd, "the output")
         energies = {stage: -values[f"qvdd_{number}_{index}"] * vdd * 1e15
                     for number, stage in enumerate(stages, start=1)}
         energies["wells and wiring"] = -values[f"qvdd_{index}"] * vdd * 1e15
