@@ -38,6 +38,22 @@ def test_point_outside_the_table_fails():
         summary.lookup([0.1, 0.3], [0.01, 0.03], [[1, 2], [3, 4]], 0.4, 0.02)
 
 
+@pytest.mark.parametrize("kind, table, taken", [("three_state_enable_rise", "cell_rise", True),
+                                                ("three_state_disable_rise", "cell_fall", False),
+                                                ("three_state_enable", "cell_rise", False)])
+def test_an_arc_split_by_edge_needs_only_its_own_table(kind, table, taken):
+    rows = '"0.01, 0.02", "0.03, 0.25"'
+    text = (f'library (test) {{ cell (einvn) {{ pin (Z) {{ direction : output; timing () {{ related_pin : "TE_B"; '
+            f'timing_type : {kind}; {table} (t) {{ index_1 ("0.0186, 0.0966"); index_2 ("0.001, 0.0234"); '
+            f'values ({rows}); }} }} }} }} }}')
+    cell = libparse.parse(text).children("cell")[0]
+    if taken:
+        assert summary.worst(cell) == (pytest.approx(0.25), f"TE_B->Z ({kind}), {table}")
+    else:
+        with pytest.raises(summary.SummaryError, match="has 0 cell_"):
+            summary.worst(cell)
+
+
 def test_cell_without_a_delay_table_fails():
     text = "library (test) { cell (tap) { area : 1; } }"
     with pytest.raises(summary.SummaryError, match="no delay table"):

@@ -48,7 +48,9 @@ def worst(cell, slew=SLEW, load=LOAD):
                 arc += f" ({kind})"
             if "when" in timing.attributes:
                 arc += f" when {timing.attributes['when']}"
-            for name in DELAYS:
+            # the kit splits some three-state arcs by edge (three_state_enable_rise), each with one table
+            names = [name for name in DELAYS if kind.endswith(name[-5:])] or DELAYS
+            for name in names:
                 tables = timing.children(name)
                 if len(tables) != 1:
                     raise SummaryError(f"{cell.name}: {arc} has {len(tables)} {name} tables")
