@@ -174,7 +174,7 @@ and the data device at the rail, with the kit's total device widths. We chose it
 with the characteriser's benches at 0.0966 ns and 23.4 fF. Its tables at both corners are in
 ``doc/reports/stack_study.md``. The options are our cells as drawn, two cells drawn in the kit's order
 (data devices next to Z, enables at the rails) and one with narrower enable devices, all in
-``cells/options/``. The figures below are at tt, from the run named in that report.
+``cells/options/``. The figures below are at tt, from that report's run on commit fc52f11.
 
 .. list-table::
    :header-rows: 1

@@ -140,6 +140,19 @@ three-state disable tables, and it does not compare an output's capacitance. Tho
    * - worst delays below
      - the inverter's greatest [1][1] entry read with a regular expression
      - ``tests/test_summary.py``
+   * - bus delay (stack study)
+     - a bus of one driver against the characteriser's A to Z arc of eftrack_ebufn_2 at tt, within 2%
+     - ``tests/test_tristate.py``
+   * - bus energy per transition (stack study)
+     - eight drivers less one against seven off capacitances x VDD\ :sup:`2` per cycle, within 15%
+     - ``tests/test_tristate.py``
+   * - handover charge
+     - a rising less a falling handover with the drivers apart against the net's C x VDD, within 20%
+     - ``tests/test_tristate.py``
+   * - energy of each stage (stack study)
+     - their sum on each edge against the characteriser's energy of that edge (with the load's C x
+       VDD\ :sup:`2` on a rise), within 3%
+     - ``tests/test_tristate.py``
 
 Results
 -------
