@@ -206,9 +206,26 @@ interpolation where 23.4 fF is not one of its loads.
      - sg13g2_buf_1
      - 149.2
      - 217.9
+   * - eftrack_einvn_1
+     - A to Z, rising
+     - 196.8
+     - 294.8
+     - sg13g2_einvn_2
+     - 112.9
+     - 166.3
+   * - eftrack_einvn_2
+     - TE_B to Z enable, falling
+     - 132.0
+     - 192.1
+     - sg13g2_einvn_2
+     - 112.9
+     - 166.3
 
 The buf_2 row comes from the Liberty of the commit that added the cell, and the buf_1 row from the Liberty
-of commit 2578f47, both by the same command. The tie cells have no arcs. Their Liberty holds the function
+of commit 2578f47, and the einvn rows from the Liberty built on commit 61ca1ac, all by the same
+command. The kit's einvn_2 has twice the drive of einvn_1, and the kit has no einvn_1. The kit's own
+characterisation differs from ours: on the stack study's bench its einvn_2 takes 118.6 ps from A to Z rising at tt
+(``doc/cells.rst``). The tie cells have no arcs. Their Liberty holds the function
 and one leakage figure (30.1 and 30.9 pW at tt), and their power-up is described in ``doc/cells.rst``.
 
 The kit's ebufn_2 tables have loads of their own (0.0055, 0.0513 pF and so on), so its figures above are
@@ -225,7 +242,8 @@ share of the CI wall time. In the CI run on a clean clone of commit b3ee4c3 (8 w
 cores) it made 938 ngspice runs in 90 s, 56% of the 159 s that the whole CI run took. With buf_2 and the
 tie cells, ``make char`` makes 1046 runs (113 s in the run that added them, on the same machine). buf_1 adds
 104, for 1150 runs, which took 540 s with ``--workers 3`` on the same machine in the run behind commit
-2578f47, while other jobs shared it.
+2578f47, while other jobs shared it. einvn_1 and einvn_2 add 720, for 1870 runs, which took 263 s with
+``--workers 5`` in the run behind commit 61ca1ac, again on a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +251,7 @@ tie cells, ``make char`` makes 1046 runs (113 s in the run that added them, on t
    * - runs per corner
      - eftrack_inv_1
      - eftrack_mux2_1
-     - eftrack_ebufn_2
+     - eftrack_ebufn_2, and each einvn
      - eftrack_buf_2
      - eftrack_buf_1
      - each tie cell
