@@ -19,6 +19,8 @@ make density-sweep  # each block at each CORE_UTILIZATION from 40 to 80%, and th
                     # each (not part of make test)
 make decks   # our decks over every built cell under build/gds; any finding fails
 make kit-study  # the kit's row template from its LEF and GDS, and the kit's cells through the template deck
+make stack-study  # the three-state cells' output stack options beside the kit's cells at tt and ss, into
+                  # build/reports/stack_study.md (not part of make test)
 make test    # make char, block, block-kit, decks and kit-study, pytest, signoff run on central.toml and
              # then eftrack.toml, then print signoff/pending
 ```
@@ -55,7 +57,7 @@ here, so no substitute is used.
 |---|---|
 | `eftrack/` | the Python package: `rules`, `template`, `kit_template`, `layout/` (primitives, channel router, connectivity, cell assembly), `characterize/` (ngspice runs), `views/` (LEF, Liberty and Verilog writers, strict LEF and Liberty readers), `decks/` (deck runner and the kit study), `block/` (the block's netlist generator, density sweep and figures), `build` |
 | `decks/` | KLayout decks: `template.drc` |
-| `cells/` | per cell its CDL schematic and placement YAML, and `library.yaml` with every cell of the library |
+| `cells/` | per cell its CDL schematic and placement YAML, `library.yaml` with every cell of the library, and in `options/` the study options of the output stack study, which are no library cells |
 | `template/` | our row template, the kit's (generated from its LEF and GDS) and the key list that every template reader follows |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, each a copy of its twin under `build/` |
 | `block/` | our ORFS platform in `platform/`, and the bus-multiplexer blocks of release 0.1 in `busmux/` and of release 0.2 in `busmux_0p2/`, each with its generated netlist |
@@ -65,18 +67,21 @@ here, so no substitute is used.
 
 ## Status
 
-`signoff run signoff/central.toml` ends SIGNOFF PASS for the cells of release 0.1 and their block.
+`signoff run signoff/central.toml` ends SIGNOFF PASS for the cells of release 0.1 and their block, and
+`signoff run signoff/eftrack.toml`, the whole library with the release 0.2 block, ends SIGNOFF OPEN, open
+only on the area goals of mux2_2, mux2i_1 and mux4_1, which are not drawn yet.
 eftrack_inv_1, eftrack_mux2_1, eftrack_ebufn_2, eftrack_buf_2, eftrack_buf_1, eftrack_tiehi, eftrack_tielo,
-eftrack_tap_1 and eftrack_fill_1 are drawn, all but the inverter, tap and fill wired by the channel router.
-They pass the kit's DRC, abutment, LVS, extraction, LEF and originality checks, and their Liberty at tt and
-ss and their Verilog pass the logic, liberty and arcs checks. The bus-multiplexer block passes the routed
-check, with buf_1 placed by the flow for input buffering and repair. CI also builds the same netlist on the
-kit's cells and platform and prints both blocks' figures side by side. The cells' areas beside the kit's
-are in `doc/cells.rst`, their delays in `doc/characterization.rst` and the block in `doc/block.rst`. The
-router is described in `doc/router.rst`.
+eftrack_einvn_1, eftrack_einvn_2, eftrack_tap_1 and eftrack_fill_1 are drawn, all but the inverter, tap and
+fill wired by the channel router. They pass the kit's DRC, abutment, LVS, extraction, LEF and originality
+checks, and their Liberty at tt and ss and their Verilog pass the logic, liberty and arcs checks. Both
+bus-multiplexer blocks pass the routed check, with buf_1 placed by the flow for input buffering and repair.
+CI also builds the release 0.1 netlist on the kit's cells and platform and prints the blocks' figures. The
+cells' areas beside the kit's and the output stack study of the tri-state cells are in `doc/cells.rst`, their
+delays in `doc/characterization.rst` and the blocks in `doc/block.rst`. The router is described in
+`doc/router.rst`.
 The template deck (`decks/template.drc`, described in `doc/template.rst`) is clean on every eftrack cell,
 and thirteen of its cases are faults that `signoff run signoff/central.toml` must see caught: ten cells one
 grid step past a limit, and one each of Metal1 past a rail, a hole in NWell and a label without its pin. The kit's
 library through the same deck is reported in `doc/reports/kit_template.md`. The datasheets, the rest of the
-mux2_1 area aim, the block's density aims against the kit's block and everything of releases 0.2 and 0.3
-are listed in `signoff/pending`.
+mux2_1 area aim, the tri-state cells' delay and energy aims, the block's density aims against the kit's
+block and everything else of releases 0.2 and 0.3 are listed in `signoff/pending`.
