@@ -118,8 +118,19 @@ class Builder:
     def gate_net(self, entry, row):
         return entry.get(f"gate_{row}", entry.get("gate"))
 
+    def is_stepped(self, entries, index):
+        """True where the diffusion at index lies between two devices of unequal width in either row."""
+        if index < 1 or index > len(entries) - 2:
+            return False
+        for row in ("n", "p"):
+            widths = {entries[index - 1].get(f"{row}_width"), entries[index + 1].get(f"{row}_width")}
+            if None not in widths and len(widths) == 2:
+                return True
+        return False
+
     def place_columns(self, entries):
-        """Column centres: contact to gate, bare diffusion to gate, or a break between two diffusions."""
+        """Column centres: contact to gate, bare diffusion to gate, or a break between two diffusions.
+        A diffusion between devices of unequal width sits at least the stepped pitch from its gates."""
         rules = self.rules
         if len(entries) < 3 or self.is_gate(entries[0]) or self.is_gate(entries[-1]):
             raise CellError(f"{self.name}: columns must start and end with a diffusion")
@@ -144,6 +155,8 @@ class Builder:
                 length = gate.get("length", rules.Gat_a)
                 contacted = any(self.contacts[diffusion].values())
                 step = prim.column_pitch(rules, length) if contacted else prim.bare_pitch(rules, length)
+                if self.is_stepped(entries, diffusion):
+                    step = max(step, prim.stepped_pitch(rules, length))
             else:
                 step = prim.break_pitch(rules)
             x = round(positions[-1] + step, 6)
@@ -243,7 +256,8 @@ class Builder:
 
     def step_activ(self, devices, entries):
         """Where two devices of unequal width share a diffusion, start the wider one's Activ Gat.d past the
-        narrower gate, because its end cap would otherwise face that Activ closer than Gat.d."""
+        narrower gate, because its end cap would otherwise face that Activ closer than Gat.d. The stepped
+        pitch of place_columns leaves Act.c of that Activ past the wider gate."""
         rules = self.rules
         for index in range(2, len(entries) - 2):
             if self.is_gate(entries[index]):
