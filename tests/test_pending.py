@@ -2,6 +2,7 @@ import re
 import tomllib
 
 from eftrack import ROOT, library
+from eftrack.views import libparse
 
 PENDING = ROOT / "signoff" / "pending"
 
@@ -52,3 +53,17 @@ def test_library_goal_rows_name_undrawn_cells():
         if goal:
             assert not library.has_sources(goal.group(1)), f"{key}: the cell is drawn, so the row must go"
             assert f"spec:cell:{goal.group(1)}" in rows(), f"{key}: the cell has no spec:cell row"
+
+
+def test_every_liberty_cell_that_central_leaves_out_is_in_the_library_sign_off():
+    # stands in for central's liberty listed check (its pending row): one Liberty per corner serves both
+    central = tomllib.loads((ROOT / "signoff" / "central.toml").read_text())["library"]["cells"]
+    whole = tomllib.loads((ROOT / "signoff" / "eftrack.toml").read_text())["library"]["cells"]
+    cells = library.load()
+    for path in sorted((ROOT / "lib").glob("*.lib")):
+        names = [cell.name for cell in libparse.read(path).children("cell")]
+        assert names, f"{path} holds no cell"
+        for name in names:
+            assert name in whole, f"{path}: {name} is in no sign-off list"
+            if name not in central:
+                assert cells[name]["release"] != "0.1", f"{path}: {name} of release 0.1 is missing from central"
