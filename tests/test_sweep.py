@@ -1,9 +1,11 @@
 import json
 import shutil
+import subprocess
 
 import pytest
 
 from conftest import CASES
+import eftrack
 from eftrack.block import sweep
 from eftrack.block.sweep import SweepError
 
@@ -214,3 +216,17 @@ def test_garbled_summary_fails(tmp_path):
                                 "rows": [{"utilisation": "54"}]}))
     with pytest.raises(SweepError, match="not a sweep summary"):
         sweep.read_summary(path)
+
+
+def test_a_commit_that_git_cannot_name_fails(monkeypatch):
+    def missing(*args, **kwargs):
+        raise OSError("no git")
+    monkeypatch.setattr(subprocess, "run", missing)
+    with pytest.raises(eftrack.RevisionError, match="cannot name the commit"):
+        eftrack.commit()
+
+    def empty(*args, **kwargs):
+        return subprocess.CompletedProcess(args, 0, stdout="", stderr="")
+    monkeypatch.setattr(subprocess, "run", empty)
+    with pytest.raises(eftrack.RevisionError, match="cannot name the commit"):
+        eftrack.commit()

@@ -12,7 +12,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from eftrack import ROOT, replace_file
+from eftrack import ROOT, RevisionError, commit, replace_file
 
 PROGRAM = "python -m eftrack.block.sweep"
 SWEEP = ROOT / "build" / "sweep"
@@ -390,19 +390,6 @@ def read_summary(path):
     return result
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise SweepError(f"cannot name the commit: {error}") from None
-    if not head:
-        raise SweepError("cannot name the commit")
-    return f"commit {head}" + (" with uncommitted changes" if changes else "")
-
-
 # command line
 
 def sweep(side, utilisations, workers, cores, folder, flow_home=FLOW_HOME):
@@ -452,7 +439,10 @@ def sweep_side(options, command):
                          f"{side.block_options} -o {side.netlist}")
 
     folder = SWEEP / side.name
-    revision = commit()
+    try:
+        revision = commit()
+    except RevisionError as error:
+        raise SweepError(str(error)) from None
     utilisations = list(range(options.start, options.stop + 1, options.step))
     rows = sweep(side, utilisations, options.workers, options.cores, folder, options.flow_home)
     result = Result(side.name, command, revision, rows)
