@@ -20,11 +20,11 @@ def main(argv=None):
     out = Path(options.out)
 
     folder = Path(options.folder)
-    cells = library.load()
-    if folder.resolve() != (ROOT / "cells").resolve():
+    if folder.resolve() == (ROOT / "cells").resolve():
+        cells = library.load()
+    else:
         # study options are no library cells, so they take the kind of a logic cell
-        found = sorted(path.stem for path in folder.glob("*.yaml") if library.has_sources(path.stem, folder))
-        cells = {name: {"kind": "logic"} for name in found}
+        cells = {path.stem: {"kind": "logic"} for path in sorted(folder.glob("*.yaml"))}
     names = options.cells or library.drawn(cells, folder)
     unknown = [name for name in names if name not in cells]
     if unknown:
