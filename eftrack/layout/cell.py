@@ -159,6 +159,12 @@ class Builder:
                     step = max(step, prim.stepped_pitch(rules, length))
             else:
                 step = prim.break_pitch(rules)
+            if "space" in entry:
+                if not isinstance(entry["space"], (int, float)) or entry["space"] < 0:
+                    raise CellError(f"{self.name}: column {index} has a space that is not a length of 0 or more")
+                if "x" in entry:
+                    raise CellError(f"{self.name}: column {index} gives both x and space")
+                step = round(step + entry["space"], 6)
             x = round(positions[-1] + step, 6)
             if "x" in entry:
                 if entry["x"] < x - 1e-9:
@@ -279,7 +285,17 @@ class Builder:
     def gate_contact(self, entry):
         """A poly contact and the poly bars that join it to its gates; split gates grow to meet the bar."""
         rules, template = self.rules, self.template
-        net, x = entry["net"], entry["x"]
+        net = entry["net"]
+        if "column" in entry:
+            # a contact placed against a column: its x follows wherever the placement puts that column
+            if "x" in entry or not isinstance(entry["column"], int) or \
+                    not 0 <= entry["column"] < len(self.positions):
+                raise CellError(f"{self.name}: gate contact '{net}' needs one column of the placement or an x")
+            x = round(self.positions[entry["column"]] + entry.get("dx", 0.0), 6)
+        elif "dx" in entry:
+            raise CellError(f"{self.name}: gate contact '{net}' gives dx without a column")
+        else:
+            x = entry["x"]
         y = entry["y"] if "y" in entry else template.track_y(entry.get("track", template.gate_track))
         pad = self.part.extend(prim.contact(rules, x, y, "poly", endcap=entry.get("endcap", "x"), net=net))
         pad = pad.terminals["enclosure"]
@@ -427,7 +443,9 @@ class Builder:
         obstacles = [shape for shape in self.part.shapes if shape.layer == "Metal1"]
         channel = router.Channel(xs, terminals, tracks, template.metal1_pitch, (0.0, self.width), obstacles)
         try:
-            routing = router.route(channel, self.rules)
+            # a placement may raise the router's count of dogleg choices (doc/router.rst)
+            routing = router.route(channel, self.rules, **({"max_dogleg_tries": self.placement["dogleg_tries"]}
+                                                           if "dogleg_tries" in self.placement else {}))
         except (router.Unroutable, router.ChannelError) as error:
             raise CellError(f"{self.name}: {error}") from None
         self.part.shapes.extend(routing.shapes)
