@@ -267,3 +267,59 @@ def test_garbled_columns_and_wires_are_refused(context, tmp_path, change, messag
     folder = variant(tmp_path, "eftrack_mux2_1", [change])
     with pytest.raises(CellError, match=message):
         cell.build("eftrack_mux2_1", context, folder)
+
+
+# column space and gate contacts against a column
+
+def mux_columns(context, changes=None):
+    made = builder("eftrack_mux2_1", context)
+    for index, entry in (changes or {}).items():
+        made.placement["columns"][index].update(entry)
+    return made.place_columns(made.placement["columns"])
+
+
+@pytest.mark.parametrize("space", [0, 0.1])
+def test_a_column_space_moves_that_column_and_every_one_after_it(context, space):
+    reference = mux_columns(context)
+    moved = mux_columns(context, {11: {"space": space}})
+    assert moved[:11] == reference[:11]
+    assert moved[11:] == pytest.approx([x + space for x in reference[11:]])
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({"space": -0.005}, "column 11 has a space that is not a length of 0 or more"),
+    ({"space": "wide"}, "column 11 has a space that is not a length of 0 or more"),
+    ({"space": 0.1, "x": 4.2}, "column 11 gives both x and space"),
+])
+def test_a_garbled_column_space_is_refused(context, entry, message):
+    with pytest.raises(CellError, match=message):
+        mux_columns(context, {11: entry})
+
+
+def shapes(drawn):
+    return sorted((shape.layer, shape.box, shape.net or "") for shape in drawn.shapes)
+
+
+@pytest.mark.parametrize("name, contact, column, dx", [
+    ("eftrack_inv_1", 0, 0, 0.06), ("eftrack_inv_1", 0, 2, -0.45), ("eftrack_mux2_1", 3, 7, 0.63)])
+def test_a_gate_contact_against_a_column_draws_what_its_x_draws(context, name, contact, column, dx):
+    made = builder(name, context)
+    entry = made.placement["gate_contacts"][contact]
+    x = entry.pop("x")
+    entry.update(column=column, dx=dx)
+    drawn = made.build()
+    assert made.gate_pads[contact]["x"] == x
+    assert shapes(drawn) == shapes(cell.build(name, context))
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({"column": 3}, "gate contact 'A' needs one column of the placement or an x"),
+    ({"column": -1}, "gate contact 'A' needs one column of the placement or an x"),
+    ({"column": 0, "x": 0.72}, "gate contact 'A' needs one column of the placement or an x"),
+    ({"dx": 0.06, "x": 0.72}, "gate contact 'A' gives dx without a column"),
+])
+def test_a_garbled_gate_contact_column_is_refused(context, entry, message):
+    made = builder("eftrack_inv_1", context)
+    made.placement["gate_contacts"] = [{"net": "A", **entry}]
+    with pytest.raises(CellError, match=message):
+        made.build()
