@@ -289,6 +289,7 @@ def test_a_column_space_moves_that_column_and_every_one_after_it(context, space)
 @pytest.mark.parametrize("entry, message", [
     ({"space": -0.005}, "column 11 has a space that is not a length of 0 or more"),
     ({"space": "wide"}, "column 11 has a space that is not a length of 0 or more"),
+    ({"space": True}, "column 11 has a space that is not a length of 0 or more"),
     ({"space": 0.1, "x": 4.2}, "column 11 gives both x and space"),
 ])
 def test_a_garbled_column_space_is_refused(context, entry, message):
@@ -315,7 +316,9 @@ def test_a_gate_contact_against_a_column_draws_what_its_x_draws(context, name, c
 @pytest.mark.parametrize("entry, message", [
     ({"column": 3}, "gate contact 'A' needs one column of the placement or an x"),
     ({"column": -1}, "gate contact 'A' needs one column of the placement or an x"),
+    ({"column": True, "dx": -0.195}, "gate contact 'A' needs one column of the placement or an x"),
     ({"column": 0, "x": 0.72}, "gate contact 'A' needs one column of the placement or an x"),
+    ({"column": 0, "dx": "wide"}, "gate contact 'A' has a dx that is not a length"),
     ({"dx": 0.06, "x": 0.72}, "gate contact 'A' gives dx without a column"),
 ])
 def test_a_garbled_gate_contact_column_is_refused(context, entry, message):
@@ -323,3 +326,16 @@ def test_a_garbled_gate_contact_column_is_refused(context, entry, message):
     made.placement["gate_contacts"] = [{"net": "A", **entry}]
     with pytest.raises(CellError, match=message):
         made.build()
+
+
+# mux2_1 routes in its first assignment, so it needs no dogleg choice
+@pytest.mark.parametrize("tries, refused", [(0, False), (-1, True), (True, True), ("many", True)])
+def test_a_dogleg_count_that_is_not_a_count_is_refused(context, tries, refused):
+    made = builder("eftrack_mux2_1", context)
+    made.placement["dogleg_tries"] = tries
+    if refused:
+        with pytest.raises(CellError, match="dogleg_tries must be a count of 0 or more"):
+            made.build()
+    else:
+        made.build()
+        assert made.routing.assignments == 1

@@ -54,6 +54,11 @@ class Context:
         return context
 
 
+def is_number(value):
+    # YAML reads yes and no as booleans, which Python would take as 1 and 0
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
 def read_placement(name, folder=CELLS):
     path = Path(folder) / f"{name}.yaml"
     if not path.is_file():
@@ -160,7 +165,7 @@ class Builder:
             else:
                 step = prim.break_pitch(rules)
             if "space" in entry:
-                if not isinstance(entry["space"], (int, float)) or entry["space"] < 0:
+                if not is_number(entry["space"]) or entry["space"] < 0:
                     raise CellError(f"{self.name}: column {index} has a space that is not a length of 0 or more")
                 if "x" in entry:
                     raise CellError(f"{self.name}: column {index} gives both x and space")
@@ -288,10 +293,13 @@ class Builder:
         net = entry["net"]
         if "column" in entry:
             # a contact placed against a column: its x follows wherever the placement puts that column
-            if "x" in entry or not isinstance(entry["column"], int) or \
-                    not 0 <= entry["column"] < len(self.positions):
+            column = entry["column"]
+            if "x" in entry or isinstance(column, bool) or not isinstance(column, int) or \
+                    not 0 <= column < len(self.positions):
                 raise CellError(f"{self.name}: gate contact '{net}' needs one column of the placement or an x")
-            x = round(self.positions[entry["column"]] + entry.get("dx", 0.0), 6)
+            if not is_number(entry.get("dx", 0.0)):
+                raise CellError(f"{self.name}: gate contact '{net}' has a dx that is not a length")
+            x = round(self.positions[column] + entry.get("dx", 0.0), 6)
         elif "dx" in entry:
             raise CellError(f"{self.name}: gate contact '{net}' gives dx without a column")
         else:
@@ -442,10 +450,15 @@ class Builder:
                                     list(range(template.n_contact_track + 1, template.p_contact_track)))
         obstacles = [shape for shape in self.part.shapes if shape.layer == "Metal1"]
         channel = router.Channel(xs, terminals, tracks, template.metal1_pitch, (0.0, self.width), obstacles)
+        # a placement may raise the router's count of dogleg choices (doc/router.rst)
+        counts = {}
+        if "dogleg_tries" in self.placement:
+            tries = self.placement["dogleg_tries"]
+            if isinstance(tries, bool) or not isinstance(tries, int) or tries < 0:
+                raise CellError(f"{self.name}: dogleg_tries must be a count of 0 or more, not {tries!r}")
+            counts["max_dogleg_tries"] = tries
         try:
-            # a placement may raise the router's count of dogleg choices (doc/router.rst)
-            routing = router.route(channel, self.rules, **({"max_dogleg_tries": self.placement["dogleg_tries"]}
-                                                           if "dogleg_tries" in self.placement else {}))
+            routing = router.route(channel, self.rules, **counts)
         except (router.Unroutable, router.ChannelError) as error:
             raise CellError(f"{self.name}: {error}") from None
         self.part.shapes.extend(routing.shapes)
