@@ -18,7 +18,7 @@ export SDC_FILE = $(EFTRACK_ROOT)/block/busmux/constraint.sdc
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.85
 
-# the release 0.1 block's hook, which finds the bus and output nets by their drivers and instance names
+# the release 0.1 block's hook, which finds the bus by its drivers and the buffered nets by instance name
 export POST_SYNTH_TCL = $(EFTRACK_ROOT)/block/busmux/keep.tcl
 export BUFFER_PORTS_ARGS = -inputs
 
