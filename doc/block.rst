@@ -96,10 +96,13 @@ never has two drivers once ``sel`` has settled. For example, ``sel = 2`` turns o
 ``sel[1]``, and ``src2_enable_mux`` passes ``sel[0] = 0`` to the ``src2`` drivers while ``src3_enable_mux``
 passes 1 to the ``src3`` drivers.
 
-Release 0.2 adds eftrack_einvn_1 and eftrack_einvn_2 to the drivers of the bus. The ``src2`` drivers
-become einvn_1 and the ``src3`` drivers einvn_2, so that both new cells are placed, routed and checked in
-the block. An einvn drives the inverse of its input, so each gets its source through an eftrack_inv_1 of
-its own, and the bus carries ``src[sel]`` as in release 0.1. The slice grows to nine cells:
+Release 0.2 adds eftrack_einvn_1, eftrack_einvn_2, eftrack_mux2i_1 and eftrack_mux2_2, and the block puts
+each of them where it does useful work. The tree becomes a mux2i_1, and an einvn_2 drives its inverted
+output back onto the bus. ``src2`` reaches the bus through an eftrack_inv_1 and an einvn_1, while ``src3``
+keeps its ebufn_2. Every source thus passes an even number of inversions, and the bus carries ``src[sel]``
+as in release 0.1. The clear mux becomes a mux2_2, which drives ``out`` at drive 2 as the buf_2 did, so the
+slice needs no output buffer. The two buf_2 serve the select nets instead, ``sel[0]`` into the eight tree
+muxes and ``clear`` into the eight clear muxes. The slice has seven cells, and seven are shared:
 
 .. list-table::
    :header-rows: 1
@@ -109,40 +112,54 @@ its own, and the bus carries ``src[sel]`` as in release 0.1. The slice grows to 
      - per
      - what it does
    * - ``tree_mux_N``
-     - eftrack_mux2_1
+     - eftrack_mux2i_1
      - bit
-     - ``src0`` or ``src1`` by ``sel[0]``
+     - ``src0`` or ``src1`` by ``sel[0]``, inverted (``tree_b``)
    * - ``tree_driver_N``
-     - eftrack_ebufn_2
+     - eftrack_einvn_2
      - bit
-     - drives the tree onto ``bus`` while ``sel[1]`` is low
-   * - ``src2_inverter_N``, ``src3_inverter_N``
+     - drives ``tree_b`` inverted onto ``bus`` while ``sel[1]`` is low
+   * - ``src2_inverter_N``
      - eftrack_inv_1
      - bit
-     - ``src2`` and ``src3`` inverted (``src2_b``, ``src3_b``)
+     - ``src2`` inverted (``src2_b``)
    * - ``src2_driver_N``
      - eftrack_einvn_1
      - bit
      - drives ``src2_b`` inverted, which is ``src2``, onto ``bus``
    * - ``src3_driver_N``
-     - eftrack_einvn_2
+     - eftrack_ebufn_2
      - bit
-     - drives ``src3_b`` inverted onto ``bus``
-   * - ``clear_tie_N``, ``clear_mux_N``, ``out_buffer_N``
-     - eftrack_tielo, eftrack_mux2_1, eftrack_buf_2
+     - drives ``src3`` onto ``bus``
+   * - ``clear_tie_N``
+     - eftrack_tielo
      - bit
-     - as in release 0.1
+     - the 0 that ``clear`` selects
+   * - ``clear_mux_N``
+     - eftrack_mux2_2
+     - bit
+     - drives ``bus``, or 0 while ``clear`` is high, onto ``out``
+   * - ``sel0_buffer``, ``clear_buffer``
+     - eftrack_buf_2
+     - block
+     - ``sel[0]`` to the tree muxes (``sel0_buffered``) and ``clear`` to the clear muxes (``clear_buffered``)
    * - ``sel0_inverter``, ``src2_enable_tie``, ``src3_enable_tie``, ``src2_enable_mux``, ``src3_enable_mux``
      - eftrack_inv_1, eftrack_tiehi, eftrack_mux2_1
      - block
      - as in release 0.1
 
 The enables and their decoders are those of release 0.1, so again exactly one driver is on for every value
-of ``sel``. We put the inverters at the sources rather than carry the bus inverted. An inverted bus would
-need an inverted tree for the ebufn_2 as well, a 1 instead of a 0 for ``clear`` and an inverting stage
-between the bus and ``out_buffer_N``, which is on the worst path. The inverters at ``src2`` and ``src3``
-work while the enables settle, so the path from ``sel`` through a driver to ``out`` has the same stages as
-in release 0.1. The block has 77 instances before the flow adds its own, against 61.
+of ``sel``. No enable passes a new buffer. ``sel0_buffered`` reaches only the tree muxes, which sit behind
+the tree drivers, so the buffer delays the value on the bus but never the choice of driver. ``sel[1]`` is
+left unbuffered because it turns the tree drivers off and switches the decoders at the same moment. A buffer
+in front of the tree drivers alone would hold them on for its own delay after a ``src2`` or ``src3`` driver
+had turned on. The decoders keep the unbuffered ``sel[0]`` as well.
+
+The path from ``sel`` through a driver's enable to ``out``, which is the worst path of release 0.1, is one
+stage shorter, because the mux2_2 drives ``out`` itself. The path from ``sel[0]`` through the tree gains
+``sel0_buffer`` and loses the output buffer, so it keeps its five stages counting the flow's input buffer.
+The block has 63 instances before the flow adds its own, against 61. The flow would remove the two select
+buffers unless the block's hook keeps them, as described under Running the flow.
 
 The netlist is generated with ``python -m eftrack.block --release 0.1 -o FILE``, or ``--release 0.2``. The
 block of each release must use exactly the row cells that the release's sign-off configuration lists in
@@ -158,8 +175,9 @@ of the library, drawn or not. ``--config`` names another configuration. The gene
   read.
 
 An earlier generator took every row cell of the release from ``cells/library.yaml`` and refused release 0.2
-for mux2_2, mux2i_1 and mux4_1, which are not drawn yet (design review S10). Once a cell is drawn and added
+for mux2_2, mux2i_1 and mux4_1 while they were undrawn (design review S10). Once a cell is drawn and added
 to ``signoff/eftrack.toml``, the release 0.2 block fails until it uses the cell, and so does the routed check.
+Of the release 0.2 row cells, only mux4_1 is still undrawn.
 
 The committed netlists, ``block/busmux/busmux.v`` and ``block/busmux_0p2/busmux.v``, must equal what ``make
 block`` writes into ``build/block/``, which the rebuilt checks of ``signoff/central.toml`` and
@@ -167,7 +185,8 @@ block`` writes into ``build/block/``, which the rebuilt checks of ``signoff/cent
 simulates it in Icarus Verilog with models written from the functions in ``cells/library.yaml``. The
 testbench runs 40 random sets of sources through all eight values of ``sel`` and ``clear``, and fails on a
 wrong output or an ``x`` or ``z`` on ``bus``. A netlist with one ``src3`` driver on the wrong enable must
-fail it, in either release.
+fail it, in either release, and so must a release 0.2 netlist with an ebufn_2 as one tree driver, which
+inverts ``src0`` and ``src1`` on that bit.
 
 Platform
 --------
@@ -278,10 +297,11 @@ the netlist is read) prevents them:
   deleted the ``src2`` and ``src3`` drivers of every bit with their enables (21 instances), and the cell
   area that sizes the core fell from 912.6 to 566.1 um2. Every net with several drivers is marked
   ``dont_touch``, which keeps all its drivers (``block/platform/tristate.tcl``).
-* Global placement removes every buffer and then buffers the ports again. The nets from ``out_buffer_N`` to
-  ``out`` are marked ``dont_touch`` and ``BUFFER_PORTS_ARGS = -inputs``, so our buf_2 keep driving the
-  outputs and the flow buffers only the inputs. Marking the buffers themselves does not work, because
-  ``global_connect`` then skips them and their supply pins stay off VDD and VSS.
+* Global placement removes every buffer and then buffers the ports again. The nets that our buf_2 drive are
+  marked ``dont_touch`` (``out`` from ``out_buffer_N`` in release 0.1, ``sel0_buffered`` and
+  ``clear_buffered`` in release 0.2), and ``BUFFER_PORTS_ARGS = -inputs``, so the buf_2 stay where the
+  netlist puts them and the flow buffers only the inputs. Marking the buffers themselves does not work,
+  because ``global_connect`` then skips them and their supply pins stay off VDD and VSS.
 
 The flow's repair steps put cells into the netlist as well:
 
@@ -291,11 +311,12 @@ The flow's repair steps put cells into the netlist as well:
    * - cell
      - from the netlist
      - from the flow
-   * - eftrack_inv_1, eftrack_mux2_1, eftrack_ebufn_2, and in release 0.2 eftrack_einvn_1 and eftrack_einvn_2
+   * - eftrack_inv_1, eftrack_mux2_1, eftrack_ebufn_2, and in release 0.2 eftrack_einvn_1, eftrack_einvn_2,
+       eftrack_mux2i_1 and eftrack_mux2_2
      - every instance
      -
    * - eftrack_buf_2
-     - the 8 output buffers
+     - the 8 output buffers in release 0.1, the ``sel[0]`` and ``clear`` buffers in release 0.2
      -
    * - eftrack_buf_1
      -

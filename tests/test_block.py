@@ -97,10 +97,7 @@ def simulate(tmp_path, netlist):
 
 
 RELEASES = ("0.1", "0.2")
-WRONG_ENABLE = {
-    "0.1": (".A(src3[5]), .TE_B(src3_enable_b)", ".A(src3[5]), .TE_B(src2_enable_b)"),
-    "0.2": (".A(src3_b[5]), .TE_B(src3_enable_b)", ".A(src3_b[5]), .TE_B(src2_enable_b)"),
-}
+WRONG_ENABLE = (".A(src3[5]), .TE_B(src3_enable_b)", ".A(src3[5]), .TE_B(src2_enable_b)")
 
 
 @pytest.fixture(scope="module", params=RELEASES)
@@ -138,18 +135,35 @@ def test_bus_selects_each_source_and_clear_forces_zero(tmp_path, netlist):
     assert errors == 0, log
 
 
-def test_testbench_sees_a_wrong_enable(tmp_path, release, netlist):
-    wrong = netlist.replace(*WRONG_ENABLE[release])
+def test_testbench_sees_a_wrong_enable(tmp_path, netlist):
+    wrong = netlist.replace(*WRONG_ENABLE)
     assert wrong != netlist
     errors, _ = simulate(tmp_path, wrong)
     assert errors > 0
 
 
-def test_release_0p2_drives_the_bus_through_inverters():
+def test_testbench_sees_an_inverted_source(tmp_path):
+    netlist = block.write("0.2")
+    wrong = netlist.replace("eftrack_einvn_2 tree_driver_5", "eftrack_ebufn_2 tree_driver_5")
+    assert wrong != netlist
+    errors, _ = simulate(tmp_path, wrong)
+    assert errors > 0
+
+
+def test_release_0p2_slice():
     text = block.write("0.2")
+    assert "eftrack_mux2i_1 tree_mux_3 (.A0(src0[3]), .A1(src1[3]), .S(sel0_buffered), .Y(tree_b[3]));" in text
+    assert "eftrack_einvn_2 tree_driver_3 (.A(tree_b[3]), .TE_B(sel[1]), .Z(bus[3]));" in text
+    assert "eftrack_inv_1 src2_inverter_3 (.A(src2[3]), .Y(src2_b[3]));" in text
     assert "eftrack_einvn_1 src2_driver_3 (.A(src2_b[3]), .TE_B(src2_enable_b), .Z(bus[3]));" in text
-    assert "eftrack_inv_1 src3_inverter_3 (.A(src3[3]), .Y(src3_b[3]));" in text
-    assert "eftrack_einvn_2 src3_driver_3 (.A(src3_b[3]), .TE_B(src3_enable_b), .Z(bus[3]));" in text
+    assert "eftrack_ebufn_2 src3_driver_3 (.A(src3[3]), .TE_B(src3_enable_b), .Z(bus[3]));" in text
+    assert "eftrack_mux2_2 clear_mux_3 (.A0(bus[3]), .A1(low[3]), .S(clear_buffered), .X(out[3]));" in text
+
+
+def test_release_0p2_buffers_only_the_selects():
+    buffers = re.findall(r"^  eftrack_buf_2 .*$", block.write("0.2"), re.M)
+    assert buffers == ["  eftrack_buf_2 sel0_buffer (.A(sel[0]), .X(sel0_buffered));",
+                       "  eftrack_buf_2 clear_buffer (.A(clear), .X(clear_buffered));"]
 
 
 def test_release_0p1_keeps_its_drivers():
@@ -175,7 +189,7 @@ def test_listed_cell_left_unused_fails():
 
 
 def test_undrawn_release_0p2_cell_fails():
-    with pytest.raises(block.BlockError, match="release 0.2 block does not use: eftrack_mux2_2$"):
+    with pytest.raises(block.BlockError, match="release 0.2 block does not use: eftrack_mux4_1$"):
         block.write("0.2", config=CASES / "config_undrawn_cell.toml")
 
 
@@ -185,7 +199,7 @@ def test_cell_placed_by_the_flow_may_stay_out_of_the_netlist():
 
 
 def test_unlisted_cell_in_the_block_fails():
-    with pytest.raises(block.BlockError, match="instantiates eftrack_einvn_1, which signoff/central.toml does not "
+    with pytest.raises(block.BlockError, match="instantiates eftrack_mux2i_1, which signoff/central.toml does not "
                                                "list"):
         block.write("0.2", config=ROOT / "signoff" / "central.toml")
 

@@ -37,21 +37,20 @@ class Instance:
 def structure(release, width=WIDTH):
     """Ports, wires and instances of the block.
 
-    src0 and src1 meet in a mux2_1 per bit, whose ebufn_2 drives the bus while sel[1] is low. src2 and
-    src3 each have a tri-state driver per bit, enabled for sel 2 and 3 by two shared mux2_1 decoders whose
-    constant input is a tie cell. Exactly one driver is on for every sel, so the bus never floats.
-    clear forces each bit to 0 in a mux2_1 with a tielo, and a buf_2 drives each output.
+    src2 and src3 have a tri-state driver per bit, enabled for sel 2 and 3 by two shared mux2_1 decoders
+    whose constant input is a tiehi. src0 and src1 meet in a two-input mux per bit, whose own tri-state
+    driver is on while sel[1] is low. Exactly one driver is on for every sel, so the bus never floats.
+    clear forces each bit to 0 in a mux with a tielo.
 
-    In release 0.1 the src2 and src3 drivers are ebufn_2. In release 0.2 they are einvn_1 and einvn_2, each
-    fed by an inv_1 of its own, so the bus keeps the sources' polarity.
+    In release 0.1 the tree is a mux2_1, every driver an ebufn_2, and a buf_2 drives each output from its
+    clear mux2_1. In release 0.2 the tree is a mux2i_1 driven back onto the bus by an einvn_2, src2 passes
+    an inv_1 and an einvn_1, and src3 keeps its ebufn_2, so the bus keeps the sources' polarity. A mux2_2
+    clears and drives each output, and the buf_2 take the fanout of clear and sel[0] instead.
     """
-    inverting = release != "0.1"
     top = width - 1
     ports = [("input", f"[{top}:0]", f"src{index}") for index in range(4)]
     ports += [("input", "[1:0]", "sel"), ("input", "", "clear"), ("output", f"[{top}:0]", "out")]
-    names = ("tree", "bus", "cleared", "low") + (("src2_b", "src3_b") if inverting else ())
-    wires = [(f"[{top}:0]", name) for name in names]
-    wires += [("", name) for name in ("sel0_b", "src2_high", "src3_high", "src2_enable_b", "src3_enable_b")]
+    enables = ("sel0_b", "src2_high", "src3_high", "src2_enable_b", "src3_enable_b")
 
     # shared enables of the src2 and src3 drivers, off while sel[1] is low
     instances = [
@@ -64,35 +63,52 @@ def structure(release, width=WIDTH):
                  {"A0": "src3_high", "A1": "sel0_b", "S": "sel[1]", "X": "src3_enable_b"}),
     ]
 
-    # bit slices
-    for bit in range(width):
-        instances += [
-            Instance("eftrack_mux2_1", f"tree_mux_{bit}",
-                     {"A0": f"src0[{bit}]", "A1": f"src1[{bit}]", "S": "sel[0]", "X": f"tree[{bit}]"}),
-            Instance("eftrack_ebufn_2", f"tree_driver_{bit}",
-                     {"A": f"tree[{bit}]", "TE_B": "sel[1]", "Z": f"bus[{bit}]"}),
-        ]
-        if inverting:
+    if release == "0.1":
+        wires = [(f"[{top}:0]", name) for name in ("tree", "bus", "cleared", "low")]
+        wires += [("", name) for name in enables]
+
+        # bit slices
+        for bit in range(width):
             instances += [
-                Instance("eftrack_inv_1", f"src2_inverter_{bit}", {"A": f"src2[{bit}]", "Y": f"src2_b[{bit}]"}),
-                Instance("eftrack_einvn_1", f"src2_driver_{bit}",
-                         {"A": f"src2_b[{bit}]", "TE_B": "src2_enable_b", "Z": f"bus[{bit}]"}),
-                Instance("eftrack_inv_1", f"src3_inverter_{bit}", {"A": f"src3[{bit}]", "Y": f"src3_b[{bit}]"}),
-                Instance("eftrack_einvn_2", f"src3_driver_{bit}",
-                         {"A": f"src3_b[{bit}]", "TE_B": "src3_enable_b", "Z": f"bus[{bit}]"}),
-            ]
-        else:
-            instances += [
+                Instance("eftrack_mux2_1", f"tree_mux_{bit}",
+                         {"A0": f"src0[{bit}]", "A1": f"src1[{bit}]", "S": "sel[0]", "X": f"tree[{bit}]"}),
+                Instance("eftrack_ebufn_2", f"tree_driver_{bit}",
+                         {"A": f"tree[{bit}]", "TE_B": "sel[1]", "Z": f"bus[{bit}]"}),
                 Instance("eftrack_ebufn_2", f"src2_driver_{bit}",
                          {"A": f"src2[{bit}]", "TE_B": "src2_enable_b", "Z": f"bus[{bit}]"}),
                 Instance("eftrack_ebufn_2", f"src3_driver_{bit}",
                          {"A": f"src3[{bit}]", "TE_B": "src3_enable_b", "Z": f"bus[{bit}]"}),
+                Instance("eftrack_tielo", f"clear_tie_{bit}", {"L_LO": f"low[{bit}]"}),
+                Instance("eftrack_mux2_1", f"clear_mux_{bit}",
+                         {"A0": f"bus[{bit}]", "A1": f"low[{bit}]", "S": "clear", "X": f"cleared[{bit}]"}),
+                Instance("eftrack_buf_2", f"out_buffer_{bit}", {"A": f"cleared[{bit}]", "X": f"out[{bit}]"}),
             ]
+        return ports, wires, instances
+
+    wires = [(f"[{top}:0]", name) for name in ("tree_b", "src2_b", "bus", "low")]
+    wires += [("", name) for name in enables + ("sel0_buffered", "clear_buffered")]
+
+    # select buffers, one per net that reaches a mux in every bit
+    instances += [
+        Instance("eftrack_buf_2", "sel0_buffer", {"A": "sel[0]", "X": "sel0_buffered"}),
+        Instance("eftrack_buf_2", "clear_buffer", {"A": "clear", "X": "clear_buffered"}),
+    ]
+
+    # bit slices
+    for bit in range(width):
         instances += [
+            Instance("eftrack_mux2i_1", f"tree_mux_{bit}",
+                     {"A0": f"src0[{bit}]", "A1": f"src1[{bit}]", "S": "sel0_buffered", "Y": f"tree_b[{bit}]"}),
+            Instance("eftrack_einvn_2", f"tree_driver_{bit}",
+                     {"A": f"tree_b[{bit}]", "TE_B": "sel[1]", "Z": f"bus[{bit}]"}),
+            Instance("eftrack_inv_1", f"src2_inverter_{bit}", {"A": f"src2[{bit}]", "Y": f"src2_b[{bit}]"}),
+            Instance("eftrack_einvn_1", f"src2_driver_{bit}",
+                     {"A": f"src2_b[{bit}]", "TE_B": "src2_enable_b", "Z": f"bus[{bit}]"}),
+            Instance("eftrack_ebufn_2", f"src3_driver_{bit}",
+                     {"A": f"src3[{bit}]", "TE_B": "src3_enable_b", "Z": f"bus[{bit}]"}),
             Instance("eftrack_tielo", f"clear_tie_{bit}", {"L_LO": f"low[{bit}]"}),
-            Instance("eftrack_mux2_1", f"clear_mux_{bit}",
-                     {"A0": f"bus[{bit}]", "A1": f"low[{bit}]", "S": "clear", "X": f"cleared[{bit}]"}),
-            Instance("eftrack_buf_2", f"out_buffer_{bit}", {"A": f"cleared[{bit}]", "X": f"out[{bit}]"}),
+            Instance("eftrack_mux2_2", f"clear_mux_{bit}",
+                     {"A0": f"bus[{bit}]", "A1": f"low[{bit}]", "S": "clear_buffered", "X": f"out[{bit}]"}),
         ]
     return ports, wires, instances
 
