@@ -4,7 +4,8 @@ export PDK_ROOT ?= /opt/pdk
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all char views test pytest signoff clean platform block block-kit block-figures decks kit-study density-sweep stack-study
+.PHONY: all char views test pytest signoff clean platform block block-kit block-figures decks kit-study density-sweep stack-study \
+	placements searches-tried
 
 all: $(VENV)/.installed
 	$(PYTHON) -m eftrack.build
@@ -123,6 +124,18 @@ density-sweep: char platform
 	$(SWEEP) --side kit
 	$(SWEEP) --side ours_0p2
 	$(PYTHON) -m eftrack.block.sweep --write
+
+# every placement search of cells/search/ again, into build/placements/ (not part of make test, which only
+# rebuilds each picked draw); the picked files are to equal the committed placements in cells/
+placements: $(VENV)/.installed
+	$(PYTHON) -m eftrack.layout.search cells/search/*.yaml -o build/placements --workers $(NUM_CORES)
+	for file in build/placements/*.yaml; do cmp $$file cells/$$(basename $$file); done
+
+# the searches of cells/search/tried/, forms that picked nothing; each must end with none of its draws built, and
+# prints its refusals by kind (not part of make test)
+searches-tried: $(VENV)/.installed
+	for space in cells/search/tried/*.yaml; do \
+		! $(PYTHON) -m eftrack.layout.search $$space -o build/tried --workers $(NUM_CORES) || exit 1; done
 
 # the output stack options of the three-state cells beside the kit's cells (not part of make test)
 stack-study: char
