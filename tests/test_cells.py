@@ -13,12 +13,14 @@ from eftrack.views import lef
 
 KIT = kit_rules.pdk_root() / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 DRAWN = ["eftrack_inv_1", "eftrack_mux2_1", "eftrack_ebufn_2", "eftrack_buf_2", "eftrack_buf_1", "eftrack_tiehi",
-         "eftrack_tielo", "eftrack_tap_1", "eftrack_fill_1", "eftrack_einvn_1", "eftrack_einvn_2"]
+         "eftrack_tielo", "eftrack_tap_1", "eftrack_fill_1", "eftrack_einvn_1", "eftrack_einvn_2",
+         "eftrack_mux2i_1"]
 NEAREST = {"eftrack_inv_1": "sg13g2_inv_1", "eftrack_mux2_1": "sg13g2_mux2_1", "eftrack_ebufn_2": "sg13g2_ebufn_2",
            "eftrack_buf_2": "sg13g2_buf_2", "eftrack_buf_1": "sg13g2_buf_1", "eftrack_einvn_2": "sg13g2_einvn_2"}
 # Only the area of these is compared. The tie cells hold their output with two devices where the kit's use
-# four, and einvn_1 has no kit cell of its own drive.
-AREA_ONLY = {"eftrack_tiehi": "sg13g2_tiehi", "eftrack_tielo": "sg13g2_tielo", "eftrack_einvn_1": "sg13g2_einvn_2"}
+# four, and einvn_1 and mux2i_1 have no kit cell of their own drive or function.
+AREA_ONLY = {"eftrack_tiehi": "sg13g2_tiehi", "eftrack_tielo": "sg13g2_tielo", "eftrack_einvn_1": "sg13g2_einvn_2",
+             "eftrack_mux2i_1": "sg13g2_mux2_1"}
 
 
 def kit_size(name):
@@ -80,6 +82,16 @@ def test_einvn_1_has_the_kit_te_b_inverter_and_half_its_output_stack(tmp_path):
                                 rel=1e-6)
     ours = device_totals(netlist.read(ROOT / "cells/eftrack_einvn_1.cdl").devices)
     assert ours == pytest.approx({"sg13_lv_nmos": (0.42 + 2 * 0.74) * um, "sg13_lv_pmos": (0.64 + 2 * 1.12) * um},
+                                 rel=1e-6)
+
+
+def test_mux2i_1_is_the_kit_mux2_1_without_its_output_inverter(tmp_path):
+    um = 1e-6
+    kit = device_totals(kit_devices("sg13g2_mux2_1", tmp_path))
+    assert kit == pytest.approx({"sg13_lv_nmos": (0.55 + 4 * 0.74 + 0.74) * um,
+                                 "sg13_lv_pmos": (0.84 + 4 * 1.0 + 1.12) * um}, rel=1e-6)
+    ours = device_totals(netlist.read(ROOT / "cells/eftrack_mux2i_1.cdl").devices)
+    assert ours == pytest.approx({"sg13_lv_nmos": (0.55 + 4 * 0.74) * um, "sg13_lv_pmos": (0.84 + 4 * 1.0) * um},
                                  rel=1e-6)
 
 
