@@ -257,3 +257,49 @@ def test_counts_below_zero_are_refused(rules):
     for name in ("max_doglegs", "max_tries", "max_dogleg_tries"):
         with pytest.raises(ValueError, match=name):
             route(channel, rules, **{name: -1})
+
+
+# The channel of a clocked-inverter eftrack_mux2_1 in eight sites, one of the select forms tried for the release
+# 0.2 multiplexers. Its select nets S and sb cross each other and the xb column, and the first wiring found
+# takes 51 assignments, so the default count of 16 dogleg choices is spent first.
+
+@pytest.fixture(scope="module")
+def clocked_mux_channel():
+    from unittest import mock
+
+    from conftest import CASES
+    from eftrack import netlist
+    from eftrack.layout import cell, router
+
+    folder = CASES / "router_mux2_1_clocked"
+    captured = {}
+
+    def capture(channel, rules, **counts):
+        captured["channel"] = channel
+        raise router.Unroutable(0, 0.0, 0, 0, "search", "channel captured")
+
+    placement = cell.read_placement("eftrack_mux2_1", folder)
+    builder = cell.Builder("eftrack_mux2_1", placement, cell.Context.load(),
+                           netlist.read(folder / "eftrack_mux2_1.cdl"))
+    with mock.patch.object(router, "route", capture), pytest.raises(cell.CellError, match="channel captured"):
+        builder.build()
+    return captured["channel"]
+
+
+def test_the_clocked_mux_channel_routes_with_more_dogleg_choices(clocked_mux_channel, rules):
+    # the placement's own Metal1 has an xb pad 0.155 um from the X bar, and gate pads under M1.d where no pin
+    # or wire grows them yet; the routing may take such problems away but must add none
+    obstacles = clocked_mux_channel.obstacles
+    before = set(channels.spacing_check(obstacles, channels.SPACE, channels.WIDTH) +
+                 channels.area_check(obstacles, channels.AREA))
+    assert any(problem.startswith("Metal1 space 0.155 um") for problem in before)
+    routing = route(clocked_mux_channel, rules, max_dogleg_tries=64)
+    assert set(problems(clocked_mux_channel, routing)) <= before
+    assert routing.doglegs >= 1 and routing.assignments > 16
+
+
+def test_the_clocked_mux_channel_within_the_default_count(clocked_mux_channel, rules):
+    with pytest.raises(Unroutable) as error:
+        route(clocked_mux_channel, rules)
+    assert error.value.why == SEARCH and "count of 16 dogleg choices was spent" in str(error.value)
+    pytest.xfail(f"listed miss: {error.value}")
