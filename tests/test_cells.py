@@ -14,9 +14,10 @@ from eftrack.views import lef
 KIT = kit_rules.pdk_root() / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 DRAWN = ["eftrack_inv_1", "eftrack_mux2_1", "eftrack_ebufn_2", "eftrack_buf_2", "eftrack_buf_1", "eftrack_tiehi",
          "eftrack_tielo", "eftrack_tap_1", "eftrack_fill_1", "eftrack_einvn_1", "eftrack_einvn_2",
-         "eftrack_mux2i_1"]
+         "eftrack_mux2i_1", "eftrack_mux2_2"]
 NEAREST = {"eftrack_inv_1": "sg13g2_inv_1", "eftrack_mux2_1": "sg13g2_mux2_1", "eftrack_ebufn_2": "sg13g2_ebufn_2",
-           "eftrack_buf_2": "sg13g2_buf_2", "eftrack_buf_1": "sg13g2_buf_1", "eftrack_einvn_2": "sg13g2_einvn_2"}
+           "eftrack_buf_2": "sg13g2_buf_2", "eftrack_buf_1": "sg13g2_buf_1", "eftrack_einvn_2": "sg13g2_einvn_2",
+           "eftrack_mux2_2": "sg13g2_mux2_2"}
 # Only the area of these is compared. The tie cells hold their output with two devices where the kit's use
 # four, and einvn_1 and mux2i_1 have no kit cell of their own drive or function.
 AREA_ONLY = {"eftrack_tiehi": "sg13g2_tiehi", "eftrack_tielo": "sg13g2_tielo", "eftrack_einvn_1": "sg13g2_einvn_2",
