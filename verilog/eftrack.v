@@ -104,6 +104,38 @@ endmodule
 `endcelldefine
 
 `celldefine
+module eftrack_mux2_2 (X, A0, A1, S);
+  output X;
+  input A0, A1, S;
+
+  assign X = (A0 & ~S) | (A1 & S);
+
+  specify
+    if (!S) (A0 +=> X) = (0.1534, 0.1839);
+    if (S) (A1 +=> X) = (0.1645, 0.1972);
+    if (!A0 & A1) (S +=> X) = (0.1510, 0.1828);
+    if (A0 & !A1) (S -=> X) = (0.1876, 0.2176);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module eftrack_mux2i_1 (Y, A0, A1, S);
+  output Y;
+  input A0, A1, S;
+
+  assign Y = ~((A0 & ~S) | (A1 & S));
+
+  specify
+    if (!S) (A0 -=> Y) = (0.2217, 0.1542);
+    if (S) (A1 -=> Y) = (0.2359, 0.1659);
+    if (A0 & !A1) (S +=> Y) = (0.2524, 0.1911);
+    if (!A0 & A1) (S -=> Y) = (0.2216, 0.1564);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module eftrack_einvn_1 (Z, A, TE_B);
   output Z;
   input A, TE_B;
