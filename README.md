@@ -21,6 +21,9 @@ make decks   # our decks over every built cell under build/gds; any finding fail
 make kit-study  # the kit's row template from its LEF and GDS, and the kit's cells through the template deck
 make stack-study  # the three-state cells' output stack options beside the kit's cells at tt and ss, into
                   # build/reports/stack_study.md (not part of make test)
+make placements  # every placement search of cells/search/ again into build/placements/, each compared with
+                 # the committed placement it picked (not part of make test)
+make searches-tried  # the searches of cells/search/tried/, forms that picked nothing (not part of make test)
 make test    # make char, block, block-kit, decks and kit-study, pytest, signoff run on central.toml and
              # then eftrack.toml, then print signoff/pending
 ```
@@ -57,7 +60,7 @@ here, so no substitute is used.
 |---|---|
 | `eftrack/` | the Python package: `rules`, `template`, `kit_template`, `layout/` (primitives, channel router, connectivity, cell assembly), `characterize/` (ngspice runs), `views/` (LEF, Liberty and Verilog writers, strict LEF and Liberty readers), `decks/` (deck runner and the kit study), `block/` (the block's netlist generator, density sweep and figures), `build` |
 | `decks/` | KLayout decks: `template.drc` |
-| `cells/` | per cell its CDL schematic and placement YAML, `library.yaml` with every cell of the library, and in `options/` the study options of the output stack study, which are no library cells |
+| `cells/` | per cell its CDL schematic and placement YAML, `library.yaml` with every cell of the library, in `search/` the placement searches that picked a committed placement and in `search/tried/` those that picked none, and in `options/` the study options, which are no library cells |
 | `template/` | our row template, the kit's (generated from its LEF and GDS) and the key list that every template reader follows |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, each a copy of its twin under `build/` |
 | `block/` | our ORFS platform in `platform/`, and the bus-multiplexer blocks of release 0.1 in `busmux/` and of release 0.2 in `busmux_0p2/`, each with its generated netlist |
@@ -72,9 +75,10 @@ and ends SIGNOFF OPEN. Both sign-offs read one Liberty file per corner, which no
 too, and signoff wants every cell of that file in the release 0.1 list, which its block cannot take. That
 row of `signoff/pending` says so, and `signoff run signoff/eftrack.toml` checks those cells' Liberty.
 `signoff run signoff/eftrack.toml`, the whole library with the release 0.2 block, ends SIGNOFF OPEN, open
-only on the area goals of mux2_2, mux2i_1 and mux4_1, which are not drawn yet.
+only on the area goal of mux4_1, which is not drawn yet.
 eftrack_inv_1, eftrack_mux2_1, eftrack_ebufn_2, eftrack_buf_2, eftrack_buf_1, eftrack_tiehi, eftrack_tielo,
-eftrack_einvn_1, eftrack_einvn_2, eftrack_tap_1 and eftrack_fill_1 are drawn, all but the inverter, tap and
+eftrack_mux2_2, eftrack_mux2i_1, eftrack_einvn_1, eftrack_einvn_2, eftrack_tap_1 and eftrack_fill_1 are
+drawn, all but the inverter, tap and
 fill wired by the channel router. They pass the kit's DRC, abutment, LVS, extraction, LEF and originality
 checks, and their Liberty at tt and ss and their Verilog pass the logic, liberty and arcs checks. Both
 bus-multiplexer blocks pass the routed check, with buf_1 placed by the flow for input buffering and repair.
@@ -85,6 +89,6 @@ delays in `doc/characterization.rst` and the blocks in `doc/block.rst`. The rout
 The template deck (`decks/template.drc`, described in `doc/template.rst`) is clean on every eftrack cell,
 and thirteen of its cases are faults that `signoff run signoff/central.toml` must see caught: ten cells one
 grid step past a limit, and one each of Metal1 past a rail, a hole in NWell and a label without its pin. The kit's
-library through the same deck is reported in `doc/reports/kit_template.md`. The datasheets, the rest of the
-mux2_1 area aim, the tri-state cells' delay and energy aims, the block's density aims against the kit's
+library through the same deck is reported in `doc/reports/kit_template.md`. The datasheets, the area aims of
+mux2_1 and mux2_2, the tri-state cells' delay and energy aims, the block's density aims against the kit's
 block and everything else of releases 0.2 and 0.3 are listed in `signoff/pending`.
