@@ -220,10 +220,27 @@ interpolation where 23.4 fF is not one of its loads.
      - sg13g2_einvn_2
      - 112.9
      - 166.3
+   * - eftrack_mux2i_1
+     - S to Y when A0&!A1, rising
+     - 252.4
+     - 380.9
+     - sg13g2_mux2_1
+     - 238.0
+     - 361.3
+   * - eftrack_mux2_2
+     - S to X when A0&!A1, falling
+     - 217.6
+     - 328.1
+     - sg13g2_mux2_2
+     - 231.9
+     - 348.3
 
 The buf_2 row comes from the Liberty of the commit that added the cell, and the buf_1 row from the Liberty
-of commit 2578f47, and the einvn rows from the Liberty built on commit 61ca1ac, all by the same
-command. The kit's einvn_2 has twice the drive of einvn_1, and the kit has no einvn_1. The kit's own
+of commit 2578f47, the einvn rows from the Liberty built on commit 61ca1ac, and the mux2i_1 and mux2_2 rows
+from that of commit 78ed1f7, all by the same command. The kit's einvn_2 has twice the drive of einvn_1, and
+the kit has no einvn_1. Nor has it an inverting multiplexer, so mux2i_1 stands beside sg13g2_mux2_1, whose
+output inverter it leaves out. Its worst arc drives the 23.4 fF load from the stacked AOI22 node, and is 14 ps
+slower at tt than the kit's two stages. The kit's own
 characterisation differs from ours: on the stack study's bench its einvn_2 takes 118.6 ps from A to Z rising at tt
 (``doc/cells.rst``). The tie cells have no arcs. Their Liberty holds the function
 and one leakage figure (30.1 and 30.9 pW at tt), and their power-up is described in ``doc/cells.rst``.
@@ -243,7 +260,9 @@ cores) it made 938 ngspice runs in 90 s, 56% of the 159 s that the whole CI run 
 tie cells, ``make char`` makes 1046 runs (113 s in the run that added them, on the same machine). buf_1 adds
 104, for 1150 runs, which took 540 s with ``--workers 3`` on the same machine in the run behind commit
 2578f47, while other jobs shared it. einvn_1 and einvn_2 add 720, for 1870 runs, which took 263 s with
-``--workers 5`` in the run behind commit 61ca1ac, again on a shared machine.
+``--workers 5`` in the run behind commit 61ca1ac, again on a shared machine. mux2i_1 and mux2_2 add 1046, for
+2916 runs, which took 393 s with ``--workers 8`` in the run behind commit 78ed1f7, while a placement search
+shared the machine.
 
 .. list-table::
    :header-rows: 1
