@@ -7,150 +7,105 @@ The core area is the flow's at the finish, or at the floorplan for a run that st
 
 ## The release 0.1 block on the eftrack platform
 
-Run with `python -m eftrack.block.sweep --start 40 --stop 80 --step 1 --workers 2 --cores 2 --flow-home /opt/orfs/flow --side ours` on commit a0ac453, with the netlist of `python -m eftrack.block --release 0.1`.
+Run with `python -m eftrack.block.sweep --side ours --start 50 --stop 75 --step 1 --workers 3 --cores 2 --flow-home /opt/orfs/flow` on commit 8490f9d with uncommitted changes, with the netlist of `python -m eftrack.block --release 0.1`.
 
 | Utilisation asked (%) | Result | Core area (um2) | Placed cell area without fill (um2) | Detailed-route DRC | Flow wall time (s) | First error |
 | --- | --- | --- | --- | --- | --- | --- |
-| 40 | clean | 1703.1 | 1024.1 | 0 | 80 |  |
-| 41 | clean | 1683.8 | 1024.1 | 0 | 79 |  |
-| 42 | clean | 1664.4 | 1024.1 | 0 | 73 |  |
-| 43 | clean | 1645.1 | 1024.1 | 0 | 74 |  |
-| 44 | clean | 1625.7 | 1024.1 | 0 | 65 |  |
-| 45 | clean | 1472.5 | 1019.3 | 0 | 62 |  |
-| 46 | clean | 1454.8 | 1019.3 | 0 | 68 |  |
-| 47 | clean | 1437.0 | 1019.3 | 0 | 67 |  |
-| 48 | clean | 1419.3 | 1019.3 | 0 | 70 |  |
-| 49 | clean | 1401.5 | 985.4 | 0 | 68 |  |
-| 50 | clean | 1383.8 | 985.4 | 0 | 76 |  |
-| 51 | clean | 1383.8 | 985.4 | 0 | 74 |  |
-| 52 | clean | 1366.0 | 985.4 | 0 | 72 |  |
-| 53 | clean | 1225.7 | 985.4 | 0 | 76 |  |
-| 54 | clean | 1209.6 | 985.4 | 0 | 76 |  |
-| 55 | clean | 1209.6 | 985.4 | 0 | 74 |  |
-| 56 | clean | 1193.5 | 985.4 | 0 | 76 |  |
-| 57 | clean | 1177.3 | 985.4 | 0 | 82 |  |
-| 58 | clean | 1177.3 | 985.4 | 0 | 85 |  |
-| 59 | clean | 1161.2 | 985.4 | 0 | 86 |  |
-| 60 | clean | 1161.2 | 985.4 | 0 | 88 |  |
-| 61 | clean | 1145.1 | 985.4 | 0 | 89 |  |
-| 62 | clean | 1129.0 | 985.4 | 0 | 83 |  |
-| 63 | clean | 1129.0 | 985.4 | 0 | 82 |  |
-| 64 | failed in 3_5_place_dp | 1001.5 |  |  | 32 | [ERROR DPL-0036] Detailed placement failed. |
-| 65 | failed in 3_5_place_dp | 1001.5 |  |  | 31 | [ERROR DPL-0036] Detailed placement failed. |
-| 66 | failed in 3_5_place_dp | 987.0 |  |  | 33 | [ERROR DPL-0036] Detailed placement failed. |
-| 67 | failed in 3_5_place_dp | 987.0 |  |  | 33 | [ERROR DPL-0036] Detailed placement failed. |
-| 68 | failed in 3_5_place_dp | 972.5 |  |  | 33 | [ERROR DPL-0036] Detailed placement failed. |
-| 69 | failed in 3_5_place_dp | 972.5 |  |  | 34 | [ERROR DPL-0036] Detailed placement failed. |
-| 70 | failed in 3_5_place_dp | 958.0 |  |  | 31 | [ERROR DPL-0036] Detailed placement failed. |
-| 71 | failed in 3_5_place_dp | 958.0 |  |  | 31 | [ERROR DPL-0036] Detailed placement failed. |
-| 72 | failed in 3_3_place_gp | 943.5 |  |  | 25 | [ERROR GPL-0301] Utilization 101.605 % exceeds 100%. |
-| 73 | failed in 3_3_place_gp | 943.5 |  |  | 26 | [ERROR GPL-0301] Utilization 101.605 % exceeds 100%. |
-| 74 | failed in 3_3_place_gp | 929.0 |  |  | 26 | [ERROR GPL-0301] Utilization 103.289 % exceeds 100%. |
-| 75 | failed in 3_3_place_gp | 929.0 |  |  | 27 | [ERROR GPL-0301] Utilization 103.289 % exceeds 100%. |
-| 76 | failed in 3_3_place_gp | 929.0 |  |  | 28 | [ERROR GPL-0301] Utilization 103.289 % exceeds 100%. |
-| 77 | failed in 3_3_place_gp | 914.5 |  |  | 28 | [ERROR GPL-0301] Utilization 105.029 % exceeds 100%. |
-| 78 | failed in 3_3_place_gp | 914.5 |  |  | 28 | [ERROR GPL-0301] Utilization 105.029 % exceeds 100%. |
-| 79 | failed in 3_3_place_gp | 799.9 |  |  | 27 | [ERROR GPL-0301] Utilization 120.614 % exceeds 100%. |
-| 80 | failed in 3_3_place_gp | 799.9 |  |  | 26 | [ERROR GPL-0301] Utilization 120.614 % exceeds 100%. |
+| 50 | clean | 1383.8 | 985.4 | 0 | 49 |  |
+| 51 | clean | 1383.8 | 985.4 | 0 | 48 |  |
+| 52 | clean | 1366.0 | 985.4 | 0 | 46 |  |
+| 53 | clean | 1225.7 | 985.4 | 0 | 52 |  |
+| 54 | clean | 1209.6 | 985.4 | 0 | 54 |  |
+| 55 | clean | 1209.6 | 985.4 | 0 | 52 |  |
+| 56 | clean | 1193.5 | 985.4 | 0 | 51 |  |
+| 57 | clean | 1177.3 | 985.4 | 0 | 54 |  |
+| 58 | clean | 1177.3 | 985.4 | 0 | 51 |  |
+| 59 | clean | 1161.2 | 985.4 | 0 | 48 |  |
+| 60 | clean | 1161.2 | 985.4 | 0 | 47 |  |
+| 61 | clean | 1145.1 | 985.4 | 0 | 49 |  |
+| 62 | clean | 1129.0 | 985.4 | 0 | 51 |  |
+| 63 | clean | 1129.0 | 985.4 | 0 | 50 |  |
+| 64 | failed in 3_5_place_dp | 1001.5 |  |  | 21 | [ERROR DPL-0036] Detailed placement failed. |
+| 65 | failed in 3_5_place_dp | 1001.5 |  |  | 19 | [ERROR DPL-0036] Detailed placement failed. |
+| 66 | failed in 3_5_place_dp | 987.0 |  |  | 17 | [ERROR DPL-0036] Detailed placement failed. |
+| 67 | failed in 3_5_place_dp | 987.0 |  |  | 18 | [ERROR DPL-0036] Detailed placement failed. |
+| 68 | failed in 3_5_place_dp | 972.5 |  |  | 18 | [ERROR DPL-0036] Detailed placement failed. |
+| 69 | failed in 3_5_place_dp | 972.5 |  |  | 22 | [ERROR DPL-0036] Detailed placement failed. |
+| 70 | failed in 3_5_place_dp | 958.0 |  |  | 21 | [ERROR DPL-0036] Detailed placement failed. |
+| 71 | failed in 3_5_place_dp | 958.0 |  |  | 22 | [ERROR DPL-0036] Detailed placement failed. |
+| 72 | failed in 3_3_place_gp | 943.5 |  |  | 19 | [ERROR GPL-0301] Utilization 101.605 % exceeds 100%. |
+| 73 | failed in 3_3_place_gp | 943.5 |  |  | 20 | [ERROR GPL-0301] Utilization 101.605 % exceeds 100%. |
+| 74 | failed in 3_3_place_gp | 929.0 |  |  | 19 | [ERROR GPL-0301] Utilization 103.289 % exceeds 100%. |
+| 75 | failed in 3_3_place_gp | 929.0 |  |  | 20 | [ERROR GPL-0301] Utilization 103.289 % exceeds 100%. |
 
 The densest clean setting is 63%. It is written to `block/busmux/density.mk`.
 
 ## The release 0.1 block on the kit platform
 
-Run with `python -m eftrack.block.sweep --start 40 --stop 80 --step 1 --workers 2 --cores 2 --flow-home /opt/orfs/flow --side kit` on commit b832465 with uncommitted changes, with the netlist of `python -m eftrack.block --release 0.1 --kit`.
+Run with `python -m eftrack.block.sweep --side kit --start 50 --stop 75 --step 1 --workers 3 --cores 2 --flow-home /opt/orfs/flow` on commit 8490f9d with uncommitted changes, with the netlist of `python -m eftrack.block --release 0.1 --kit`.
 
 | Utilisation asked (%) | Result | Core area (um2) | Placed cell area without fill (um2) | Detailed-route DRC | Flow wall time (s) | First error |
 | --- | --- | --- | --- | --- | --- | --- |
-| 40 | clean | 2155.5 | 1181.2 | 0 | 159 |  |
-| 41 | clean | 2133.7 | 1181.2 | 0 | 148 |  |
-| 42 | clean | 2112.0 | 1181.2 | 0 | 139 |  |
-| 43 | clean | 2068.4 | 1181.2 | 0 | 137 |  |
-| 44 | clean | 2046.6 | 1181.2 | 0 | 124 |  |
-| 45 | clean | 1856.1 | 1181.2 | 0 | 117 |  |
-| 46 | clean | 1836.2 | 1181.2 | 0 | 115 |  |
-| 47 | clean | 1816.2 | 1181.2 | 0 | 108 |  |
-| 48 | clean | 1796.3 | 1181.2 | 0 | 117 |  |
-| 49 | clean | 1776.3 | 1181.2 | 0 | 115 |  |
-| 50 | clean | 1776.3 | 1181.2 | 0 | 111 |  |
-| 51 | clean | 1756.3 | 1181.2 | 0 | 118 |  |
-| 52 | clean | 1736.4 | 1181.2 | 0 | 119 |  |
+| 50 | clean | 1776.3 | 1181.2 | 0 | 108 |  |
+| 51 | clean | 1756.3 | 1181.2 | 0 | 109 |  |
+| 52 | clean | 1736.4 | 1181.2 | 0 | 106 |  |
 | 53 | clean | 1560.4 | 1181.2 | 0 | 145 |  |
-| 54 | clean | 1542.2 | 1181.2 | 0 | 107 |  |
-| 55 | clean | 1524.1 | 1181.2 | 0 | 127 |  |
-| 56 | clean | 1524.1 | 1181.2 | 0 | 127 |  |
-| 57 | clean | 1506.0 | 1181.2 | 0 | 121 |  |
-| 58 | clean | 1487.8 | 1181.2 | 0 | 115 |  |
-| 59 | clean | 1469.7 | 1181.2 | 0 | 123 |  |
-| 60 | clean | 1469.7 | 1181.2 | 0 | 119 |  |
+| 54 | clean | 1542.2 | 1181.2 | 0 | 101 |  |
+| 55 | clean | 1524.1 | 1181.2 | 0 | 114 |  |
+| 56 | clean | 1524.1 | 1181.2 | 0 | 112 |  |
+| 57 | clean | 1506.0 | 1181.2 | 0 | 118 |  |
+| 58 | clean | 1487.8 | 1181.2 | 0 | 108 |  |
+| 59 | clean | 1469.7 | 1181.2 | 0 | 112 |  |
+| 60 | clean | 1469.7 | 1181.2 | 0 | 112 |  |
 | 61 | clean | 1451.5 | 1181.2 | 0 | 117 |  |
-| 62 | clean | 1433.4 | 1181.2 | 0 | 120 |  |
-| 63 | clean | 1433.4 | 1181.2 | 0 | 125 |  |
-| 64 | clean | 1273.7 | 1181.2 | 0 | 119 |  |
-| 65 | failed in 3_5_place_dp | 1273.7 |  |  | 33 | [ERROR DPL-0036] Detailed placement failed. |
-| 66 | failed in 3_5_place_dp | 1257.4 |  |  | 33 | [ERROR DPL-0036] Detailed placement failed. |
-| 67 | failed in 3_5_place_dp | 1241.0 |  |  | 33 | [ERROR DPL-0036] Detailed placement failed. |
-| 68 | failed in 3_5_place_dp | 1241.0 |  |  | 32 | [ERROR DPL-0036] Detailed placement failed. |
+| 62 | clean | 1433.4 | 1181.2 | 0 | 108 |  |
+| 63 | clean | 1433.4 | 1181.2 | 0 | 110 |  |
+| 64 | clean | 1273.7 | 1181.2 | 0 | 112 |  |
+| 65 | failed in 3_5_place_dp | 1273.7 |  |  | 31 | [ERROR DPL-0036] Detailed placement failed. |
+| 66 | failed in 3_5_place_dp | 1257.4 |  |  | 32 | [ERROR DPL-0036] Detailed placement failed. |
+| 67 | failed in 3_5_place_dp | 1241.0 |  |  | 32 | [ERROR DPL-0036] Detailed placement failed. |
+| 68 | failed in 3_5_place_dp | 1241.0 |  |  | 33 | [ERROR DPL-0036] Detailed placement failed. |
 | 69 | failed in 3_5_place_dp | 1224.7 |  |  | 32 | [ERROR DPL-0036] Detailed placement failed. |
 | 70 | failed in 3_5_place_dp | 1224.7 |  |  | 32 | [ERROR DPL-0036] Detailed placement failed. |
-| 71 | failed in 3_5_place_dp | 1208.4 |  |  | 30 | [ERROR DPL-0036] Detailed placement failed. |
-| 72 | failed in 3_5_place_dp | 1208.4 |  |  | 32 | [ERROR DPL-0036] Detailed placement failed. |
-| 73 | failed in 3_5_place_dp | 1192.1 |  |  | 31 | [ERROR DPL-0036] Detailed placement failed. |
-| 74 | failed in 3_5_place_dp | 1192.1 |  |  | 31 | [ERROR DPL-0036] Detailed placement failed. |
-| 75 | failed in 3_5_place_dp | 1175.7 |  |  | 32 | [ERROR DPL-0036] Detailed placement failed. |
-| 76 | failed in 3_5_place_dp | 1175.7 |  |  | 30 | [ERROR DPL-0036] Detailed placement failed. |
-| 77 | failed in 3_5_place_dp | 1159.4 |  |  | 27 | [ERROR DPL-0036] Detailed placement failed. |
-| 78 | failed in 3_5_place_dp | 1159.4 |  |  | 27 | [ERROR DPL-0036] Detailed placement failed. |
-| 79 | failed in 3_3_place_gp | 1016.1 |  |  | 25 | [ERROR GPL-0301] Utilization 112.640 % exceeds 100%. |
-| 80 | failed in 3_3_place_gp | 1016.1 |  |  | 26 | [ERROR GPL-0301] Utilization 112.640 % exceeds 100%. |
+| 71 | failed in 3_5_place_dp | 1208.4 |  |  | 32 | [ERROR DPL-0036] Detailed placement failed. |
+| 72 | failed in 3_5_place_dp | 1208.4 |  |  | 33 | [ERROR DPL-0036] Detailed placement failed. |
+| 73 | failed in 3_5_place_dp | 1192.1 |  |  | 32 | [ERROR DPL-0036] Detailed placement failed. |
+| 74 | failed in 3_5_place_dp | 1192.1 |  |  | 32 | [ERROR DPL-0036] Detailed placement failed. |
+| 75 | failed in 3_5_place_dp | 1175.7 |  |  | 31 | [ERROR DPL-0036] Detailed placement failed. |
 
 The densest clean setting is 64%. It is written to `block/busmux/kit_density.mk`.
 
 ## The release 0.2 block on the eftrack platform
 
-Run with `python -m eftrack.block.sweep --start 40 --stop 80 --step 1 --workers 2 --cores 2 --flow-home /opt/orfs/flow --side ours_0p2` on commit e6527ea, with the netlist of `python -m eftrack.block --release 0.2`.
+Run with `python -m eftrack.block.sweep --side ours_0p2 --start 50 --stop 75 --step 1 --workers 3 --cores 2 --flow-home /opt/orfs/flow` on commit 78ed1f7, with the netlist of `python -m eftrack.block --release 0.2`.
 
 | Utilisation asked (%) | Result | Core area (um2) | Placed cell area without fill (um2) | Detailed-route DRC | Flow wall time (s) | First error |
 | --- | --- | --- | --- | --- | --- | --- |
-| 40 | clean | 1722.5 | 1037.0 | 0 | 59 |  |
-| 41 | clean | 1683.8 | 1037.0 | 0 | 58 |  |
-| 42 | clean | 1664.4 | 1037.0 | 0 | 63 |  |
-| 43 | clean | 1645.1 | 1037.0 | 0 | 66 |  |
-| 44 | clean | 1625.7 | 1037.0 | 0 | 65 |  |
-| 45 | clean | 1472.5 | 1032.2 | 0 | 67 |  |
-| 46 | clean | 1472.5 | 1032.2 | 0 | 67 |  |
-| 47 | clean | 1454.8 | 1032.2 | 0 | 63 |  |
-| 48 | clean | 1437.0 | 1032.2 | 0 | 67 |  |
-| 49 | clean | 1419.3 | 1032.2 | 0 | 64 |  |
-| 50 | clean | 1401.5 | 998.3 | 0 | 64 |  |
-| 51 | clean | 1383.8 | 998.3 | 0 | 63 |  |
-| 52 | clean | 1383.8 | 998.3 | 0 | 66 |  |
-| 53 | clean | 1366.0 | 998.3 | 0 | 65 |  |
-| 54 | clean | 1225.7 | 998.3 | 0 | 64 |  |
-| 55 | clean | 1209.6 | 998.3 | 0 | 64 |  |
-| 56 | clean | 1209.6 | 998.3 | 0 | 66 |  |
-| 57 | clean | 1193.5 | 998.3 | 0 | 66 |  |
-| 58 | clean | 1177.3 | 998.3 | 0 | 64 |  |
-| 59 | clean | 1177.3 | 998.3 | 0 | 63 |  |
-| 60 | clean | 1161.2 | 998.3 | 0 | 78 |  |
-| 61 | clean | 1161.2 | 998.3 | 0 | 67 |  |
-| 62 | clean | 1145.1 | 998.3 | 0 | 71 |  |
-| 63 | clean | 1129.0 | 998.3 | 0 | 70 |  |
-| 64 | clean | 1129.0 | 998.3 | 0 | 73 |  |
-| 65 | failed in 3_5_place_dp | 1001.5 |  |  | 27 | [ERROR DPL-0036] Detailed placement failed. |
-| 66 | failed in 3_5_place_dp | 1001.5 |  |  | 26 | [ERROR DPL-0036] Detailed placement failed. |
-| 67 | failed in 3_3_place_gp | 987.0 |  |  | 24 | [ERROR GPL-0301] Utilization 101.039 % exceeds 100%. |
-| 68 | failed in 3_3_place_gp | 987.0 |  |  | 24 | [ERROR GPL-0301] Utilization 101.039 % exceeds 100%. |
-| 69 | failed in 3_3_place_gp | 972.5 |  |  | 23 | [ERROR GPL-0301] Utilization 102.634 % exceeds 100%. |
-| 70 | failed in 3_3_place_gp | 972.5 |  |  | 22 | [ERROR GPL-0301] Utilization 102.634 % exceeds 100%. |
-| 71 | failed in 3_3_place_gp | 958.0 |  |  | 21 | [ERROR GPL-0301] Utilization 104.280 % exceeds 100%. |
-| 72 | failed in 3_3_place_gp | 958.0 |  |  | 21 | [ERROR GPL-0301] Utilization 104.280 % exceeds 100%. |
-| 73 | failed in 3_3_place_gp | 943.5 |  |  | 21 | [ERROR GPL-0301] Utilization 105.981 % exceeds 100%. |
-| 74 | failed in 3_3_place_gp | 943.5 |  |  | 20 | [ERROR GPL-0301] Utilization 105.981 % exceeds 100%. |
-| 75 | failed in 3_3_place_gp | 943.5 |  |  | 19 | [ERROR GPL-0301] Utilization 105.981 % exceeds 100%. |
-| 76 | failed in 3_3_place_gp | 929.0 |  |  | 19 | [ERROR GPL-0301] Utilization 107.737 % exceeds 100%. |
-| 77 | failed in 3_3_place_gp | 929.0 |  |  | 22 | [ERROR GPL-0301] Utilization 107.737 % exceeds 100%. |
-| 78 | failed in 3_3_place_gp | 914.5 |  |  | 23 | [ERROR GPL-0301] Utilization 109.553 % exceeds 100%. |
-| 79 | failed in 3_3_place_gp | 914.5 |  |  | 22 | [ERROR GPL-0301] Utilization 109.553 % exceeds 100%. |
-| 80 | failed in 3_3_place_gp | 799.9 |  |  | 22 | [ERROR GPL-0301] Utilization 125.809 % exceeds 100%. |
+| 50 | clean | 1177.3 | 872.5 | 0 | 58 |  |
+| 51 | clean | 1161.2 | 872.5 | 0 | 57 |  |
+| 52 | clean | 1145.1 | 872.5 | 0 | 57 |  |
+| 53 | clean | 1145.1 | 872.5 | 0 | 64 |  |
+| 54 | clean | 1129.0 | 872.5 | 0 | 50 |  |
+| 55 | clean | 1001.5 | 867.7 | 0 | 52 |  |
+| 56 | clean | 1001.5 | 867.7 | 0 | 55 |  |
+| 57 | clean | 987.0 | 867.7 | 0 | 56 |  |
+| 58 | clean | 972.5 | 867.7 | 0 | 58 |  |
+| 59 | clean | 972.5 | 867.7 | 0 | 59 |  |
+| 60 | failed in 3_5_place_dp, below the densest | 958.0 |  |  | 22 | [ERROR DPL-0036] Detailed placement failed. |
+| 61 | clean | 958.0 | 867.7 | 0 | 54 |  |
+| 62 | clean | 943.5 | 867.7 | 0 | 54 |  |
+| 63 | failed in 3_5_place_dp | 943.5 |  |  | 18 | [ERROR DPL-0036] Detailed placement failed. |
+| 64 | failed in 3_5_place_dp | 929.0 |  |  | 20 | [ERROR DPL-0036] Detailed placement failed. |
+| 65 | failed in 3_5_place_dp | 929.0 |  |  | 21 | [ERROR DPL-0036] Detailed placement failed. |
+| 66 | failed in 3_5_place_dp | 914.5 |  |  | 21 | [ERROR DPL-0036] Detailed placement failed. |
+| 67 | failed in 3_5_place_dp | 914.5 |  |  | 21 | [ERROR DPL-0036] Detailed placement failed. |
+| 68 | failed in 3_3_place_gp | 799.9 |  |  | 17 | [ERROR GPL-0301] Utilization 112.061 % exceeds 100%. |
+| 69 | failed in 3_3_place_gp | 799.9 |  |  | 17 | [ERROR GPL-0301] Utilization 112.061 % exceeds 100%. |
+| 70 | failed in 3_3_place_gp | 787.0 |  |  | 16 | [ERROR GPL-0301] Utilization 114.023 % exceeds 100%. |
+| 71 | failed in 3_3_place_gp | 787.0 |  |  | 16 | [ERROR GPL-0301] Utilization 114.023 % exceeds 100%. |
+| 72 | failed in 3_3_place_gp | 787.0 |  |  | 16 | [ERROR GPL-0301] Utilization 114.023 % exceeds 100%. |
+| 73 | failed in 3_3_place_gp | 774.1 |  |  | 16 | [ERROR GPL-0301] Utilization 116.055 % exceeds 100%. |
+| 74 | failed in 3_3_place_gp | 774.1 |  |  | 15 | [ERROR GPL-0301] Utilization 116.055 % exceeds 100%. |
+| 75 | failed in 3_3_place_gp | 761.2 |  |  | 15 | [ERROR GPL-0301] Utilization 118.160 % exceeds 100%. |
 
-The densest clean setting is 64%. It is written to `block/busmux_0p2/density.mk`.
+The densest clean setting is 62%. The sweep is not monotonic, because 60% failed below it. It is written to `block/busmux_0p2/density.mk`.
