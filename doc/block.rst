@@ -475,18 +475,18 @@ missing or cannot be read stops them with an error. The placed cell area is the 
 the fill cells that stand at our row ends, which the flow counts as fill.
 
 Every block is built at the densest clean setting that ``make density-sweep`` found
-(``doc/reports/density_sweep.md``). The release 0.1 block was swept on our platform on commit a0ac453 and
-on the kit's on commit b832465, whose one uncommitted change was to ``tests/test_blockfigures.py``, which
-the flow does not read. The release 0.2 block was swept on commit e6527ea, once eftrack_einvn_1 and
-eftrack_einvn_2 were drawn. Each side ran with ``--workers 2 --cores 2`` on a machine shared with other
-work and took 20, 29 and 17 minutes. Both densest settings of the release 0.1 block are the ones found
-before (63% and 64%).
+(``doc/reports/density_sweep.md``). All three sides were swept again once eftrack_mux2i_1 and eftrack_mux2_2
+were drawn and the release 0.2 netlist used them, from 50 to 75% with ``--workers 3 --cores 2`` on a machine
+shared with other work. The release 0.2 block was swept on commit 78ed1f7, and the release 0.1 block on both
+platforms on commit 8490f9d, whose one uncommitted change was to ``doc/cells.rst``, which the flow does not
+read. The release 0.1 block keeps its densest settings (63% on our platform, 64% on the kit's), and the
+release 0.2 block is densest at 62%, with a failed detailed placement at 60% below it.
 
-The figures below are what ``make block-figures`` printed for the runs of ``make block NUM_CORES=2`` and
-``make block-kit NUM_CORES=2`` on commit d42a625, with the cells, their Liberty and the platform built
-beforehand from the same sources (``make -o char -o platform``). Each run's ``6_final.def`` equals that of
-its sweep run at the same setting. The einvn cells reached our Liberty and LEF only after the release 0.1
-sweep, so this also shows that they do not change the release 0.1 block.
+The figures below are what ``make block-figures`` printed for the runs of ``make block NUM_CORES=4`` and
+``make block-kit NUM_CORES=4`` on commit db2c450, again with ``doc/cells.rst`` changed, and with the cells,
+their Liberty and the platform built beforehand from the same sources (``make -o char -o platform``). The
+release 0.1 figures are those of the runs before the multiplexers were added, to the last digit, except the
+wall times.
 
 .. list-table::
    :header-rows: 1
@@ -500,47 +500,47 @@ sweep, so this also shows that they do not change the release 0.1 block.
      - 63%
      - 64%
      -
-     - 64%
+     - 62%
    * - core (um)
      - 33.6 x 33.6 (10 rows of 70 sites)
      - 37.44 x 34.02 (9 rows of 78 sites)
      -
-     - 33.6 x 33.6 (10 rows of 70 sites)
+     - 31.2 x 30.24 (9 rows of 65 sites)
    * - core area (um2)
      - 1129.0
      - 1273.7
      - 0.886
-     - 1129.0
+     - 943.5
    * - placed cell area without fill (um2)
      - 1017.7
      - 1181.2
      - 0.862
-     - 1030.6
+     - 896.7
    * - the netlist's cells after tie repair (um2)
      - 717.7
      - 912.6
      - 0.786
-     - 730.6
+     - 617.7
    * - buffers added by the flow
      - 37 eftrack_buf_1, 238.7 um2
      - 37 sg13g2_buf_1, 268.5 um2
      - 0.889
-     - 37 eftrack_buf_1, 238.7 um2
+     - 35 eftrack_buf_1, 225.8 um2
    * - taps
      - 6, 29.0 um2
      - none
      -
-     - 6, 29.0 um2
+     - 5, 24.2 um2
    * - fill cells at the row ends
      - 20, 32.3 um2
      - none
      -
-     - 20, 32.3 um2
+     - 18, 29.0 um2
    * - routed wirelength (um)
      - 1390
      - 2254
      - 0.617
-     - 1324
+     - 1372
    * - routing DRC errors
      - 0
      - 0
@@ -550,22 +550,22 @@ sweep, so this also shows that they do not change the release 0.1 block.
      - 1.012
      - 0.882
      -
-     - 1.025
+     - 1.162
    * - power, typ corner (uW)
      - 47.75 (25.98 internal, 21.76 switching, 0.015 leakage)
      - 58.14 (29.68 internal, 28.45 switching, 0.016 leakage)
      - 0.821
-     - 45.25 (23.08 internal, 22.15 switching, 0.014 leakage)
+     - 40.83 (18.90 internal, 21.92 switching, 0.012 leakage)
    * - worst IR drop at that power, VDD and VSS (mV)
      - 0.308 and 0.166
      - 0.143 and 0.172
      -
-     - 0.345 and 0.181
-   * - flow wall time, 2 cores (s)
-     - 65
-     - 124
+     - 0.206 and 0.096
+   * - flow wall time, 4 cores (s)
+     - 62
+     - 99
      -
-     - 67
+     - 61
 
 Our core is 0.886 of the kit's and our placed cells 0.862, against an aim of 0.85 for both, so both stand
 in ``signoff/pending``. The netlist's own cells are 0.786 of the kit's, mostly from ebufn_2 (0.711 of
@@ -588,7 +588,13 @@ the kit's. At the densest routing each side then reached, our core was 0.95 of t
      - release 0.2
    * - eftrack_mux2_1
      - 18
-     - 18
+     - 2 enable decoders
+   * - eftrack_mux2i_1
+     -
+     - 8
+   * - eftrack_mux2_2
+     -
+     - 8
    * - eftrack_ebufn_2
      - 24
      - 8
@@ -600,13 +606,13 @@ the kit's. At the densest routing each side then reached, our core was 0.95 of t
      - 8
    * - eftrack_buf_2
      - 8 output buffers
-     - 8 output buffers
+     - 2 select buffers
    * - eftrack_buf_1
      - 37 (35 input buffers, 2 from ``repair_design``)
-     - 37
+     - 35 input buffers
    * - eftrack_inv_1
      - 1
-     - 17
+     - 9
    * - eftrack_tiehi
      - 2
      - 2
@@ -615,10 +621,10 @@ the kit's. At the densest routing each side then reached, our core was 0.95 of t
      - 8
    * - eftrack_tap_1
      - 6
-     - 6
+     - 5
    * - eftrack_fill_1
      - 20 at the row ends, and the filler
-     - 20 at the row ends, and the filler
+     - 18 at the row ends, and the filler
 
 The worst path runs from ``sel[1]`` through its input buffer (``input13``, an eftrack_buf_1 with seven
 loads), ``src2_enable_mux`` and a ``src2`` driver to ``clear_mux_1`` and ``out_buffer_1``. It arrives at
@@ -631,15 +637,18 @@ inputs at the levels that let the edges through. The bus node starts at the othe
 does in the tables. ngspice gave 1.334 ns against OpenSTA's 1.39 ns, and the test allows 10%. The test
 fails if the worst path is no longer this chain of cells and edges, so a new path needs a new bench.
 
-The release 0.2 block places and routes clean up to 64%, one step beyond release 0.1, but both settings
-give the same core of 10 rows. Its cells take 12.9 um2 more. Per bit, einvn_1 (5 sites) and einvn_2 (6
-sites) with their two inv_1 (3 sites each) are one site wider than the two ebufn_2 (8 sites each) that they
-replace, which is 1.61 um2. The routed wirelength is 5% shorter (1324 against 1390 um), and the power at
-typ 5% lower (45.25 against 47.75 uW), all of it in internal power (23.08 against 25.98 uW). Its worst path has the same stages as
-that of release 0.1: from ``sel[1]`` through ``input13``, ``src3_enable_mux`` and an einvn_2
-(``src3_driver_6``) to ``clear_mux_6`` and ``out_buffer_6``. It arrives at 2.17 ns, 1.37 ns after the input
-delay. The inverters at ``src2`` and ``src3`` are off this path, as intended. The path has no ngspice bench
-of its own yet.
+The release 0.2 block has 63 cells in its netlist against 61, but they take 100.0 um2 less than release
+0.1's (617.7 against 717.7 um2). Per bit, the mux2i_1 of the tree (8 sites) and the mux2_2 that clears and
+drives ``out`` (10 sites) replace two mux2_1 and a buf_2 (25 sites), and einvn_2 (6 sites) and einvn_1 with
+its inv_1 (8 sites) replace two ebufn_2 (16 sites). Its densest core is 9 rows of 65 sites, 943.5 um2, which
+is 0.84 of release 0.1's and 0.74 of the kit's release 0.1 block, though the two netlists differ. The flow
+added its 35 input buffers and, unlike in release 0.1, none in ``repair_design``. The power at typ is 15% lower
+(40.83 against 47.75 uW), mostly in internal power (18.90 against 25.98 uW).
+
+Its worst path runs from ``sel[1]`` through ``input12`` (an eftrack_buf_1 with six loads),
+``src3_enable_mux``, an ebufn_2 (``src3_driver_3``) and ``clear_mux_3``, the mux2_2 that drives
+``out[3]``. It arrives at 2.04 ns, 1.24 ns after the input delay, one cell shorter than the release 0.1 path
+because the mux2_2 drives the output itself. The path has no ngspice bench of its own yet.
 
 Power and IR drop
 -----------------
