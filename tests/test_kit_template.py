@@ -351,7 +351,8 @@ def test_study_of_a_wrong_kit_fails(tmp_path):
 
 
 def test_study_names_its_own_run():
-    assert re.fullmatch(r"python -m eftrack\.decks\.study on commit [0-9a-f]{4,}, [1-9][0-9]* cores", study.default_run())
+    named = r"python -m eftrack\.decks\.study on commit [0-9a-f]{4,}( with uncommitted changes)?, [1-9][0-9]* cores"
+    assert re.fullmatch(named, study.default_run())
 
 
 def _finding(message, cell="c", category="pins"):

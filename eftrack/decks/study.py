@@ -1,13 +1,13 @@
 """The template deck over the kit's library, written up as a short Markdown report."""
 
 import argparse
+import os
 import re
-import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
 
-from eftrack import ROOT, replace_file
+from eftrack import ROOT, RevisionError, commit, replace_file
 from eftrack import decks
 from eftrack import rules as kit_rules
 from eftrack import template as row_template
@@ -45,14 +45,13 @@ class StudyError(Exception):
 def default_run():
     """The command, commit and core count of this run, for the report's wall time."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        cores = subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise StudyError(f"cannot name the run ({error}); give it with --run") from None
-    if not commit or not cores.isdigit():
-        raise StudyError("cannot name the run from git and nproc; give it with --run")
-    return f"{PROGRAM} on commit {commit}, {cores} cores"
+        revision = commit()
+    except RevisionError as error:
+        raise StudyError(f"{error}; give the run with --run") from None
+    cores = os.cpu_count()
+    if not cores:
+        raise StudyError("cannot count the cores; give the run with --run")
+    return f"{PROGRAM} on {revision}, {cores} cores"
 
 
 def _shown(path):
