@@ -3,15 +3,17 @@ Cells
 
 Every eftrack cell is generated from its CDL schematic and placement in ``cells/``. The devices of each
 logic cell have the same total width per type as the nearest kit cell (``tests/test_cells.py``), so area and
-delay compare like for like. The tie cells are one exception, described below. eftrack_einvn_1 is the other,
-because the kit has no einvn_1. It has the TE_B inverter of sg13g2_einvn_2 and half of its output stack.
+delay compare like for like. The tie cells are one exception, described below. eftrack_einvn_1 is another,
+because the kit has no einvn_1. It has the TE_B inverter of sg13g2_einvn_2 and half of its output stack. The
+kit has no inverting multiplexer either, so eftrack_mux2i_1 has the devices of sg13g2_mux2_1 without its
+output inverter.
 
 Areas
 -----
 
-The areas are sign-off's ``area_um2`` figures from ``signoff run signoff/central.toml``. The two tri-state
-inverters of release 0.2 are not in that configuration, and their figures are from ``signoff run
-signoff/eftrack.toml --only drc,abutment,lvs,lef,original`` on b6bcfc2. The kit's are the SIZE of the nearest
+The areas are sign-off's ``area_um2`` figures from ``signoff run signoff/central.toml``. The release 0.2 cells
+are not in that configuration, and their figures are from ``signoff run signoff/eftrack.toml --only
+drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,goals`` on 78ed1f7. The kit's are the SIZE of the nearest
 cell in the kit's LEF (3.78 um rows). The aim of 0.75 of the kit's area applies to the multiplexer and
 tri-state cells.
 
@@ -88,6 +90,20 @@ tri-state cells.
      - 16.330
      - 0.494
      - met, 4.18 um2 under
+   * - eftrack_mux2i_1
+     - 8
+     - 12.902
+     - sg13g2_mux2_1
+     - 18.144
+     - 0.711
+     - met, 0.71 um2 under
+   * - eftrack_mux2_2
+     - 10
+     - 16.128
+     - sg13g2_mux2_2
+     - 19.958
+     - 0.808
+     - 1.16 um2 over (the aim is 14.969 um2)
 
 eftrack_mux2_1
 --------------
@@ -100,9 +116,120 @@ contact pitch.
 
 Two branches use Metal2. xb leaves its P contact straight into Metal2, past the pm trunk on track 6, down
 to its own trunk on track 2. sb climbs from its N contact at the break, past the xb trunk and the S pin, to
-its trunk on track 5. Pins are grown after routing to two clear on-grid landings each. None of the 9-site
-placements tried for this cell routed with two such landings on every input, so the cell is 10 sites wide
-and the aim of 0.75 stays open in ``signoff/pending``.
+its trunk on track 5. Pins are grown after routing to two clear on-grid landings each. The cell is 10 sites
+wide, and the aim of 0.75 stays open in ``signoff/pending``. The next section gives the forms and placements
+that were searched for a smaller cell.
+
+Select form of the two-input multiplexers
+-----------------------------------------
+
+Two forms of the select circuit were tried for eftrack_mux2_1, each with the kit's device sizes. The AOI22 form
+above shares every core gate between the rows. The clocked-inverter form has two stacks into one node, xb,
+with the enable devices at the rails, which is the circuit of sg13g2_mux2_1. Its enable gates are split: the
+A0 stack takes sb on its n-channel device and S on its p-channel device, and the A1 stack the reverse. So S
+and sb must cross each other between the stacks, and both must also cross the xb column between the data
+gates. Transmission gates were not tried, because an input would then drive the select node through the
+gate, and its load and delay would depend on its driver.
+
+Both schematics were characterised without parasitics by ``python -m eftrack.characterize`` at both corners
+on fa10f10, the clocked form from ``cells/options/eftrack_mux2_1_clocked.cdl``. The table gives the worst
+side state of each arc at 0.0966 ns and 23.4 fF at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - AOI22 rise / fall (ps)
+     - clocked rise / fall (ps)
+     - AOI22 energy, rise + fall (fJ)
+     - clocked energy, rise + fall (fJ)
+   * - A0 to X
+     - 173.3 / 194.3
+     - 174.3 / 195.3
+     - 16.0
+     - 16.4
+   * - A1 to X
+     - 188.8 / 210.4
+     - 174.1 / 195.3
+     - 19.8
+     - 16.4
+   * - S to X (A0 high, A1 low)
+     - 201.2 / 221.8
+     - 210.8 / 232.1
+     - 23.5
+     - 25.7
+
+The clocked form evens out A0 and A1, but its slowest arc, S to X, is 10 ps slower than the AOI22's at tt
+and 15 ps slower at ss (351.4 ps against 336.8 ps on the fall). It would not be faster even if it fitted.
+
+Placements were searched with ``python -m eftrack.layout.search``, each from a committed search space in
+``cells/search/tried/`` with its count and seed (``make searches-tried``, run on f811523 and the commits up to
+f8ab78f, none of which changed the search, the builder or the spaces). A draw that the builder refuses for poly
+spacing has contacts too close to another gate, and one refused past a side does not fit the width. None drew a
+cell that routed with two landings on every pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - search space
+     - form and width
+     - draws
+     - refused, by kind
+   * - ``eftrack_mux2_1_clocked_8.yaml``
+     - clocked-inverter, 8 sites
+     - 3000
+     - 2926 poly spacing, 55 unroutable, 19 with a pin short of two landings
+   * - ``eftrack_mux2_1_clocked_9.yaml``
+     - clocked-inverter, 9 sites
+     - 4000
+     - 3395 poly spacing, 529 unroutable, 76 with a pin short of two landings
+   * - ``eftrack_mux2_1_aoi22_9.yaml``
+     - AOI22, 9 sites
+     - 4000
+     - 2480 unroutable, 1044 poly spacing, 261 with a pin short of two landings, 215 past a side
+   * - ``eftrack_mux2_1_aoi22_mirrored_9.yaml``
+     - AOI22 with the core mirrored (S gate first), 9 sites
+     - 3000
+     - 1541 poly spacing, 1271 unroutable, 141 with a pin short of two landings, 47 past a side
+
+In the clocked form the channel between the rows needs two crossings. The router finds them only past its
+default count of 16 dogleg choices: one 8-site channel routes after 51 assignments
+(``tests/test_router.py`` holds it as a case at both counts). Even then, the xb column and the S and sb
+hops block the Metal2 columns around the data gates. A landing on a track next to another net's trunk needs
+0.43 um from the trunk's centre (half the trunk, the landing's Metal1 with its end cap, and M1.b), and the
+tracks are 0.42 um apart, so A0 and A1 found no second landing.
+
+So mux2_1 keeps its AOI22 form at 10 sites, and the same form serves the other two. eftrack_mux2i_1 is the
+AOI22 core and S inverter without the output inverter. Its search, ``cells/search/eftrack_mux2i_1.yaml``,
+found 22 clean 8-site placements in 3000 draws. eftrack_mux2_2 adds a second output finger to the mux2_1
+core. Of 3000 10-site draws in ``cells/search/eftrack_mux2_2.yaml``, one routed with two landings on every
+pin. Nine sites, the aim for mux2_2, would leave the mux2_1 core seven, where its own search in nine found
+none.
+
+eftrack_mux2i_1
+---------------
+
+The columns are those of mux2_1 up to the S inverter, and Y is the AOI22 output. The search picked draw 2112
+of ``cells/search/eftrack_mux2i_1.yaml``, the least Metal2 of the 22 that built. The sb and A0 contacts are
+on track 3 and A1's on track 4. One S contact beside the core's S gate bridges both S gates in poly across
+the diffusion break, as in mux2_1. The router wires pm on track 6, sb on track 5 from its gate to its column
+past the break, and Y on track 2 from its n-channel contact. At its p-channel column Y climbs in Metal2 past
+the sb and pm trunks to its contact, which is the cell's only Metal2.
+
+The cell is eight sites wide, 0.711 of sg13g2_mux2_1. Its output is the stacked AOI22 node, so it drives
+less than mux2_1's output inverter, and the kit has no cell of its function to set beside it.
+
+eftrack_mux2_2
+--------------
+
+mux2_2 is the mux2_1 core and S inverter followed by an output inverter of two fingers (0.74 um and 1.12 um
+each, the kit's 1.48 um and 2.24 um) on either side of X, with a rail column at each end. One xb contact over
+the last rail column bridges both output gates in poly under X. The search picked draw 79 of
+``cells/search/eftrack_mux2_2.yaml``, the only one of 3000 that built. The router wires pm on track 6, sb on
+track 5, and xb on track 2 from the AOI22 columns to its contact. X climbs in Metal2 from its n-channel
+contact past the xb trunk to its p-channel contacts.
+
+The cell is ten sites wide, 0.808 of sg13g2_mux2_2, and stands in ``signoff/pending`` over the aim.
 
 eftrack_ebufn_2
 ---------------

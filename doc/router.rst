@@ -29,7 +29,8 @@ its branch (0.41 um, a Metal2 branch and its spacing) is not offered. The rest g
 such groups, columns before half columns, the subnet that found no track and the subnets of other nets that
 share its stretch before the rest, sites inside that stretch first, then nearest its ends. The new
 assignments run breadth first, so every choice of one dogleg comes before any of two. They are bounded by
-a count (16 by default), and a channel holds at most 8 doglegs in all.
+a count (16 by default), and a channel holds at most 8 doglegs in all. A cell's placement can raise that
+count with ``dogleg_tries``, though no drawn cell needs it.
 
 The site order was chosen with ``tests/dogleg_study.py``, which tries every single-dogleg site (every subnet,
 crowded or not) on each channel whose first assignment finds no track. On 044da64,
@@ -157,6 +158,12 @@ as a short. A Metal2 hop one grid step under M2.a is refused. ``generated(202612
 dogleg, and with one assignment fewer than it took, it is unroutable with its count spent. The dogleg sites
 go least crowded first, with the crowded end of the channel on the left and, mirrored, on the right; a site
 with three other groups within reach is not offered and one with two is. Nets that each lie in one column
-route with branches alone, and a count below zero is refused. Garbled channels fail with a clear
+route with branches alone, and a count below zero is refused.
+
+One case comes from a cell. The channel of a clocked-inverter eftrack_mux2_1 in eight sites
+(``tests/cases/router_mux2_1_clocked/``), a select form tried for the release 0.2 multiplexers, needs its
+select nets S and sb to cross each other and the xb column. With 64 dogleg choices it routes after 51
+assignments, and the routing adds no problem to those of the placement's own Metal1. Within the default 16 it
+is a listed miss (``search``). Garbled channels fail with a clear
 error: a terminal on a column that does not exist, a net with one terminal, two nets on one terminal, no
 tracks, and columns out of order.

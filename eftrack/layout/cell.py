@@ -450,7 +450,7 @@ class Builder:
                                     list(range(template.n_contact_track + 1, template.p_contact_track)))
         obstacles = [shape for shape in self.part.shapes if shape.layer == "Metal1"]
         channel = router.Channel(xs, terminals, tracks, template.metal1_pitch, (0.0, self.width), obstacles)
-        # a placement may raise the router's count of dogleg choices (doc/router.rst)
+        # a placement may raise the router's count of dogleg choices
         counts = {}
         if "dogleg_tries" in self.placement:
             tries = self.placement["dogleg_tries"]
