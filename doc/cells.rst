@@ -443,11 +443,12 @@ holds. eftrack_tielo is the mirror image: a 0.74 um n-channel device drives L_LO
 held at VDD by a 0.5 um p-channel device, and that device's gate is L_LO.
 
 The kit's cells use four devices, with a diode-connected device that sets the inner node from the start.
-Ours rely on leakage to leave the wrong state, which is slow but certain. From both nodes at the wrong
-rail with VDD steady, L_HI crossed VDD/2 after 0.70 us at tt and 0.24 us at ss, and L_LO after 41 ns and
-30 ns (ngspice on the extracted netlists, 10 fF load). On a supply ramp both cells follow the right rail
-from the start. ``tests/test_tie_cells.py`` runs both cases at both corners, with a 100 ns supply ramp and
-a 5 us limit for leaving the wrong state.
+Ours rely on leakage alone to leave the wrong state, which is slow. From both nodes held at the wrong rail,
+starting from an operating point with VDD steady, neither cell leaves it within 5 us at tt, and it is
+slower still when cold. On a supply ramp both cells follow the right rail from the start.
+``tests/test_tie_cells.py`` runs both cases at both corners, with a 100 ns supply ramp and a 5 us limit
+for leaving the wrong state. Its wrong-state cases fail that limit at tt and are listed misses in
+``signoff/pending``.
 
 Both outputs are in Metal1 on track 5 (tiehi) or track 2 (tielo), with landings on Metal2 columns 0 and 1.
 The cells are three sites wide, two thirds of the kit's area.

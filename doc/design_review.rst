@@ -5,9 +5,9 @@ Before design work the architecture went to reviewers who had only the specifica
 document, and who reported the faults they could show with a concrete case (rows R1 to R11). A second set of
 cases came later from a reading of the same two documents (row S1), one from drawing the first routed
 cells (row S2), two from routing fresh draws of generated channels (rows S3 and S4), two from running
-the block against the kit's to the densest routing each reaches (rows S5 and S6), and three from running
-the template deck on 115 copies of built cells, each changed in one feature (rows S7 to S9), and one from
-the first release 0.2 block (row S10). Row U3 came
+the block against the kit's to the densest routing each reaches (rows S5 and S6), three from running
+the template deck on 115 copies of built cells, each changed in one feature (rows S7 to S9), one from
+the first release 0.2 block (row S10) and one from the tie cells' wrong-state test (row S11). Row U3 came
 from the review of the template deck's repair before the work began. Each row gives a failing case, its
 severity, the fix (or the reason for none) and what covers it now, or the part it comes with.
 
@@ -207,6 +207,12 @@ severity, the fix (or the reason for none) and what covers it now, or the part i
        mux2_2), ``test_listed_cell_left_unused_fails``, ``test_unlisted_cell_in_the_block_fails`` and the
        configuration cases under ``tests/cases/block/``; routed in ``signoff run signoff/eftrack.toml`` on
        the release 0.2 block
+   * - S11
+     - With uic, the tie cells' wrong-state test started the models' inner nodes at 0 V, which kicked both
+       latches out at once.
+     - low
+     - The test starts from an operating point. The cells stay as drawn.
+     - ``tests/test_tie_cells.py``, tt cases listed
    * - U3
      - eftrack_tap_1 has pSD as a band with a hole around the ntap and an island around the ptap. A deck
        that allows only the hole flags the island's four edges, and one that exempts the whole tap cell
