@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from eftrack import ROOT
+from eftrack import ROOT, conditions
 from eftrack.characterize import spice
 from eftrack.views import libparse
 
@@ -119,7 +119,7 @@ def test_path_is_the_one_the_bench_sensitises(path):
 
 def test_arrival_against_ngspice(tmp_path, path):
     start, arrival, stages = path
-    corner = next(corner for corner in spice.corners() if corner.name == "ss")
+    corner = next(corner for corner in conditions.corners() if corner.name == "ss")
     deck = spice.Deck("busmux", corner.name, "worst path", bench(corner, stages, libparse.read(LIBERTY)),
                       ["delay"], tmp_path)
     assert spice.run(deck)["delay"] * 1e9 == pytest.approx(arrival - start, rel=0.10)

@@ -3,11 +3,11 @@ import re
 
 import pytest
 
-from eftrack import ROOT, library, logic
+from eftrack import ROOT, conditions, library, logic
 from eftrack.characterize import benches, run, spice
 
 CASES = ROOT / "tests" / "cases" / "char"
-TT = spice.Corner("tt", "tt", 1.2, 25.0, "eftrack_typ_1p20V_25C.lib")
+TT = conditions.Corner("tt", "tt", 1.2, 25.0, "eftrack_typ_1p20V_25C.lib")
 
 
 # side-state choice
@@ -145,7 +145,7 @@ def test_output_that_does_not_settle_fails(tmp_path):
 
 
 def test_corners_come_from_the_limits():
-    corners = {corner.name: corner for corner in spice.corners()}
+    corners = {corner.name: corner for corner in conditions.corners()}
     assert corners["tt"] == TT
     assert (corners["ss"].vdd, corners["ss"].temp, corners["ss"].process) == (1.08, 125.0, "ss")
 
@@ -154,7 +154,7 @@ def test_corner_file_without_process_fails(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "tt"\nvdd = 1.2\ntemp = 25\nlib = ["lib/x.lib"]\n')
     with pytest.raises(ValueError, match="process"):
-        spice.corners(limits)
+        conditions.corners(limits)
 
 
 def test_pool_needs_a_worker():

@@ -2,11 +2,10 @@ import copy
 
 import pytest
 
-from eftrack import library
-from eftrack.characterize import spice
+from eftrack import conditions, library
 from eftrack.views import liberty
 
-TT = spice.Corner("tt", "tt", 1.2, 25.0, "eftrack_typ_1p20V_25C.lib")
+TT = conditions.Corner("tt", "tt", 1.2, 25.0, "eftrack_typ_1p20V_25C.lib")
 SITE = ("eftrack_site", 0.48, 3.36)
 SLEWS, LOADS = [0.0186, 0.0966], [0.001, 0.0234]
 

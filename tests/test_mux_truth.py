@@ -5,12 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from eftrack import ROOT, netlist
+from eftrack import ROOT, conditions, netlist
 from eftrack.characterize import spice
 
 CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases"
-TT = next(corner for corner in spice.corners() if corner.name == "tt")
+TT = next(corner for corner in conditions.corners() if corner.name == "tt")
 
 HOLD_NS = 2.0
 EDGE_NS = 0.02
@@ -161,7 +161,7 @@ def test_schematic_of_another_cell_fails(tmp_path):
 
 
 def test_failed_ngspice_run_fails(tmp_path):
-    corner = spice.Corner("xx", "xx", 1.2, 25.0, "none.lib")
+    corner = conditions.Corner("xx", "xx", 1.2, 25.0, "none.lib")
     with pytest.raises(spice.CharError, match="eftrack_mux2_1 at xx, truth table"):
         failing_states("eftrack_mux2_1", CELLS / "eftrack_mux2_1.cdl", tmp_path, corner)
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from eftrack import ROOT
+from eftrack import ROOT, conditions
 from eftrack.characterize import spice
 
 RAMP_NS = 100
@@ -45,17 +45,17 @@ def _from_the_wrong_state(tmp_path, corner, cell, output, inner, level):
     return _run(tmp_path, corner, cell, output, corner.vdd, start, RECOVERY_NS, "")
 
 
-@pytest.mark.parametrize("corner", spice.corners(), ids=lambda corner: corner.name)
+@pytest.mark.parametrize("corner", conditions.corners(), ids=lambda corner: corner.name)
 def test_tiehi_rises_with_the_supply(tmp_path, corner):
     assert _power_up(tmp_path, corner, "eftrack_tiehi", "L_HI") > 0.9 * corner.vdd
 
 
-@pytest.mark.parametrize("corner", spice.corners(), ids=lambda corner: corner.name)
+@pytest.mark.parametrize("corner", conditions.corners(), ids=lambda corner: corner.name)
 def test_tielo_stays_low_through_power_up(tmp_path, corner):
     assert _power_up(tmp_path, corner, "eftrack_tielo", "L_LO") < 0.1 * corner.vdd
 
 
-@pytest.mark.parametrize("corner", spice.corners(), ids=lambda corner: corner.name)
+@pytest.mark.parametrize("corner", conditions.corners(), ids=lambda corner: corner.name)
 @pytest.mark.parametrize("cell, output, inner, level", [("eftrack_tiehi", "L_HI", "nlo", 1),
                                                          ("eftrack_tielo", "L_LO", "nhi", 0)])
 def test_tie_cells_leave_the_wrong_state(tmp_path, corner, cell, output, inner, level):

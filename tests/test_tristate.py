@@ -4,12 +4,12 @@ and the stack study's figures against a second calculation."""
 import pytest
 
 from conftest import CASES
-from eftrack import ROOT, library, logic
+from eftrack import ROOT, conditions, library, logic
 from eftrack.characterize import benches, run, spice, stack, tristate
 from eftrack.characterize.spice import Deck
 
 EXTRACTED = ROOT / "build" / "extracted"
-CORNERS = {corner.name: corner for corner in spice.corners()}
+CORNERS = {corner.name: corner for corner in conditions.corners()}
 TRISTATE = ["eftrack_ebufn_2", "eftrack_einvn_1", "eftrack_einvn_2"]
 ENTRIES = library.load()
 # our own limit: the overlapping handover may draw at most this share of the net's C x VDD more than

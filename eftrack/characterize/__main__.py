@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from eftrack import ROOT
+from eftrack import ROOT, conditions
 from eftrack import library
 from eftrack import rules
 from eftrack.characterize import run, spice
@@ -35,7 +35,7 @@ def main(argv=None):
     started = time.monotonic()
     pool = run.Pool(options.workers)
     try:
-        corners = spice.corners()
+        corners = conditions.corners()
         jobs = []
         for corner in corners:
             for name in names:

@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+from eftrack import conditions
 from eftrack.characterize import spice
 from eftrack.logic import condition
 
@@ -18,7 +19,7 @@ FADE_HIGH, FADE_LOW = 0.8, 0.2
 
 
 def full_ramp(slew):
-    return slew / (spice.SLEW_HIGH - spice.SLEW_LOW)
+    return slew / (conditions.SLEW_HIGH - conditions.SLEW_LOW)
 
 
 def window(slew, load):
@@ -43,9 +44,9 @@ def _edge_measures(index, pin, output, pin_rises, output_rises, start, end, corn
     vdd = corner.vdd
     pin_edge = "rise" if pin_rises else "fall"
     edge = "rise" if output_rises else "fall"
-    low, high = spice.SLEW_LOW * vdd, spice.SLEW_HIGH * vdd
+    low, high = conditions.SLEW_LOW * vdd, conditions.SLEW_HIGH * vdd
     first, second = (low, high) if output_rises else (high, low)
-    half = spice.DELAY_THRESHOLD * vdd
+    half = conditions.DELAY_THRESHOLD * vdd
     lines = [
         f".meas tran delay{index} trig v({pin}) val={half:g} {pin_edge}=1 td={start:.6g}n "
         f"targ v({output}) val={half:g} {edge}=1 td={start:.6g}n",
@@ -156,7 +157,7 @@ def disable(cell, ports, arc, state, slew, corner, netlist, folder):
     start = arc.enabling
     points = [(first, start), (first + ramp, 1 - start)]
     pin_edge = "rise" if start == 0 else "fall"
-    half = spice.DELAY_THRESHOLD * corner.vdd
+    half = conditions.DELAY_THRESHOLD * corner.vdd
 
     lines = _head(f"* {cell.name} {arc.name} in state {condition(state) or 'none'}, {slew:g} ns",
                   cell, ports, corner, netlist)

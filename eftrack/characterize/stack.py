@@ -10,7 +10,7 @@ from pathlib import Path
 
 import yaml
 
-from eftrack import ROOT, RevisionError, commit, library, logic
+from eftrack import ROOT, RevisionError, commit, conditions, library, logic
 from eftrack import rules as kit_rules
 from eftrack import template as row_template
 from eftrack.characterize import benches, run, spice, tristate
@@ -289,7 +289,7 @@ def main(argv=None):
     families = {name: FAMILIES[name] for name in (options.family or FAMILIES)}
     started = time.monotonic()
     try:
-        results, runs = study(families, spice.corners(), options.extracted, options.out, options.workers)
+        results, runs = study(families, conditions.corners(), options.extracted, options.out, options.workers)
         command = " ".join(["python -m", GENERATOR] + (argv if argv is not None else sys.argv[1:]))
         text = report(results, command, commit())
     except (StudyError, RevisionError, tristate.BenchError, spice.CharError, kit_rules.RuleError, lefparse.LefParseError,

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from eftrack import logic
+from eftrack import conditions, logic
 from eftrack.characterize import benches, spice
 
 BUS_LOAD = 0.0234            # pF on the bus besides the drivers
@@ -93,7 +93,7 @@ def bus(view, ports, output, drivers, held, slew, corner, netlist, folder, load=
     lines.append(f"cload bus 0 {load:g}p")
     lines.append(f".tran {benches.TIME_STEP:g}n {stop + 0.1:.6g}n 0 {benches.TIME_STEP:g}n")
 
-    half = spice.DELAY_THRESHOLD * vdd
+    half = conditions.DELAY_THRESHOLD * vdd
     edges, names = [], []
     for index, (pin_rises, begin, end) in enumerate(((True, first, second), (False, second, stop)), start=1):
         output_rises = pin_rises == bool(levels.high)

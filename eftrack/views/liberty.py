@@ -6,9 +6,9 @@ import sys
 from pathlib import Path
 
 from eftrack import ROOT
+from eftrack import conditions
 from eftrack import library
 from eftrack import logic
-from eftrack.characterize import spice
 from eftrack.views import lefparse
 
 GENERATOR = "eftrack.views.liberty"
@@ -95,10 +95,10 @@ def header(corner, slews, loads, row_site):
         f"  default_max_transition : {_number(slews[-1])};",
         f"  default_max_fanout : {MAX_FANOUT};",
         f"  default_max_capacitance : {_number(loads[-1])};",
-        *[f"  input_threshold_pct_{edge} : {spice.DELAY_THRESHOLD * 100:g};" for edge in ("fall", "rise")],
-        *[f"  output_threshold_pct_{edge} : {spice.DELAY_THRESHOLD * 100:g};" for edge in ("fall", "rise")],
-        *[f"  slew_lower_threshold_pct_{edge} : {spice.SLEW_LOW * 100:g};" for edge in ("fall", "rise")],
-        *[f"  slew_upper_threshold_pct_{edge} : {spice.SLEW_HIGH * 100:g};" for edge in ("fall", "rise")],
+        *[f"  input_threshold_pct_{edge} : {conditions.DELAY_THRESHOLD * 100:g};" for edge in ("fall", "rise")],
+        *[f"  output_threshold_pct_{edge} : {conditions.DELAY_THRESHOLD * 100:g};" for edge in ("fall", "rise")],
+        *[f"  slew_lower_threshold_pct_{edge} : {conditions.SLEW_LOW * 100:g};" for edge in ("fall", "rise")],
+        *[f"  slew_upper_threshold_pct_{edge} : {conditions.SLEW_HIGH * 100:g};" for edge in ("fall", "rise")],
         "  slew_derate_from_library : 1;",
         "  nom_process : 1;",
         f"  nom_temperature : {corner.temp:g};",
@@ -259,7 +259,7 @@ def main(argv=None):
     row_site = site(Path(options.site).read_text(), options.site)
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
-    for corner in spice.corners():
+    for corner in conditions.corners():
         results = []
         for name in names:
             path = Path(options.results) / corner.name / f"{name}.json"
