@@ -28,8 +28,8 @@ the core count by default). ``make char`` runs the extraction, the characteriser
      - 125 C
      - ``lib/eftrack_slow_1p08V_125C.lib``
 
-The corners are read from the locked limits (``signoff/central.limits.toml``), so the characteriser and
-sign-off cannot disagree on them.
+The corners are read from the locked limits through ``signoff/eftrack.toml``, whose ``[vars]`` name each
+corner's Liberty file, so the characteriser and sign-off cannot disagree on them.
 
 Tables
 ------

@@ -150,6 +150,20 @@ def test_corners_come_from_the_limits():
     assert (corners["ss"].vdd, corners["ss"].temp, corners["ss"].process) == (1.08, 125.0, "ss")
 
 
+def test_corner_liberty_comes_from_the_configuration_vars():
+    corners = conditions.corners(ROOT / "tests" / "cases" / "conditions" / "both_named.toml")
+    assert [(corner.name, corner.liberty) for corner in corners] == [("tt", "a_typ.lib"), ("ss", "a_slow.lib")]
+
+
+@pytest.mark.parametrize("case, message", [("ss_unnamed", r"corner ss names \$liberty_ss"),
+                                           ("include_missing", "absent.toml"),
+                                           ("garbled", "cannot read corners"),
+                                           ("limits", r"corner tt names \$liberty_tt")])
+def test_configuration_that_does_not_name_each_liberty_fails(case, message):
+    with pytest.raises(ValueError, match=message):
+        conditions.corners(ROOT / "tests" / "cases" / "conditions" / f"{case}.toml")
+
+
 def test_corner_file_without_process_fails(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "tt"\nvdd = 1.2\ntemp = 25\nlib = ["lib/x.lib"]\n')

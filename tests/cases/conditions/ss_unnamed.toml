@@ -1,0 +1,4 @@
+include = "tests/cases/conditions/limits.toml"
+
+[vars]
+liberty_tt = "build/lib/a_typ.lib"

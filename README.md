@@ -71,9 +71,11 @@ here, so no substitute is used.
 ## Status
 
 `signoff run signoff/central.toml`, the cells of release 0.1 and their block, passes every check but one
-and ends SIGNOFF OPEN. Both sign-offs read one Liberty file per corner, which now holds the release 0.2 cells
-too, and signoff wants every cell of that file in the release 0.1 list, which its block cannot take. That
-row of `signoff/pending` says so, and `signoff run signoff/eftrack.toml` checks those cells' Liberty.
+and ends SIGNOFF OPEN. The locked limits take each corner's Liberty file from a configuration's `[vars]`,
+and both configurations still name the whole library's, which holds the release 0.2 cells too. signoff
+wants every cell of that file in the release 0.1 list, which its block cannot take, and a Liberty of the
+release 0.1 cells alone is not generated yet. That row of `signoff/pending` says so, and
+`signoff run signoff/eftrack.toml` checks those cells' Liberty.
 `signoff run signoff/eftrack.toml`, the whole library with the release 0.2 block, ends SIGNOFF OPEN, open
 only on the area goal of mux4_1, which is not drawn yet.
 eftrack_inv_1, eftrack_mux2_1, eftrack_ebufn_2, eftrack_buf_2, eftrack_buf_1, eftrack_tiehi, eftrack_tielo,
