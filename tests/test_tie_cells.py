@@ -2,6 +2,7 @@
 
 import pytest
 
+from test_pending import rows
 from eftrack import ROOT, conditions
 from eftrack.characterize import spice
 
@@ -63,7 +64,7 @@ def test_tie_cells_leave_the_wrong_state(tmp_path, corner, cell, output, inner, 
     left = abs(found - level * corner.vdd) < 0.1 * corner.vdd
     row = SLOW_TO_LEAVE.get((cell, corner.name))
     if row:
-        assert row in (ROOT / "signoff" / "pending").read_text().split(), f"{row} is not in signoff/pending"
+        assert row in rows(), f"{row} is not a row of signoff/pending"
         assert not left, f"{cell} at {corner.name} now leaves the wrong state in time: remove {row}"
         pytest.xfail(f"listed miss {row}: {output} at {found:.3f} V after {RECOVERY_NS} ns")
     assert left, f"{cell} at {corner.name}: {output} at {found:.3f} V after {RECOVERY_NS} ns"
