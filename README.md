@@ -93,4 +93,5 @@ and thirteen of its cases are faults that `signoff run signoff/central.toml` mus
 grid step past a limit, and one each of Metal1 past a rail, a hole in NWell and a label without its pin. The kit's
 library through the same deck is reported in `doc/reports/kit_template.md`. The datasheets, the area aims of
 mux2_1 and mux2_2, the tri-state cells' delay and energy aims, the tie cells' wrong-state cases at tt,
-the block's density aims against the kit's block and everything else of releases 0.2 and 0.3 are listed in `signoff/pending`.
+the block's density aims against the kit's block and everything else of releases 0.2 and 0.3 are listed
+in `signoff/pending`.
